@@ -1,0 +1,1 @@
+"""Measurements and helpers of the lake-ember cold-start IP."""

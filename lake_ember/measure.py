@@ -1,0 +1,345 @@
+"""Figures of the ring, whole and pg benches, read from their ngspice raw files."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lake_ember.rawfile import RawFileError, read_raw
+
+RAMP_END = 50e-6
+
+RING_PERIODS = 50
+WHOLE_PERIODS = 300
+WINDOW = 10
+
+PG_HIGH = 0.6
+PG_LOW = 0.4
+PG_VOUT_MIN = 0.1
+LOW_PEAK_MARGIN = 0.01
+STEP_SHARE = 0.02
+IPG_LEVELS = (0.50, 0.60, 0.75)
+
+
+USAGE = """usage: python3 -m lake_ember.measure BENCH [RAWFILE ...]
+BENCH is ring, whole or pg. Without RAWFILE the files are read from $SIGNOFF_DIR
+(BENCH.raw, or pg_slow.raw and pg_fast.raw for pg)."""
+
+
+class MeasureError(Exception):
+    pass
+
+
+def rising_crossings(time, signal, level, start=RAMP_END):
+    """Times where signal rises through level at or after start, interpolated."""
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times[times >= start]
+
+
+def peak_to_peak(time, signal, start, end):
+    inside = (time >= start) & (time <= end)
+    if not inside.any():
+        raise MeasureError(f"no sample between {start:.6g} s and {end:.6g} s")
+    values = signal[inside]
+    return float(values.max() - values.min())
+
+
+def integrate(time, signal, end):
+    """Trapezoid integral of signal from the first sample to end."""
+    keep = time < end
+    t = np.append(time[keep], end)
+    y = np.append(signal[keep], np.interp(end, time, signal))
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2))
+
+
+def window_mean(time, signal, start, end):
+    """Time-weighted mean of signal over [start, end], clipped to the data."""
+    start = max(start, time[0])
+    end = min(end, time[-1])
+    if end <= start:
+        raise MeasureError(f"empty averaging window at {start:.6g} s")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    y = np.interp(t, time, signal)
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (end - start))
+
+
+def checked_time(plot):
+    time = plot.vector("time")
+    if len(time) < 2:
+        raise MeasureError(f"{plot.path}: fewer than two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{plot.path}: time runs backwards")
+    return time
+
+
+def input_voltage(plot):
+    vin = float(plot.vector("vref")[-1])
+    if vin <= 0:
+        raise MeasureError(f"{plot.path}: vref ends at {vin:.6g} V, so there is no VIN to scale by")
+    return vin
+
+
+def ring_crossings(plot):
+    """Rising crossings c_0, c_1, ... of osc through VIN/2 after the ramp.
+
+    c_0 is the first rising crossing at or after RAMP_END and period k runs
+    from c_(k-1) to c_k, so a run has len(crossings) - 1 whole periods. A ring
+    cut at 49.5 periods after c_0 has 49 of them.
+    """
+    time = checked_time(plot)
+    osc = plot.vector("osc")
+    vin = input_voltage(plot)
+    return time, osc, vin, rising_crossings(time, osc, vin / 2)
+
+
+def measure_ring(plot):
+    """Figures of the ring bench.
+
+    swing_ratio and sustain_ratio use periods 31 to 50 and read 0, like
+    period_us, when fewer than 50 periods follow the ramp.
+    """
+    time, osc, vin, crossings = ring_crossings(plot)
+    periods = max(len(crossings) - 1, 0)
+    figures = {"periods": periods}
+    notes = []
+
+    if periods < RING_PERIODS:
+        notes.append(f"only {periods} periods after the ramp, fewer than {RING_PERIODS}")
+        figures.update(period_us=0.0, swing_ratio=0.0, sustain_ratio=0.0)
+        return figures, notes
+
+    last = RING_PERIODS
+    first = last - WINDOW
+    before = first - WINDOW
+    swing = peak_to_peak(time, osc, crossings[first], crossings[last])
+    swing_before = peak_to_peak(time, osc, crossings[before], crossings[first])
+    if swing_before <= 0:
+        raise MeasureError(f"{plot.path}: osc is flat over periods {before + 1} to {first}")
+
+    figures["period_us"] = (crossings[last] - crossings[first]) / WINDOW * 1e6
+    figures["swing_ratio"] = swing / vin
+    figures["sustain_ratio"] = swing / swing_before
+    return figures, notes
+
+
+def pg_edges(vout, pg):
+    """Count PG rising and falling edges with hysteresis.
+
+    PG turns high when pg > 0.6*vout and low when pg < 0.4*vout, judged only
+    while vout > 0.1 V. The first such sample sets the starting state without
+    an edge; if it lies between the two levels, the state is high when
+    pg >= vout/2.
+    """
+    valid = vout > PG_VOUT_MIN
+    v = vout[valid]
+    p = pg[valid]
+    if v.size == 0:
+        return 0, 0
+
+    level = np.where(p > PG_HIGH * v, 1, np.where(p < PG_LOW * v, -1, 0))
+    if level[0] == 0:
+        level[0] = 1 if p[0] >= v[0] / 2 else -1
+
+    # hold the last decided level through the band
+    decided = np.where(level != 0, np.arange(level.size), 0)
+    state = level[np.maximum.accumulate(decided)]
+    change = np.diff(state)
+    return int(np.count_nonzero(change > 0)), int(np.count_nonzero(change < 0))
+
+
+def measure_whole(plot):
+    time, osc, vin, crossings = ring_crossings(plot)
+    vout = plot.vector("vout")
+    pg = plot.vector("pg")
+    currents = {name: plot.vector(name) for name in ("igen", "iring", "ipump")}
+    periods = max(len(crossings) - 1, 0)
+    figures = {"periods": periods}
+    notes = []
+
+    if periods >= WHOLE_PERIODS:
+        end = crossings[WHOLE_PERIODS]
+        start = crossings[WHOLE_PERIODS - WINDOW]
+        figures["vout_300"] = float(np.interp(end, time, vout))
+    else:
+        end = time[-1]
+        figures["vout_300"] = 0.0
+        notes.append(f"vout_300 = 0 because only {periods} periods follow the ramp, fewer than {WHOLE_PERIODS}")
+        notes.append(f"charges are integrated to the end of the run at {end:.6g} s")
+
+    figures["qin_pc"] = integrate(time, currents["igen"], end) * 1e12
+    figures["q_ring_pc"] = integrate(time, currents["iring"], end) * 1e12
+    figures["q_pump_pc"] = integrate(time, currents["ipump"], end) * 1e12
+
+    rises, falls = pg_edges(vout, pg)
+    figures["pg_rise_edges"] = rises
+    figures["pg_fall_edges"] = falls
+    if not np.any(vout > PG_VOUT_MIN):
+        notes.append(f"vout never exceeds {PG_VOUT_MIN} V, so no PG edge is judged")
+
+    if periods >= WHOLE_PERIODS:
+        figures["period_us"] = (end - start) / WINDOW * 1e6
+        figures["swing_ratio_300"] = peak_to_peak(time, osc, start, end) / vin
+    else:
+        figures["period_us"] = 0.0
+        figures["swing_ratio_300"] = 0.0
+    return figures, notes
+
+
+def pg_crossing(time, vout, pg, rising, path):
+    """First crossing of pg through vout/2, as (vout, time, sample index)."""
+    distance = pg - vout / 2
+    if rising:
+        hit = (distance[:-1] < 0) & (distance[1:] >= 0)
+    else:
+        hit = (distance[:-1] >= 0) & (distance[1:] < 0)
+    index = np.nonzero(hit)[0]
+    if index.size == 0:
+        direction = "up while VOUT rises" if rising else "down while VOUT falls"
+        raise MeasureError(f"{path}: PG never crosses VOUT/2 {direction}")
+
+    i = index[0]
+    fraction = distance[i] / (distance[i] - distance[i + 1])
+    threshold = vout[i] + fraction * (vout[i + 1] - vout[i])
+    moment = time[i] + fraction * (time[i + 1] - time[i])
+    return float(threshold), float(moment), int(i)
+
+
+@dataclass
+class Ramp:
+    time: np.ndarray
+    vout: np.ndarray
+    pg: np.ndarray
+    peak: int
+    vth_rise: float
+    trip_time: float
+    trip_index: int
+    vth_fall: float
+
+
+def pg_ramp(plot):
+    """PG thresholds of one triangle ramp, split at the highest VOUT sample."""
+    time = checked_time(plot)
+    vout = plot.vector("vout")
+    pg = plot.vector("pg")
+    peak = int(np.argmax(vout))
+    if peak == 0 or peak == len(vout) - 1:
+        raise MeasureError(f"{plot.path}: VOUT does not rise and fall again")
+
+    up = slice(0, peak + 1)
+    down = slice(peak, None)
+    vth_rise, trip_time, trip_index = pg_crossing(time[up], vout[up], pg[up], True, plot.path)
+    vth_fall = pg_crossing(time[down], vout[down], pg[down], False, plot.path)[0]
+    return Ramp(time, vout, pg, peak, vth_rise, trip_time, trip_index, vth_fall)
+
+
+def supply_at(vout, ipg, level, path):
+    """ipg where the rising vout first reaches level, interpolated on vout."""
+    reached = np.nonzero(vout >= level)[0]
+    if reached.size == 0:
+        raise MeasureError(f"{path}: VOUT never reaches {level} V while rising")
+    j = reached[0]
+    if j == 0:
+        return float(ipg[0])
+    fraction = (level - vout[j - 1]) / (vout[j] - vout[j - 1])
+    return float(ipg[j - 1] + fraction * (ipg[j] - ipg[j - 1]))
+
+
+def measure_pg(slow_plot, fast_plot):
+    slow = pg_ramp(slow_plot)
+    fast = pg_ramp(fast_plot)
+    ipg = slow_plot.vector("ipg")
+    figures = {
+        "vth_rise": slow.vth_rise,
+        "vth_fall": slow.vth_fall,
+        "hyst_mv": (slow.vth_rise - slow.vth_fall) * 1000,
+    }
+
+    # PG level below the rising threshold
+    below = np.arange(len(slow.vout)) <= slow.trip_index
+    below &= slow.vout <= slow.vth_rise - LOW_PEAK_MARGIN
+    if not below.any():
+        raise MeasureError(f"{slow_plot.path}: PG trips at {slow.vth_rise:.4g} V, leaving no ramp below it to judge")
+    figures["low_peak_v"] = float(slow.pg[below].max())
+
+    # rate dependence
+    figures["vth_rise_fast"] = fast.vth_rise
+    figures["vth_fall_fast"] = fast.vth_fall
+    rise_delta = abs(slow.vth_rise - fast.vth_rise)
+    fall_delta = abs(slow.vth_fall - fast.vth_fall)
+    figures["rate_delta_mv"] = 1000 * max(rise_delta, fall_delta)
+
+    # detector supply current on the slow rise
+    up = slice(0, slow.peak + 1)
+    for level in IPG_LEVELS:
+        name = f"ipg_pa_{level:.2f}".replace(".", "p")
+        figures[name] = supply_at(slow.vout[up], ipg[up], level, slow_plot.path) * 1e12
+    figures["ipg_max_pa"] = float(np.abs(ipg).max()) * 1e12
+
+    span = STEP_SHARE * (slow.time[slow.peak] - slow.time[0])
+    trip = slow.trip_time
+    after = window_mean(slow.time[up], ipg[up], trip, trip + span)
+    before = window_mean(slow.time[up], ipg[up], trip - span, trip)
+    figures["ipg_step_pa"] = (after - before) * 1e12
+    return figures, []
+
+
+def default_paths(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no raw file given and SIGNOFF_DIR is not set")
+    names = ["pg_slow", "pg_fast"] if bench == "pg" else [bench]
+    return [Path(folder) / f"{name}.raw" for name in names]
+
+
+def measure(bench, paths):
+    """Return (figures, notes) of a bench from its raw files."""
+    if bench not in ("ring", "whole", "pg"):
+        raise MeasureError(f"unknown bench '{bench}' (ring, whole or pg)")
+    expected = 2 if bench == "pg" else 1
+    if len(paths) != expected:
+        raise MeasureError(f"bench {bench} takes {expected} raw file(s), got {len(paths)}")
+
+    plots = [read_raw(path) for path in paths]
+    if bench == "ring":
+        return measure_ring(plots[0])
+    if bench == "whole":
+        return measure_whole(plots[0])
+    return measure_pg(plots[0], plots[1])
+
+
+def format_number(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value) + 0.0:.7g}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help"):
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    bench = argv[0]
+    try:
+        paths = [Path(name) for name in argv[1:]] or default_paths(bench)
+        figures, notes = measure(bench, paths)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"figure {name} came out as {value}")
+    except (RawFileError, MeasureError) as error:
+        print(f"measure {bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"measure {bench}: {note}", file=sys.stderr)
+    print("\n".join(f"{name} = {format_number(value)}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+* pg power-good detector bench
+
+* The detector runs on femtoamperes to picoamperes. The default gmin puts 1 pS across every
+* junction and abstol allows 1 pA of error, which moves the ss_cold threshold by about 0.1 V.
+* Gear integration avoids trapezoidal ringing in ipg after PG switches.
+.option gmin=1e-16 abstol=1e-17 method=gear
+.param ramp=1e5
+
+* store behind the pump
+* Rout follows the temperature, the only part of the corner that the deck sees:
+* 10 Gohm at ss_cold (0 C), 0.45 Gohm at tt (27 C), 0.04 Gohm at ff_hot (70 C).
+vtriangle source 0 pwl(0 0 {ramp} 1.0 {2*ramp} 0)
+rout source vout r={temper < 13.5 ? 10g : (temper < 48.5 ? 0.45g : 0.04g)}
+xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* detector, metered at its supply pin
+vmeter vout vout_pin 0
+xdut vout_pin pg 0 pg
+
+* next stage
+xload_p pg_b pg vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xload_n pg_b pg 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.control
+set num_threads=1
+save vout pg vmeter#branch
+
+* slow ramp
+* At ss_cold the detector needs about 0.5 s to switch, so ramps of 1e5 s and 1e4 s
+* leave its delay well under a millivolt and its displacement current negligible.
+tran 50 2e5 0 50
+let ipg = i(vmeter)
+settype notype ipg
+write pg_slow.raw vout pg ipg
+
+* fast ramp, ten times the rate
+alterparam ramp=1e4
+reset
+tran 5 2e4 0 5
+let ipg = i(vmeter)
+settype notype ipg
+write pg_fast.raw vout pg ipg
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* lake-ember ring start-up
+* VIN ramps through the generator's 5 ohm. The run stops 52 periods after the ramp, or at the cap.
+
+vgen gen 0 pwl(0 0 50u {vdd})
+rgen gen vin 5
+vref vref 0 {vdd}
+xdut vin vout pg osc 0 lake_ember
+xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* period counter, observes osc only
+* Each full swing of osc across VIN/2 adds one unit to v(edges), so a period adds two.
+bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+cedge edges 0 1
+redge edges 0 1e12
+
+.control
+set num_threads=1
+
+* coarse pass, only to size the time step
+stop when v(edges) > 12
+tran 1u 5 0 5m
+let dtmax = (time[length(time) - 1] - 50u)/6/200
+if dtmax > 5m
+  let dtmax = 5m
+end
+set step_max = $&dtmax
+delete all
+destroy all
+reset
+
+* counted pass, about 200 points a period
+stop when v(edges) > 104
+tran 1u 5 0 $step_max
+let osc = v(osc)
+let vref = v(vref)
+write ring.raw osc vref
+.endc
+.end

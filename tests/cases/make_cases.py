@@ -1,0 +1,263 @@
+# Generates the raw files that tests/test_measure.py reads, into a folder of its own: python3 tests/cases/make_cases.py FOLDER
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+RAMP_END = 50e-6
+
+
+def raw_bytes(vectors, binary=True, points=None, title="lake-ember measurement case"):
+    """ngspice raw file of one real transient plot; points overrides the header count."""
+    data = np.column_stack([values for _, _, values in vectors]).astype(float)
+    header = [
+        f"Title: {title}",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(vectors)}",
+        f"No. Points: {len(data) if points is None else points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(vectors)]
+
+    if binary:
+        header.append("Binary:")
+        return ("\n".join(header) + "\n").encode() + data.astype("<f8").tobytes()
+
+    lines = header + ["Values:"]
+    for index, row in enumerate(data):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines.extend(f"\t{value:.15e}" for value in row[1:])
+        lines.append("")
+    return ("\n".join(lines) + "\n").encode()
+
+
+# ring traces
+
+def ring_trace(vin, period, first, length, amplitude=lambda n: 1.0, per_period=40):
+    """Sine about VIN/2 rising through it at first + k*period, cut length periods after first.
+
+    amplitude(n) scales the swing, n counting periods from first; it changes
+    only where the sine is at VIN/2 in the cases below, so osc stays smooth.
+    """
+    step = period / per_period
+    count = int(round((first + length * period) / step))
+    time = np.arange(count + 1) * step
+    phase = (time - first) / period
+    scale = np.array([amplitude(n) for n in phase])
+    osc = vin / 2 + scale * vin / 2 * np.sin(2 * np.pi * phase)
+    return time, osc, np.full_like(time, vin)
+
+
+def ring_vectors(time, osc, vref, names=("time", "v(osc)", "v(vref)")):
+    return [(names[0], "time", time), (names[1], "voltage", osc), (names[2], "voltage", vref)]
+
+
+def stepped_swing(n):
+    if 30 <= n < 40:
+        return 0.8
+    if 40 <= n < 50:
+        return 0.9
+    return 1.0
+
+
+def decaying_swing(n):
+    return 0.95 ** max(n, 0.0)
+
+
+# whole-bench traces
+
+def whole_trace(total, pg_ratio, vin=0.2):
+    """Triangle ring, linear VOUT of 1 V/ms and constant supply currents.
+
+    Each period j has samples at 50+2j us (low), 50.5+2j (VIN/2, rising),
+    51+2j (high) and 51.5+2j (VIN/2), so c_k = 50.5 + 2k us exactly. Periods
+    291 to 300 swing from 0.05 to 0.95 VIN, the others rail to rail.
+    """
+    time = []
+    osc = []
+    for j in range(-25, total):
+        base = 50e-6 + 2e-6 * j
+        k = j + 1
+        high = 0.95 * vin if 291 <= k <= 300 else vin
+        low = 0.05 * vin if 291 <= j <= 300 else 0.0
+        time += [base, base + 0.5e-6, base + 1e-6, base + 1.5e-6]
+        osc += [low, vin / 2, high, vin / 2]
+    time.append(50e-6 + 2e-6 * total)
+    osc.append(0.0)
+
+    time = np.array(time)
+    vout = 1000.0 * time
+    pg = vout * np.array([pg_ratio(t) for t in time])
+    return [
+        ("time", "time", time),
+        ("v(osc)", "voltage", np.array(osc)),
+        ("v(vref)", "voltage", np.full_like(time, vin)),
+        ("v(vout)", "voltage", vout),
+        ("v(pg)", "voltage", pg),
+        ("i(igen)", "current", np.full_like(time, 200e-9)),
+        ("i(iring)", "current", np.full_like(time, 50e-9)),
+        ("i(ipump)", "current", np.full_like(time, 120e-9)),
+    ]
+
+
+def pg_rises_at_half(t):
+    return 1.0 if t >= 500e-6 else 0.0
+
+
+def pg_high_then_falls(t):
+    return 1.0 if t < 150e-6 else 0.0
+
+
+CHATTER = [
+    (100e-6, 0.0),
+    (150e-6, 0.55),
+    (170e-6, 0.3),
+    (200e-6, 1.0),
+    (250e-6, 0.45),
+    (270e-6, 1.0),
+    (300e-6, 0.2),
+    (350e-6, 0.9),
+    (400e-6, 0.1),
+    (450e-6, 0.8),
+]
+
+
+def pg_chatters(t):
+    """Three rises and two falls once vout > 0.1 V, with excursions into the band between."""
+    if t < 100e-6:
+        return float(int(t / 10e-6) % 2)
+    ratio = 0.0
+    for start, value in CHATTER:
+        if t >= start:
+            ratio = value
+    return ratio
+
+
+# power-good ramps
+
+def pg_ramp(rise_mv, fall_mv, rise_time, low_level=lambda mv: 0.0):
+    """Triangle VOUT 0 -> 1 V -> 0 with an ideal PG that trips at rise_mv and drops at fall_mv.
+
+    The grid steps 10 mV below 0.40 V, 1 mV up to 0.60 V and 20 mV above,
+    where it misses 0.75 V so that ipg there is interpolated. On each
+    threshold sample pg sits at exactly vout/2, so the interpolated threshold
+    is the sample.
+    ipg is 20 pA + 40 pA/V, plus 30 pA while PG is high, with one -120 pA
+    sample at 0.3 V on the way down.
+    """
+    grid = sorted(set(range(0, 400, 10)) | set(range(400, 601)) | set(range(615, 1000, 20)) | {1000})
+    samples = []
+
+    # rising side, with an extra low sample 1 uV before the trip
+    for mv in grid:
+        if mv == rise_mv:
+            samples.append((mv - 1e-3, "low", True))
+            samples.append((mv, "mid", True))
+        else:
+            samples.append((mv, "high" if mv > rise_mv else "low", True))
+
+    # falling side
+    for mv in reversed(grid[:-1]):
+        if mv == fall_mv:
+            samples.append((mv, "mid", False))
+        else:
+            samples.append((mv, "high" if mv > fall_mv else "low", False))
+
+    time = []
+    vout = []
+    pg = []
+    ipg = []
+    for mv, state, rising in samples:
+        v = mv / 1000
+        time.append(rise_time * (v if rising else 2 - v))
+        vout.append(v)
+        if state == "low":
+            pg.append(low_level(mv) if rising else 0.0)
+        else:
+            pg.append(v if state == "high" else v / 2)
+        current = 20e-12 + 40e-12 * v + (30e-12 if state != "low" else 0.0)
+        if mv == 300 and not rising:
+            current = -120e-12
+        ipg.append(current)
+
+    return [
+        ("time", "time", np.array(time)),
+        ("v(vout)", "voltage", np.array(vout)),
+        ("v(pg)", "voltage", np.array(pg)),
+        ("i(ipg)", "current", np.array(ipg)),
+    ]
+
+
+def pg_bumps(mv):
+    """A 0.08 V bump at 0.2 V, and 0.2 V at 0.515 V inside the 10 mV left out below the trip."""
+    return {200: 0.08, 515: 0.2}.get(mv, 0.0)
+
+
+def corrupt_value(content):
+    text = content.decode()
+    marker = "\t2.000000000000000e-01\n"
+    position = text.index(marker, len(text) // 2)
+    return (text[:position] + "\t2.0000o0000e-01\n" + text[position + len(marker):]).encode()
+
+
+def cases():
+    """Return {file name: bytes} of every case."""
+    files = {}
+
+    # ring bench
+    files["ring_sine.raw"] = raw_bytes(ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 60.25)))
+    files["ring_steps.raw"] = raw_bytes(
+        ring_vectors(*ring_trace(0.12, 7e-6, 52.5e-6, 55.25, stepped_swing, per_period=20), names=("time", "V(OSC)", "VREF")),
+        binary=False,
+    )
+    files["ring_decay.raw"] = raw_bytes(ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 60.25, decaying_swing)))
+    files["ring_cut_49p5.raw"] = raw_bytes(ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 49.5)))
+    files["ring_cut_50p5.raw"] = raw_bytes(ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 50.5, per_period=20)), binary=False)
+
+    # a live ring followed by a dead one in a second plot
+    live = ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 55.25, per_period=20))
+    dead = ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 55.25, lambda n: 0.0, per_period=20))
+    files["ring_two_plots.raw"] = raw_bytes(live) + raw_bytes(dead, title="dead ring")
+
+    # broken ring files, all from one short run that reads fine on its own
+    short = ring_vectors(*ring_trace(0.2, 10e-6, 53e-6, 20.25, per_period=20))
+    files["ring_short.raw"] = raw_bytes(short)
+    files["ring_truncated_binary.raw"] = raw_bytes(short)[:-100]
+    files["ring_truncated_ascii.raw"] = raw_bytes(short, binary=False, points=len(short[0][2]) + 10)
+    files["ring_garbled_value.raw"] = corrupt_value(raw_bytes(short, binary=False))
+    files["ring_garbled_header.raw"] = raw_bytes(short).replace(b"No. Points: ", b"No. Points: about ", 1)
+    files["ring_no_osc.raw"] = raw_bytes([short[0], ("v(out)", "voltage", short[1][2]), short[2]])
+    with_nan = [(name, kind, values.copy()) for name, kind, values in short]
+    with_nan[1][2][100] = np.nan
+    files["ring_nan.raw"] = raw_bytes(with_nan)
+
+    # whole bench
+    files["whole_300.raw"] = raw_bytes(whole_trace(310, pg_rises_at_half))
+    files["whole_short.raw"] = raw_bytes(whole_trace(150, pg_high_then_falls), binary=False)
+    files["whole_chatter.raw"] = raw_bytes(whole_trace(310, pg_chatters))
+
+    # power-good bench
+    files["pg_slow_a.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3))
+    files["pg_fast_a.raw"] = raw_bytes(pg_ramp(535, 495, 0.1e-3), binary=False)
+    files["pg_fast_b.raw"] = raw_bytes(pg_ramp(525, 470, 0.1e-3))
+    files["pg_slow_swapped.raw"] = raw_bytes(pg_ramp(490, 520, 1e-3), binary=False)
+    files["pg_slow_bumps.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3, low_level=pg_bumps))
+    files["pg_never.raw"] = raw_bytes(pg_ramp(2000, 2000, 1e-3))
+    files["pg_no_fall.raw"] = raw_bytes(pg_ramp(520, -1, 1e-3))
+    return files
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, content in cases().items():
+        (folder / name).write_bytes(content)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    main(sys.argv[1])
