@@ -4,7 +4,8 @@
 * sense pull-up, four stacked units
 * The stack runs in weak inversion at Vsg = VOUT and overtakes the leak bank near 0.5 V.
 * Its current and the bank's leakage move together with process and temperature, so the
-* trip holds within about 20 mV from ss at 0 C to ff at 70 C. It does not hold at sf or fs.
+* trip stays within about 20 mV from ss at 0 C to ff at 70 C. The skewed corners sf and fs
+* move it by about 75 mV, because they shift the two device types apart.
 xsense_p1 vout vss sense_s1 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_p2 sense_s1 vss sense_s2 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_p3 sense_s2 vss sense_s3 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,7 +15,7 @@ xsense_p4 sense_s3 vss sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 xhyst_p1 vout sense_b hyst_s1 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhyst_p2 hyst_s1 sense_b sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* leak bank, eleven units held off set the trip ratio
+* leak bank, eleven off units whose count sets the trip
 xleak1 sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleak2 sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleak3 sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,7 +13,7 @@ xn1 nmid in vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=6
 * feedback pair
 * minimum width, since a wider NF lowers the swing at tt
 xnf vin out nmid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* twice the stack P, which pulls pmid down harder and adds swing at tt
-xpf vss out pmid vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, since a wider PF drains pmid at ff_hot, where the lvt P conducts at Vsg = 0
+xpf vss out pmid vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends st_stage

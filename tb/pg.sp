@@ -26,8 +26,8 @@ set num_threads=1
 save vout pg vmeter#branch
 
 * slow ramp
-* At ss_cold the detector needs about 0.5 s to switch, so ramps of 1e5 s and 1e4 s
-* leave its delay well under a millivolt and its displacement current negligible.
+* At ss_cold the detector takes up to about a second to switch, so ramps of 1e5 s and
+* 1e4 s keep its delay near 0.1 mV and its displacement current negligible.
 tran 50 2e5 0 50
 let ipg = i(vmeter)
 settype notype ipg

@@ -7,6 +7,11 @@ vref vref 0 {vdd}
 xdut vin vout pg osc 0 lake_ember
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
+* start-up kick
+* The transient has no device noise, so 2.5 fC (about 1% of VIN on osc) is injected
+* at the end of the ramp to move the ring off its metastable point.
+ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+
 * period counter, observes osc only
 * Each full swing of osc across VIN/2 adds one unit to v(edges), so a period adds two.
 bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
@@ -27,6 +32,7 @@ set step_max = $&dtmax
 delete all
 destroy all
 reset
+save v(osc) v(vref) v(edges)
 
 * counted pass, about 200 points a period
 stop when v(edges) > 104

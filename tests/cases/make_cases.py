@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 RAMP_END = 50e-6
 
 

@@ -1,0 +1,25 @@
+# lake-ember: simulation, tests and sign-off
+CORNER ?= tt
+TEMP ?= 27
+VIN ?= 0.2
+PYTHON ?= python3
+
+.PHONY: sim vmin vmin-bare test signoff clean
+
+sim:
+	$(PYTHON) -m lake_ember.run sim --corner $(CORNER) --temp $(TEMP) --vin $(VIN)
+
+vmin:
+	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP)
+
+vmin-bare:
+	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP) --bare
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/lake_ember.toml
+
+clean:
+	rm -rf build

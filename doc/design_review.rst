@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan added two
+cases (C1 and C2 below). Each row names the failing case, how bad it is, what was done, and the
+bench or run that now covers it. Where nothing covers a case yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the ring slows far more than the detector, so Rout reaches gigaohms and a
+       detector current of a fraction of a nanoampere stalls VOUT below 0.60 V.
+     - high
+     - The whole load on VOUT is budgeted as I_load times Rout of at most 50 mV at every corner.
+       The detector draws 0.04 pA at ss_cold and at most 45 pA at ff_hot.
+     - whole_vout_300_every_corner at ss_cold. The pg bench prints the supply current at 0.50,
+       0.60 and 0.75 V at every corner, and the row pg_supply_current holds its peak to 50 pA.
+   * - R2
+     - The N/P skew at the CI corners was underestimated. A stage balanced at tt trips above its
+       own supply at ff_hot.
+     - high
+     - The P/N ratio of every ring stage is set between ss_cold and ff_hot, and the bare ring's
+       start-up input was bisected at both corners first. The skew turned out far larger than
+       planned (see the design notes), and the ring does not start at ff_hot below about 0.27 V.
+     - The ring rows with 20 mismatch samples at each corner. ``make vmin-bare`` at ss_cold and
+       ff_hot, recorded in the design notes.
+   * - R3
+     - A fixed stop time cannot serve a ring whose frequency spreads by 1000 times over the
+       corners, and a slow sample cut short reads as dead.
+     - high
+     - Every transient stops on a count of osc periods from a bench-side edge counter, with a time
+       cap of 5 s (ring) and 50 s (whole). A run with fewer than 50 periods reads 0.
+     - The ring and whole benches at every corner, and the pytest case of a ring cut at 49.5
+       periods.
+   * - R4
+     - The pump switches see VIN on their gates, not twice VIN, so switches sized for 0.4 V carry
+       far too little at ss_cold.
+     - medium
+     - The switches are sized at ss_cold for |Vgs| = VIN, with a top-plate parasitic of about
+       0.15 of Cf.
+     - whole_vout_300_every_corner. The model bench that would print V-infinity and Rout at each
+       corner is not built yet.
+   * - R5
+     - The input-charge budget did not add up once the buffer's own gate charge was counted.
+     - high
+     - Cf is kept between 0.2 and 0.3 pF and the whole bench prints the charge of ring_core and of
+       the pump apart. The lvt devices need a wide N, so the ring alone spends far more than the
+       plan's 8 pC (see the design notes).
+     - input_charge_typical, with q_ring_pc and q_pump_pc printed by the whole bench.
+   * - R6
+     - A low_peak_v window that ends at vth_rise reads PG's own edge, so a perfect detector fails.
+     - medium
+     - The window ends 10 mV below vth_rise.
+     - pg_low_below_threshold, and the pytest case of an ideal PG step that must read 0 V.
+   * - R7
+     - A stiff source in the pg bench hides chattering, and a fast triangle lets delay read as
+       hysteresis.
+     - high
+     - The pg bench feeds VOUT through the pump's Rout at each corner, at two rates ten times
+       apart, and the whole bench counts PG edges.
+     - pg rows at every corner, the row pg_rate_agreement, and pg_rise_edges and pg_fall_edges
+       printed by the whole bench.
+   * - R8
+     - A model with no load on VOUT reads far too high at tt and ss_cold.
+     - high
+     - The model is to carry the detector's supply current and a leakage shunt, both fitted at
+       the same corner.
+     - Nothing yet, because the model is not built. It is listed as open in signoff/pending.
+   * - R9
+     - The CI time budget left out the mismatch samples and the fault reruns.
+     - medium
+     - Transients stop on a period count and use a step sized from a coarse first pass.
+     - The README records the wall time of each CI run.
+   * - C1
+     - Rout at ss_cold follows N times T over twice Cf. With the ring's real period it is about
+       10 Gohm, not 1 Gohm, so a detector designed to 15 pA would pull VOUT down by a tenth of a
+       volt and its bench would hide it.
+     - high
+     - The ss_cold period at 200 mV was simulated first (about 1.2 ms). The pg bench takes Rout
+       from the temperature, 10 Gohm at ss_cold, 0.45 Gohm at tt and 0.04 Gohm at ff_hot, and the
+       detector stays below 0.05 pA at ss_cold.
+     - pg rows at every corner through that resistance, and pg_supply_current.
+   * - C2
+     - Detector delay counts as hysteresis on a fast ramp, so a detector with no static
+       hysteresis could pass the 20 mV row.
+     - medium
+     - The thresholds and hyst_mv come from the slower ramp, and the two rates must agree.
+     - The row pg_rate_agreement (at most 2 mV) at every corner.

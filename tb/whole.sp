@@ -1,0 +1,49 @@
+* lake-ember whole cold starter from the generator
+* VIN ramps through the generator's 5 ohm. The run stops 303 periods after the ramp, or at the cap.
+
+vgen gen 0 pwl(0 0 50u {vdd})
+rgen gen vin 5
+vref vref 0 {vdd}
+xdut vin vout pg osc 0 lake_ember
+xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* start-up kick
+* The transient has no device noise, so 2.5 fC (about 1% of VIN on osc) is injected
+* at the end of the ramp to move the ring off its metastable point.
+ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+
+* period counter, observes osc only
+* Each full swing of osc across VIN/2 adds one unit to v(edges), so a period adds two.
+bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+cedge edges 0 1
+redge edges 0 1e12
+
+.control
+set num_threads=1
+
+* coarse pass, only to size the time step
+stop when v(edges) > 12
+tran 1u 50 0 5m
+let dtmax = (time[length(time) - 1] - 50u)/6/200
+if dtmax > 5m
+  let dtmax = 5m
+end
+set step_max = $&dtmax
+delete all
+destroy all
+reset
+save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
+
+* counted pass, about 200 points a period
+stop when v(edges) > 606
+tran 1u 50 0 $step_max
+let osc = v(osc)
+let vref = v(vref)
+let vout = v(vout)
+let pg = v(pg)
+let igen = -i(vgen)
+let iring = @r.xdut.rwring[i]
+let ipump = @r.xdut.rwpump[i]
+write whole.raw osc vref vout pg igen iring ipump
+.endc
+.end
