@@ -1,6 +1,5 @@
 * lake_ember: cold starter top level
 .include ring_core.spice
-.include pump_stage.spice
 .include pump.spice
 .include pg.spice
 .subckt lake_ember vin vout pg osc vss

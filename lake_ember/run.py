@@ -42,15 +42,14 @@ def bare_ring(deck):
     return swapped
 
 
-def write_deck(bench, folder, process, temp, vin, top, bare=False):
-    deck = (ROOT / "tb" / f"{bench}.sp").read_text().splitlines()
+def write_deck(bench, folder, process, temp, vin, bare=False):
+    deck = (ROOT / "tb" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     if bare:
         deck = bare_ring(deck)
     header = [
         f".lib {kit_library()} {process}",
         f".temp {temp}",
         f".param vdd={vin}",
-        f".include {ROOT / 'ip' / top}",
     ]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -62,7 +61,7 @@ def simulate(bench, process, temp, vin, bare=False):
     if process not in PROCESSES:
         raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
     folder = ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V"
-    write_deck(bench, folder, process, temp, vin, "ring_core.spice" if bare else "lake_ember.spice", bare)
+    write_deck(bench, folder, process, temp, vin, bare)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -1,0 +1,38 @@
+* pump_stage: cross-coupled complementary charge pump stage
+.subckt pump_stage in out clk clkb vss
+
+* flying capacitors, 0.30 pF each
+xca flya clk sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcb flyb clkb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* bottom plates to substrate
+* The MIM model has no plate-to-substrate part. The metal3 plate (12.4 um square with its
+* enclosure) at 12.37 aF/um^2 and 40.99 aF/um of fringe gives 3.9 fF on each clock.
+cbottoma clk vss 3.9f
+cbottomb clkb vss 3.9f
+
+* input switches, p-well in deep n-well, body at in
+* nfet_01v8_lvt is the weaker switch at tt and ff_hot
+xna flya flyb in in sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnb flyb flya in in sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output switches, n-well at out
+* L 0.7 trades Vsg = 0 leakage at ff_hot against drive at ss_cold
+xpa flya flyb out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb flyb flya out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* well junctions
+* p-well about 11.5 x 4.5 um, deep n-well with its n-well ring about 15 x 9 um
+* The kit's rs divided by an area in um^2 leaves about 1e-11 ohm, and ngspice then loses the
+* anode current to rounding whenever the anode is off ground. We enter the p-well floor
+* (52 um^2) as 53 um of extra sidewall, since cj/cjsw is 1.02 um^-1, which keeps the
+* capacitance and puts rs near 1 ohm. The substrate diode keeps its real area because its
+* anode is vss.
+xdwell in out sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=85
+xdsub vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=135 perim=48
+
+* estimated top-plate wiring
+cwa flya vss 1.5f
+cwb flyb vss 1.5f
+
+.ends pump_stage
