@@ -101,11 +101,13 @@ def measure_ring(plot):
     """Figures of the ring bench.
 
     swing_ratio and sustain_ratio use periods 31 to 50 and read 0, like
-    period_us, when fewer than 50 periods follow the ramp.
+    period_us, when fewer than 50 periods follow the ramp. osc_end_ratio, the
+    last sample of osc over VIN, shows where a ring that never started sits,
+    which is what a mismatch sample changes.
     """
     time, osc, vin, crossings = ring_crossings(plot)
     periods = max(len(crossings) - 1, 0)
-    figures = {"periods": periods}
+    figures = {"periods": periods, "osc_end_ratio": float(osc[-1]) / vin}
     notes = []
 
     if periods < RING_PERIODS:

@@ -85,6 +85,15 @@ def test_ring_cut_at_49p5_periods_reads_zero():
     assert ring["sustain_ratio"] == 0
 
 
+def test_ring_end_level_is_the_last_sample():
+    plot = read_raw(CASES / "ring_cut_49p5.raw")
+    osc = plot.vector("osc")
+    vin = plot.vector("vref")[-1]
+    ring = figures("ring", "ring_cut_49p5.raw")
+    assert ring["osc_end_ratio"] == pytest.approx(osc[-1] / vin, rel=1e-9)
+    assert ring["osc_end_ratio"] != pytest.approx(osc[0] / vin, abs=1e-3)
+
+
 def test_ring_cut_at_50p5_periods_is_measured():
     ring = figures("ring", "ring_cut_50p5.raw")
     assert ring["periods"] == 50

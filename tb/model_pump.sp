@@ -1,0 +1,55 @@
+* lake-ember model fit: pump charging an ideal 10 pF from ring_core's clocks
+* The store is ideal so that the fit knows its value exactly at every cap corner.
+
+.param vsupply={vdd}
+vgen gen 0 pwl(0 0 50u {vsupply})
+rgen gen vsupply 5
+vref vref 0 {vsupply}
+vring vsupply vin_ring 0
+vpump vsupply vin_pump 0
+xcore vin_ring osc clk clkb 0 ring_core
+xpump vin_pump clk clkb vout 0 pump
+cstore vout 0 10p
+
+* wire loads of the top level
+cwosc osc 0 5f
+cwclk clk 0 20f
+cwclkb clkb 0 20f
+cwvout vout 0 15f
+
+* start-up kick, as in the whole bench
+ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+
+* period counter, observes osc only
+bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+cedge edges 0 1
+redge edges 0 1e12
+
+.control
+set num_threads=1
+
+* coarse pass, only to size the time step
+stop when v(edges) > 12
+tran 1u 50 0 5m
+let dtmax = (time[length(time) - 1] - 50u)/6/200
+if dtmax > 5m
+  let dtmax = 5m
+end
+set step_max = $&dtmax
+delete all
+destroy all
+reset
+save v(osc) v(vref) v(vout) i(vring) i(vpump)
+
+* counted pass, 303 periods at about 200 points a period
+stop when v(edges) > 606
+tran 1u 50 0 $step_max
+let osc = v(osc)
+let vref = v(vref)
+let vout = v(vout)
+let iring = i(vring)
+let ipump = i(vpump)
+settype notype iring ipump
+write model_pump.raw osc vref vout iring ipump
+.endc
+.end

@@ -1,0 +1,50 @@
+* lake-ember model fit: ring_core frequency and supply current at one input
+* The pump hangs on clk and clkb as their load, with its output on its own node capacitance.
+
+.param vsupply={vdd}
+vsupply vsupply 0 pwl(0 0 50u {vsupply})
+vref vref 0 {vsupply}
+vmeter vsupply vin_ring 0
+xcore vin_ring osc clk clkb 0 ring_core
+xpump vsupply clk clkb vout 0 pump
+
+* wire loads of the top level
+cwosc osc 0 5f
+cwclk clk 0 20f
+cwclkb clkb 0 20f
+cwvout vout 0 15f
+
+* start-up kick, as in the ring bench
+ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+
+* period counter, observes osc only
+bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+cedge edges 0 1
+redge edges 0 1e12
+
+.control
+set num_threads=1
+
+* coarse pass, only to size the time step
+stop when v(edges) > 12
+tran 1u 5 0 5m
+let dtmax = (time[length(time) - 1] - 50u)/6/200
+if dtmax > 5m
+  let dtmax = 5m
+end
+set step_max = $&dtmax
+delete all
+destroy all
+reset
+save v(osc) v(vref) i(vmeter)
+
+* counted pass, 52 periods at about 200 points a period
+stop when v(edges) > 104
+tran 1u 5 0 $step_max
+let osc = v(osc)
+let vref = v(vref)
+let iring = i(vmeter)
+settype notype iring
+write model_ring.raw osc vref iring
+.endc
+.end
