@@ -1,0 +1,93 @@
+# lake-ember
+
+lake-ember is a cold-start IP on SKY130 (sky130A) for a wearable patch chip that runs on a
+body-heat thermoelectric generator. A five-stage Schmitt-trigger ring runs from the generator's
+own 120 to 300 mV, a buffer turns one ring node into two complementary phases, and a four-stage
+cross-coupled complementary charge pump lifts a 10 pF store to about four times the input. A
+self-powered detector raises PG once the store passes about 0.5 V, where the main boost converter
+can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
+
+```
+ TEG --5 ohm-- VIN --+--------------------------------+
+                     |                                |
+               +-----+------+   osc   +--------+  clk, clkb  +---------------+  VOUT  +------+
+               | ring, 5 ST | ------> | buffer | ----------> | pump, 4 CCCP  | --+--> |  pg  | --> PG
+               +------------+         +--------+             +---------------+   |    +------+
+               \_______ ring_core ________________/                              10 pF store
+```
+
+## Results
+
+Schematic ngspice runs on sky130A with junction areas and estimated wire loads. Each figure is
+from the `signoff run signoff/lake_ember.toml` run of the commit that last changed this table,
+except where the run column names a `make` target. The limits are the specification's.
+
+| figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source | run |
+|---|---|---|---|---|---|---|
+| ring swing over VIN at 120 mV | at least 0.8 | 0.851 | 0.997 | 0 (no start) | schematic | signoff run |
+| ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 0 (no start) | schematic | signoff run |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | 7 of 20 pass | see report | 0 of 20 | schematic | signoff run |
+| VOUT after 300 periods from 200 mV | at least 0.60 V (0.75 V at tt) | 0.769 V | met | 0 V | schematic | signoff run |
+| input charge over that bench | at most 180 pC (tt) | 304.8 pC | | | schematic | signoff run |
+| PG rising threshold | 0.42 to 0.58 V | 0.496 V | 0.490 V | 0.504 V | schematic | signoff run |
+| PG hysteresis | at least 20 mV | 37.3 mV | 33.9 mV | 43.8 mV | schematic | signoff run |
+| PG low below threshold | at most 0.1 V | 0.5 mV | 0.4 mV | 2.2 mV | schematic | signoff run |
+| ring period at 200 mV | | 71.1 us | 1.50 ms | | schematic | `make sim` |
+| bare ring start-up input | | 115 mV | 80 mV | 266 mV | schematic | `make vmin-bare` |
+| model against transistors | at most 40 mV | | | | model | not built yet |
+
+The rows that are not met yet, and the parts not built yet, are listed with their figures in
+`signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
+and the attempts made.
+
+## Using it
+
+Two commands set up and run everything on a fresh machine with the tools below:
+
+```
+make sim          # whole circuit at tt, 27 C, 200 mV: ring period, swing, VOUT after 300 periods
+make test         # the measurements' tests (pytest)
+```
+
+`make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
+`make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
+eight steps from 30 to 300 mV, and `make vmin-bare` does the same for the ring alone. A ring has
+started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98.
+
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+matplotlib and pytest, and `signoff`, the project's sign-off tool. `signoff run
+signoff/lake_ember.toml` runs every bench at every corner and mismatch sample and holds each
+figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+## Blocks
+
+| cell | file | ports | job |
+|---|---|---|---|
+| st_stage | ip/st_stage.spice | in out vin vss | six-transistor Schmitt trigger, lvt at L 0.35 um |
+| ring | ip/ring.spice | osc vin vss | five stages, osc brought out |
+| buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains aligned by a weak cross-coupled pair |
+| ring_core | ip/ring_core.spice | vin osc clk clkb vss | ring and buffer |
+| pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM |
+| pump | ip/pump.spice | vin clk clkb vout vss | four stages in series |
+| pg | ip/pg.spice | vout pg vss | power-good detector supplied by VOUT |
+| lake_ember | ip/lake_ember.spice | vin vout pg osc vss | top level with estimated wire loads |
+
+## Benches
+
+| bench | deck | what it does |
+|---|---|---|
+| ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 5 s) |
+| whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge and the PG edges |
+| pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
+| pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
+
+Every transient stops on a count of osc periods from a bench-side edge counter. A coarse first
+pass sizes the time step to about 200 points a period. The measurements are Python
+(`lake_ember/measure.py`), reading the raw file that each deck writes.
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
+and prints `signoff/pending`. Recorded wall time on 8 cores: about 2 minutes for the sign-off
+run of the configuration `signoff/lake_ember.toml`.
