@@ -1,6 +1,10 @@
 * lake-ember ring start-up
 * VIN ramps through the generator's 5 ohm. The run stops 52 periods after the ramp, or at the cap.
 
+* The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
+* well below the default 1 pS and 1 pA.
+.option gmin=1e-16 abstol=1e-17
+
 vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5
 vref vref 0 {vdd}

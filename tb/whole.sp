@@ -1,6 +1,10 @@
 * lake-ember whole cold starter from the generator
 * VIN ramps through the generator's 5 ohm. The run stops 303 periods after the ramp, or at the cap.
 
+* VOUT sits behind gigaohms at ss_cold, where the default gmin of 1 pS on each junction would
+* load it by picoamperes, as much as the detector itself.
+.option gmin=1e-16 abstol=1e-17
+
 vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5
 vref vref 0 {vdd}
