@@ -86,7 +86,8 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
      - The ss_cold period at 200 mV was simulated first (about 1.2 ms). The pg bench takes Rout
        from the temperature, 10 Gohm at ss_cold, 0.45 Gohm at tt and 0.04 Gohm at ff_hot, and the
        detector stays below 0.05 pA at ss_cold.
-     - pg rows at every corner through that resistance, and pg_supply_current.
+     - pg rows at every corner through that resistance, with pg_load_drop (at most 50 mV) and
+       pg_step_drop (at most 5 mV) read across it: 1.4 and 0.10 mV at ss_cold.
    * - C2
      - Detector delay counts as hysteresis on a fast ramp, so a detector with no static
        hysteresis could pass the 20 mV row.

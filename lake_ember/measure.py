@@ -287,6 +287,13 @@ def measure_pg(slow_plot, fast_plot):
     after = window_mean(slow.time[up], ipg[up], trip, trip + span)
     before = window_mean(slow.time[up], ipg[up], trip - span, trip)
     figures["ipg_step_pa"] = (after - before) * 1e12
+
+    # drop across the pump's output resistance, read from the source side of it
+    drop = slow_plot.vector("source") - slow.vout
+    figures["load_drop_mv"] = float(drop.max()) * 1000
+    after = window_mean(slow.time[up], drop[up], trip, trip + span)
+    before = window_mean(slow.time[up], drop[up], trip - span, trip)
+    figures["step_drop_mv"] = abs(after - before) * 1000
     return figures, []
 
 

@@ -23,7 +23,7 @@ xload_n pg_b pg 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 
 .control
 set num_threads=1
-save vout pg vmeter#branch
+save source vout pg vmeter#branch
 
 * slow ramp
 * At ss_cold the detector takes up to about a second to switch, so ramps of 1e5 s and
@@ -31,7 +31,7 @@ save vout pg vmeter#branch
 tran 50 2e5 0 50
 let ipg = i(vmeter)
 settype notype ipg
-write pg_slow.raw vout pg ipg
+write pg_slow.raw source vout pg ipg
 
 * fast ramp, ten times the rate
 alterparam ramp=1e4

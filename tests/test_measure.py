@@ -195,6 +195,12 @@ def test_pg_supply_current():
     assert pg["ipg_step_pa"] == pytest.approx(30.8, rel=0.001)
 
 
+def test_pg_drop_across_rout():
+    pg = figures("pg", "pg_slow_a.raw", "pg_fast_a.raw")
+    assert pg["load_drop_mv"] == pytest.approx(90, rel=0.001)
+    assert pg["step_drop_mv"] == pytest.approx(30.8, rel=0.001)
+
+
 @pytest.mark.parametrize("slow, fast", [("pg_never.raw", "pg_fast_a.raw"), ("pg_no_fall.raw", "pg_fast_a.raw"), ("pg_slow_a.raw", "pg_never.raw")])
 def test_pg_without_a_trip_fails(slow, fast):
     result = run_cli("pg", CASES / slow, CASES / fast)

@@ -137,6 +137,8 @@ def pg_chatters(t):
 
 # power-good ramps
 
+PG_SOURCE_OHMS = 1e9
+
 def pg_ramp(rise_mv, fall_mv, rise_time, low_level=lambda mv: 0.0):
     """Triangle VOUT 0 -> 1 V -> 0 with an ideal PG that trips at rise_mv and drops at fall_mv.
 
@@ -145,7 +147,7 @@ def pg_ramp(rise_mv, fall_mv, rise_time, low_level=lambda mv: 0.0):
     threshold sample pg sits at exactly vout/2, so the interpolated threshold
     is the sample.
     ipg is 20 pA + 40 pA/V, plus 30 pA while PG is high, with one -120 pA
-    sample at 0.3 V on the way down.
+    sample at 0.3 V on the way down. The source sits 1 Gohm times ipg above vout.
     """
     grid = sorted(set(range(0, 400, 10)) | set(range(400, 601)) | set(range(615, 1000, 20)) | {1000})
     samples = []
@@ -187,6 +189,7 @@ def pg_ramp(rise_mv, fall_mv, rise_time, low_level=lambda mv: 0.0):
         ("v(vout)", "voltage", np.array(vout)),
         ("v(pg)", "voltage", np.array(pg)),
         ("i(ipg)", "current", np.array(ipg)),
+        ("v(source)", "voltage", np.array(vout) + PG_SOURCE_OHMS * np.array(ipg)),
     ]
 
 
