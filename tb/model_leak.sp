@@ -2,7 +2,7 @@
 * clk low and clkb at VIN is where the buffer leaves them when the ring stops.
 
 * The leakage is femtoamperes at ss_cold, so gmin and abstol are lowered as in the pg bench.
-.option gmin=1e-12
+.option gmin=1e-16 abstol=1e-17
 
 .param vsupply={vdd}
 vsupply vin 0 {vsupply}

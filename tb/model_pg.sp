@@ -1,7 +1,7 @@
 * lake-ember model fit: pg supply current against VOUT on a rising sweep
 
 * Femtoampere currents at ss_cold, so gmin and abstol are lowered as in the pg bench.
-.option gmin=1e-12
+.option gmin=1e-16 abstol=1e-17
 
 vforce vout 0 0
 xpg vout pg 0 pg

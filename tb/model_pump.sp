@@ -1,6 +1,9 @@
 * lake-ember model fit: pump charging an ideal 10 pF from ring_core's clocks
 * The store is ideal so that the fit knows its value exactly at every cap corner.
 
+* VOUT sits behind gigaohms at ss_cold, so gmin and abstol are lowered as in the whole bench
+.option gmin=1e-16 abstol=1e-17
+
 .param vsupply={vdd}
 vgen gen 0 pwl(0 0 50u {vsupply})
 rgen gen vsupply 5
@@ -39,7 +42,7 @@ set step_max = $&dtmax
 delete all
 destroy all
 reset
-save v(osc) v(vref) v(vout) i(vring) i(vpump)
+save v(osc) v(vref) v(vout) v(edges) i(vring) i(vpump)
 
 * counted pass, 303 periods at about 200 points a period
 stop when v(edges) > 606

@@ -1,6 +1,9 @@
 * lake-ember model fit: ring_core frequency and supply current at one input
 * The pump hangs on clk and clkb as their load, with its output on its own node capacitance.
 
+* same gmin and abstol as the whole bench
+.option gmin=1e-16 abstol=1e-17
+
 .param vsupply={vdd}
 vsupply vsupply 0 pwl(0 0 50u {vsupply})
 vref vref 0 {vsupply}
@@ -36,7 +39,7 @@ set step_max = $&dtmax
 delete all
 destroy all
 reset
-save v(osc) v(vref) i(vmeter)
+save v(osc) v(vref) v(edges) i(vmeter)
 
 * counted pass, 52 periods at about 200 points a period
 stop when v(edges) > 104
