@@ -46,9 +46,14 @@ to only 0.88 of VIN on clk at tt, and VOUT reached 0.706 V after 300 periods. Fi
 96 um, with 8, 24 and 24 um ahead of them, give 0.769 V with the first ring stage and 0.777 V
 with the present one.
 
-**The buffer stops at ff_hot.** At ff and 70 C the buffer's lvt inverters cannot pull clk and clkb
-low against the P, and VOUT stays at 0.22 V after 300 periods although the ring runs. Chains with
-N up to 128 um reached only 0.81 and 0.51 of VIN on a 0.9 pF load. This row stays open.
+**The buffer stopped at ff_hot.** At ff and 70 C the buffer's lvt inverters could not pull clk and
+clkb low against their P, and VOUT stayed at 0.22 V after 300 periods although the ring ran. The
+cross-coupled pair, meant to be weak, was the worst part, since its own P held both of its nodes
+high. With every P at 0.42 um and each N about 100 times wider (48, 96 and 192 um in the clk
+chain, 96 and 192 um in the clkb chain, 32 um in the pair), VOUT reaches 0.667 V at ff_hot,
+0.836 V at tt and 0.799 V at ss_cold. Narrower first stages (16 to 32 um) reached only 0.12 to
+0.57 V at ff_hot. The wider first stages load osc, and 2 of the 20 tt mismatch samples at 120 mV
+now swing just under 0.8 of VIN (least 0.768).
 
 **Input charge far over 180 pC (open).** At tt the ring and buffer draw far more than the plan's 8
 and 45 pC, because the N devices must be 60 to 100 times wider than the P devices and charge
@@ -58,10 +63,12 @@ their gates every period, with crowbar current on the slow edges. Attempts, all 
    over 300 periods before the buffer and pump. N 16 um does not start at 120 mV at tt.
 2. Lighter buffers (first stages 2 to 4 um, finals 48 um): 0.82 instead of 1.06 pC a period,
    but clk and clkb swing only 0.30 to 0.86 of VIN into the pump's load and VOUT falls short.
-3. The buffer sized for VOUT (finals 96 um) with the ring at N 32 um: 304.8 pC (ring_core 296).
-   The mismatch fix above then raised it to 385.0 pC.
+3. The buffer sized for VOUT at tt (finals 96 um) with the ring at N 32 um: 304.8 pC (ring_core
+   296), the best figure seen. The mismatch fix above raised it to 385.0 pC, and the buffer
+   sized for ff_hot to 502.5 pC.
 
-The row stays open at 385.0 pC.
+The row stays open at 502.5 pC. We chose to meet the output row at every corner and the ring's
+mismatch rows at tt and ss_cold rather than spend less charge.
 
 Pump
 ----

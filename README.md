@@ -24,17 +24,24 @@ except where the run column names a `make` target. The limits are the specificat
 
 | figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source | run |
 |---|---|---|---|---|---|---|
-| ring swing over VIN at 120 mV | at least 0.8 | 0.851 | 0.997 | 0 (no start) | schematic | signoff run |
+| ring swing over VIN at 120 mV | at least 0.8 | 0.912 | 1.003 | 0 (no start) | schematic | signoff run |
 | ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 0 (no start) | schematic | signoff run |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | 7 of 20 pass | see report | 0 of 20 | schematic | signoff run |
-| VOUT after 300 periods from 200 mV | at least 0.60 V (0.75 V at tt) | 0.769 V | met | 0 V | schematic | signoff run |
-| input charge over that bench | at most 180 pC (tt) | 304.8 pC | | | schematic | signoff run |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.768, 18 of 20 pass | least 0.918 | 0 of 20 | schematic | signoff run |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | 0 of 20 | schematic | signoff run |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.836 V | 0.799 V | 0.667 V | schematic | signoff run |
+| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.578 V | | | schematic | signoff run |
+| input charge over the 200 mV bench | at most 180 pC | 502.5 pC | | | schematic | signoff run |
 | PG rising threshold | 0.42 to 0.58 V | 0.496 V | 0.490 V | 0.504 V | schematic | signoff run |
 | PG hysteresis | at least 20 mV | 37.3 mV | 33.9 mV | 43.8 mV | schematic | signoff run |
 | PG low below threshold | at most 0.1 V | 0.5 mV | 0.4 mV | 2.2 mV | schematic | signoff run |
-| ring period at 200 mV | | 71.1 us | 1.50 ms | | schematic | `make sim` |
-| bare ring start-up input | | 115 mV | 80 mV | 266 mV | schematic | `make vmin-bare` |
+| PG thresholds, two ramp rates | within 2 mV | 0.30 mV | 0.29 mV | 0.01 mV | schematic | signoff run |
+| detector drop across Rout | at most 50 mV | 0.90 mV | 1.44 mV | 1.85 mV | schematic | signoff run |
+| bare ring start-up input | | 115 mV | 80 mV | 266 mV | schematic, N 32 um stage | `make vmin-bare` |
 | model against transistors | at most 40 mV | | | | model | not built yet |
+
+Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V at ss and 70 C,
+0.713 V at ff and 0 C (both from 200 mV), and 1.258 V at ff and 0 C from 300 mV, inside the
+devices' 1.8 V rating.
 
 The rows that are not met yet, and the parts not built yet, are listed with their figures in
 `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
@@ -89,5 +96,5 @@ pass sizes the time step to about 200 points a period. The measurements are Pyth
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
-and prints `signoff/pending`. Recorded wall time on 8 cores: about 2 minutes for the sign-off
-run of the configuration `signoff/lake_ember.toml`.
+and prints `signoff/pending`. Recorded wall time on 8 cores: 87 s for the whole of `.ci/run`, of which about 60 s is the
+sign-off run of `signoff/lake_ember.toml`.
