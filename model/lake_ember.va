@@ -59,10 +59,11 @@ module lake_ember(vin, vout, phase, vss);
 
         // pump
         // Each stage is a source gain*VIN behind 1/(2*f*cf_eff) and carries the same current.
-        // Its switches limit that current once the stage deficit passes v_sat.
+        // The switches cannot move cf_eff*deficit in half a period once the deficit nears
+        // v_sat, which bends the charging curve well before VOUT approaches v_source.
         v_source = v_in * (1 + stages * gain);
         deficit = (v_source - v_out) / stages;
-        i_out = 2 * frequency * cf_eff * v_sat * tanh(deficit / v_sat);
+        i_out = 2 * frequency * cf_eff * deficit / (1 + abs(deficit) / v_sat);
 
         // loads on VOUT
         turn_on = 1 - exp(-v_out / phi_t);

@@ -7,9 +7,10 @@
 .csparam time_cap={time_cap}
 .csparam step_max={step_max}
 
-vgen gen 0 pwl(0 0 50u {vdd})
+.param vsupply={vdd}
+vgen gen 0 pwl(0 0 50u {vsupply})
 rgen gen vin 5
-vref vref 0 {vdd}
+vref vref 0 {vsupply}
 vmeter vin vin_model 0
 nstarter vin_model vout phase 0 lake_ember_model
 + f_ref={f_ref} v_ref={v_ref} n_ring={n_ring} v_start={v_start} v_soft={v_soft}

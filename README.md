@@ -36,7 +36,8 @@ except where the run column names a `make` target. The limits are the specificat
 | PG low below threshold | at most 0.1 V | 0.5 mV | 0.4 mV | 2.2 mV | schematic | signoff run |
 | PG thresholds, two ramp rates | within 2 mV | 0.30 mV | 0.29 mV | 0.01 mV | schematic | signoff run |
 | detector drop across Rout | at most 50 mV | 0.90 mV | 1.44 mV | 1.85 mV | schematic | signoff run |
-| bare ring start-up input | | 115 mV | 80 mV | 266 mV | schematic, N 32 um stage | `make vmin-bare` |
+| bare ring start-up input | | 98.6 mV | 73.2 mV | 298.9 mV | schematic | `make vmin-bare` |
+| ring start-up input in lake_ember | | 103.8 mV | | | schematic | `make vmin` |
 | model against transistors | at most 40 mV | | | | model | not built yet |
 
 Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V at ss and 70 C,
@@ -96,5 +97,5 @@ pass sizes the time step to about 200 points a period. The measurements are Pyth
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
-and prints `signoff/pending`. Recorded wall time on 8 cores: 87 s for the whole of `.ci/run`, of which about 60 s is the
-sign-off run of `signoff/lake_ember.toml`.
+and prints `signoff/pending`. Recorded wall time on 8 cores: 87 s for the whole of `.ci/run` before the planted faults were
+added, and about 105 s more for their reruns.
