@@ -4,7 +4,7 @@ TEMP ?= 27
 VIN ?= 0.2
 PYTHON ?= python3
 
-.PHONY: sim vmin vmin-bare test signoff clean
+.PHONY: sim vmin vmin-bare test signoff datasheet clean
 
 sim:
 	$(PYTHON) -m lake_ember.run sim --corner $(CORNER) --temp $(TEMP) --vin $(VIN)
@@ -20,6 +20,10 @@ test:
 
 signoff:
 	signoff run signoff/lake_ember.toml
+
+# needs the figures of a finished sign-off run
+datasheet:
+	$(PYTHON) -m lake_ember.datasheet
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
      - high
      - The P/N ratio of every ring stage is set between ss_cold and ff_hot, and the bare ring's
        start-up input was bisected at both corners first. The skew turned out far larger than
-       planned (see the design notes), and the ring does not start at ff_hot below about 0.27 V.
+       planned (see the design notes), and the ring does not start at ff_hot below about 0.30 V.
      - The ring rows with 20 mismatch samples at each corner. ``make vmin-bare`` at ss_cold and
        ff_hot, recorded in the design notes.
    * - R3

@@ -23,6 +23,14 @@ class RunError(Exception):
     pass
 
 
+def raw_files(bench):
+    return ["pg_slow.raw", "pg_fast.raw"] if bench == "pg" else [f"{bench}.raw"]
+
+
+def run_folder(bench, process, temp, vin, bare=False):
+    return ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V"
+
+
 def kit_library():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -60,14 +68,14 @@ def simulate(bench, process, temp, vin, bare=False):
     """Run one bench and return its figures; raises RunError when ngspice or the measurement fails."""
     if process not in PROCESSES:
         raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
-    folder = ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V"
+    folder = run_folder(bench, process, temp, vin, bare)
     write_deck(bench, folder, process, temp, vin, bare)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"ngspice failed, see {folder / 'run.log'}")
     try:
-        figures, notes = measure(bench, [folder / f"{bench}.raw"])
+        figures, notes = measure(bench, [folder / name for name in raw_files(bench)])
     except (RawFileError, MeasureError) as error:
         raise RunError(f"{error} (run in {folder})") from error
     for note in notes:

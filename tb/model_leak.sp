@@ -1,5 +1,5 @@
 * lake-ember model fit: pump leakage to the substrate with its clocks held
-* clk low and clkb at VIN is where the buffer leaves them when the ring stops.
+* The clocks are held with clk low and clkb at VIN, one of the two states a stopped ring leaves.
 
 * The leakage is femtoamperes at ss_cold, so gmin and abstol are lowered as in the pg bench.
 .option gmin=1e-16 abstol=1e-17

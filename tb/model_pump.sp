@@ -8,10 +8,8 @@
 vgen gen 0 pwl(0 0 50u {vsupply})
 rgen gen vsupply 5
 vref vref 0 {vsupply}
-vring vsupply vin_ring 0
-vpump vsupply vin_pump 0
-xcore vin_ring osc clk clkb 0 ring_core
-xpump vin_pump clk clkb vout 0 pump
+xcore vsupply osc clk clkb 0 ring_core
+xpump vsupply clk clkb vout 0 pump
 cstore vout 0 10p
 
 * wire loads of the top level
@@ -42,7 +40,7 @@ set step_max = $&dtmax
 delete all
 destroy all
 reset
-save v(osc) v(vref) v(vout) v(edges) i(vring) i(vpump)
+save v(osc) v(vref) v(vout) v(edges)
 
 * counted pass, 303 periods at about 200 points a period
 stop when v(edges) > 606
@@ -50,9 +48,6 @@ tran 1u 50 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let vout = v(vout)
-let iring = i(vring)
-let ipump = i(vpump)
-settype notype iring ipump
-write model_pump.raw osc vref vout iring ipump
+write model_pump.raw osc vref vout
 .endc
 .end

@@ -14,6 +14,7 @@ rout source vout r={temper < 13.5 ? 10g : (temper < 48.5 ? 0.45g : 0.04g)}
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * detector, metered at its supply pin
+.include $ROOT/ip/pg.spice
 vmeter vout vout_pin 0
 xdut vout_pin pg 0 pg
 
