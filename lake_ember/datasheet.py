@@ -4,6 +4,7 @@ import csv
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,15 +33,14 @@ def read_rows():
     """Sign-off rows with their limits, from the limits file and the project's own rows."""
     rows = {}
     for path in (LIMITS, OWN_ROWS):
-        for block in path.read_text().split("[[spec]]")[1:]:
-            fields = dict(re.findall(r'^(\w+) = (.+)$', block, flags=re.M))
-            name = fields["name"].strip('"')
-            rows[name] = {
-                "min": fields.get("min"),
-                "max": fields.get("max"),
-                "unit": fields.get("unit", '""').strip('"'),
-                "stretch": fields.get("stretch") == "true",
-            }
+        with path.open("rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                rows[spec["name"]] = {
+                    "min": spec.get("min"),
+                    "max": spec.get("max"),
+                    "unit": spec.get("unit", ""),
+                    "stretch": spec.get("stretch", False),
+                }
     return rows
 
 
@@ -171,7 +171,7 @@ def plot_figures():
         axes.plot(vout[peak:], plot.vector("pg")[peak:], linestyle="--", color=line.get_color())
     axes.set_xlabel("VOUT (V)")
     axes.set_ylabel("PG (V)")
-    axes.set_title("PG on a slow triangle through Rout, schematic")
+    axes.set_title("PG on a slow triangle through Rout (dashed: falling), schematic")
     axes.set_xlim(0.3, 0.7)
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)

@@ -44,7 +44,9 @@ Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V
 0.713 V at ff and 0 C (both from 200 mV), and 1.258 V at ff and 0 C from 300 mV, inside the
 devices' 1.8 V rating.
 
-The rows that are not met yet, and the parts not built yet, are listed with their figures in
+The datasheet (`doc/datasheet.md`, written by `make datasheet` after a sign-off run) holds the
+full table, the charging curves and the detector's transfer. The rows that are not met yet, and
+the parts not built yet, are listed with their figures in
 `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
 and the attempts made.
 
