@@ -143,6 +143,17 @@ def plot_figures():
 
     PLOTS.mkdir(parents=True, exist_ok=True)
 
+    def finish(figure, axes, xlabel, ylabel, title, xlim, corner, name):
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.set_title(title)
+        axes.set_xlim(*xlim)
+        axes.legend(loc=corner)
+        axes.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(PLOTS / name)
+        plt.close(figure)
+
     # VOUT against ring periods
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, temp, label in CORNERS:
@@ -151,15 +162,8 @@ def plot_figures():
         axes.plot(periods[keep], vout[keep], label=label)
     axes.axhline(0.60, color="grey", linestyle=":", linewidth=1)
     axes.axhline(0.75, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("ring periods after the ramp")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("VOUT from 200 mV into 10 pF, schematic")
-    axes.set_xlim(0, 300)
-    axes.legend(loc="lower right")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "vout_charging.png")
-    plt.close(figure)
+    finish(figure, axes, "ring periods after the ramp", "VOUT (V)", "VOUT from 200 mV into 10 pF, schematic",
+           (0, 300), "lower right", "vout_charging.png")
 
     # PG against VOUT
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -169,15 +173,8 @@ def plot_figures():
         peak = int(np.argmax(vout))
         line = axes.plot(vout[:peak + 1], plot.vector("pg")[:peak + 1], label=f"{label}, rising")[0]
         axes.plot(vout[peak:], plot.vector("pg")[peak:], linestyle="--", color=line.get_color())
-    axes.set_xlabel("VOUT (V)")
-    axes.set_ylabel("PG (V)")
-    axes.set_title("PG on a slow triangle through Rout (dashed: falling), schematic")
-    axes.set_xlim(0.3, 0.7)
-    axes.legend(loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "pg_transfer.png")
-    plt.close(figure)
+    finish(figure, axes, "VOUT (V)", "PG (V)", "PG on a slow triangle through Rout (dashed: falling), schematic",
+           (0.3, 0.7), "upper left", "pg_transfer.png")
 
 
 def run_corners():

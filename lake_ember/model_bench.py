@@ -28,8 +28,8 @@ STARTUP_FLOOR = 0.05
 STARTUP_STEPS = 4
 CURRENT_PERIODS = (30, 50)
 
-# pump run: tb/model_pump.sp charges an ideal 10 pF
-PUMP_STORE = 10e-12
+# tb/model_store.sp ramps the store at 1 V/ms
+STORE_RAMP = 1e3
 
 # model runs
 STORE_SIDE = 70.7
@@ -201,6 +201,16 @@ def pg_run(setup):
     return plot.vector("vout"), plot.vector("pg"), plot.vector("ipg")
 
 
+def store_capacitance(setup):
+    """The store and its wire, as the pump and model decks hold them at this corner."""
+    plot = simulate(write_deck(setup, "model_store", "store"), "model_store.raw")
+    time = plot.vector("time")
+    capacitance = window_mean(time, plot.vector("istore"), 0.1 * time[-1], time[-1]) / STORE_RAMP
+    if not 1e-12 < capacitance < 1e-10:
+        raise BenchError(f"the store reads {capacitance:.4g} F, far from 10 pF")
+    return capacitance
+
+
 def pump_run(setup, vsupply):
     """VOUT at the first 301 rising crossings of osc after the ramp, and the mean period."""
     plot = simulate(write_deck(setup, "model_pump", "pump", vsupply=vsupply), "model_pump.raw")
@@ -236,11 +246,12 @@ def fit_model(setup, log):
     g_shunt, i_shunt = fit.fit_shunt(*leak_run(setup, v_ref), phi_t)
     pg = fit.fit_pg(*pg_run(setup), phi_t)
 
+    store = store_capacitance(setup)
     periods, vout, v_pump, period = pump_run(setup, v_ref)
     shunt = fit.shunt_current(g_shunt, i_shunt, phi_t)
-    pump = fit.fit_charging(periods, vout, v_pump, PUMP_STORE, period, shunt)
-    log(f"pump at {v_pump:.4f} V, period {period * 1e6:.6g} us: rms {pump['rms'] * 1e3:.2f} mV, "
-        f"worst {pump['worst'] * 1e3:.2f} mV")
+    pump = fit.fit_charging(periods, vout, v_pump, store, period, shunt)
+    log(f"store {store * 1e12:.4f} pF; pump at {v_pump:.4f} V, period {period * 1e6:.6g} us: "
+        f"rms {pump['rms'] * 1e3:.2f} mV, worst {pump['worst'] * 1e3:.2f} mV")
 
     params = {
         "f_ref": f_ref, "v_ref": v_ref, "n_ring": n_ring, "v_start": v_start, "v_soft": v_soft,

@@ -1,5 +1,5 @@
-* lake-ember model fit: pump charging an ideal 10 pF from ring_core's clocks
-* The store is ideal so that the fit knows its value exactly at every cap corner.
+* lake-ember model fit: pump charging the store from ring_core's clocks
+* The store is the whole bench's own MIM capacitor, measured at this corner by tb/model_store.sp.
 
 * VOUT sits behind gigaohms at ss_cold, so gmin and abstol are lowered as in the whole bench
 .option gmin=1e-16 abstol=1e-17
@@ -10,7 +10,7 @@ rgen gen vsupply 5
 vref vref 0 {vsupply}
 xcore vsupply osc clk clkb 0 ring_core
 xpump vsupply clk clkb vout 0 pump
-cstore vout 0 10p
+xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * wire loads of the top level
 cwosc osc 0 5f

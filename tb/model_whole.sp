@@ -21,6 +21,7 @@ nstarter vin_model vout phase 0 lake_ember_model
 + i_pg_low={i_pg_low} g_pg_low={g_pg_low} i_pg_high={i_pg_high} g_pg_high={g_pg_high}
 .model lake_ember_model lake_ember
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w={store_side} l={store_side}
+cwvout vout 0 15f
 
 * same gmin and abstol as the whole bench
 .option gmin=1e-16 abstol=1e-17
