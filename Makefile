@@ -4,7 +4,7 @@ TEMP ?= 27
 VIN ?= 0.2
 PYTHON ?= python3
 
-.PHONY: sim vmin vmin-bare test signoff datasheet clean
+.PHONY: sim vmin vmin-bare model test signoff datasheet clean
 
 sim:
 	$(PYTHON) -m lake_ember.run sim --corner $(CORNER) --temp $(TEMP) --vin $(VIN)
@@ -14,6 +14,10 @@ vmin:
 
 vmin-bare:
 	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP) --bare
+
+# input sweep and a 1 nF store on the model, fitted at tt
+model:
+	$(PYTHON) -m lake_ember.model_bench --sweep
 
 test:
 	$(PYTHON) -m pytest -q tests

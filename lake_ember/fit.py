@@ -10,7 +10,7 @@ STAGES = 4
 # the charging fit must follow the pump's curve this closely
 CHARGE_RMS_LIMIT = 5e-3
 
-# 1/v_sat below this reads as no saturation
+# 1/v_sat below this reads as switches that never limit the pump
 SATURATION_FLOOR = 1e-3
 V_SAT_NONE = 1e3
 
@@ -201,7 +201,7 @@ def fit_shunt(vout, current, phi_t):
     vout, current = samples("pump leakage", vout, current, minimum=3)
     order = np.argsort(vout)
     vout, current = vout[order], current[order]
-    if vout[0] > 1e-6 or vout[0] < -1e-6:
+    if abs(vout[0]) > 1e-6:
         raise FitError(f"pump leakage: the sweep starts at {vout[0]:g} V, not at 0 V")
     rise = current - current[0]
     columns = np.column_stack([vout, 1 - np.exp(-vout / phi_t)])
