@@ -108,6 +108,22 @@ of a bank of NMOS units, which move together with process and temperature.
 **Leakage does not scale with L.** nfet_01v8 at L 1 um leaks less than at L 4 um. The leak bank
 repeats identical W 1, L 4 um units, and their count (11) sets the trip.
 
+Model
+-----
+
+**Ideal clocks overstate the pump.** A pump fitted from clean bench clocks read 100 to 150 mV above
+the whole circuit, because the real buffer's edges and swing cost output. The pump is now
+fitted from a run in which ring_core drives it.
+
+**A single exponential misses the charging curve.** The pump's current levels off well before
+VOUT nears V-infinity, and one time constant was 13 mV off at period 300. Each stage's current
+now saturates as deficit/(1 + |deficit|/v_sat), fitted first on the rate of rise against VOUT
+and then on the curve itself.
+
+**The store is not 10 pF.** With the pump fitted into an ideal 10 pF, ff_hot read 12 mV off,
+because the MIM store is 8.9 pF at the low-cap corner. The model bench measures the store at its
+corner and fits into it.
+
 Benches
 -------
 

@@ -45,8 +45,8 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
      - medium
      - The switches are sized at ss_cold for |Vgs| = VIN, with a top-plate parasitic of about
        0.15 of Cf.
-     - whole_vout_300_every_corner. The model bench that would print V-infinity and Rout at each
-       corner is not built yet.
+     - whole_vout_300_every_corner, and the model bench, which prints the pump's V-infinity and
+       Rout at each corner (0.90 V and 0.58 Gohm at tt).
    * - R5
      - The input-charge budget did not add up once the buffer's own gate charge was counted.
      - high
@@ -72,7 +72,8 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
      - high
      - The model is to carry the detector's supply current and a leakage shunt, both fitted at
        the same corner.
-     - Nothing yet, because the model is not built. It is listed as open in signoff/pending.
+     - model_agreement at every corner. The fitted loads matter most at ff_hot, where the pump's
+       leakage reaches 12 pA.
    * - R9
      - The CI time budget left out the mismatch samples and the fault reruns.
      - medium

@@ -38,7 +38,7 @@ except where the run column names a `make` target. The limits are the specificat
 | detector drop across Rout | at most 50 mV | 0.90 mV | 1.44 mV | 1.85 mV | schematic | signoff run |
 | bare ring start-up input | | 98.6 mV | 73.2 mV | 298.9 mV | schematic | `make vmin-bare` |
 | ring start-up input in lake_ember | | 103.8 mV | | | schematic | `make vmin` |
-| model against transistors | at most 40 mV | | | | model | not built yet |
+| model against transistors, VOUT after 300 periods | at most 40 mV | 4.6 mV | 2.4 mV | 4.5 mV | model and schematic | signoff run |
 
 Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V at ss and 70 C,
 0.713 V at ff and 0 C (both from 200 mV), and 1.258 V at ff and 0 C from 300 mV, inside the
@@ -50,6 +50,16 @@ the parts not built yet, are listed with their figures in
 `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
 and the attempts made.
 
+The model, fitted at tt, carries the input sweep (`make model`):
+
+| VIN | VOUT after 300 periods | time to charge 1 nF to 0.6 V |
+|---|---|---|
+| 0.12 V | 0.518 V | not within the 1000 s cap |
+| 0.14 V | 0.601 V | 7.63 s |
+| 0.16 V | 0.683 V | 3.55 s |
+| 0.20 V | 0.841 V | 1.24 s |
+| 0.30 V | 1.193 V | 0.138 s |
+
 ## Using it
 
 Two commands set up and run everything on a fresh machine with the tools below:
@@ -60,11 +70,12 @@ make test         # the measurements' tests (pytest)
 ```
 
 `make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
-`make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
+`make model` runs the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) fitted at tt
+over inputs from 0.12 to 0.30 V and into a 1 nF store. `make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
 eight steps from 30 to 300 mV, and `make vmin-bare` does the same for the ring alone. A ring has
 started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98.
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+The project needs ngspice, OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
 matplotlib and pytest, and `signoff`, the project's sign-off tool. `signoff run
 signoff/lake_ember.toml` runs every bench at every corner and mismatch sample and holds each
 figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -91,6 +102,7 @@ that everything that failed is on the pending list.
 | whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge and the PG edges |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
+| model | lake_ember/model_bench.py | block runs at the corner (tb/model_*.sp), the fit, the model's 300-period run and the transistors' |
 
 Every transient stops on a count of osc periods from a bench-side edge counter. A coarse first
 pass sizes the time step to about 200 points a period. The measurements are Python
