@@ -38,7 +38,7 @@ except where the run column names a `make` target. The limits are the specificat
 | detector drop across Rout | at most 50 mV | 0.90 mV | 1.44 mV | 1.85 mV | schematic | signoff run |
 | bare ring start-up input | | 98.6 mV | 73.2 mV | 298.9 mV | schematic | `make vmin-bare` |
 | ring start-up input in lake_ember | | 103.8 mV | | | schematic | `make vmin` |
-| model against transistors, VOUT after 300 periods | at most 40 mV | 4.6 mV | 2.4 mV | 4.5 mV | model and schematic | signoff run |
+| model against transistors, VOUT after 300 periods | at most 40 mV | 4.9 mV | 2.3 mV | 4.5 mV | model and schematic | signoff run |
 
 Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V at ss and 70 C,
 0.713 V at ff and 0 C (both from 200 mV), and 1.258 V at ff and 0 C from 300 mV, inside the
@@ -111,5 +111,5 @@ pass sizes the time step to about 200 points a period. The measurements are Pyth
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
-and prints `signoff/pending`. Recorded wall time on 8 cores: 87 s for the whole of `.ci/run` before the planted faults were
-added, and about 105 s more for their reruns.
+and prints `signoff/pending`. Recorded wall time on 8 cores: 246 s for the whole of `.ci/run` (sign-off rows 98 s, the reruns
+of the three planted faults 121 s), from a clean clone with an empty HOME.

@@ -19,8 +19,9 @@ store raises PG near 0.5 V. Every figure here is untrimmed.
 
 ## Results against the specification
 
-Schematic transistor runs from `signoff run signoff/lake_ember.toml` at commit 08df1b1.
-No layout is drawn yet, so no figure is extracted, and the model is not built yet.
+Schematic transistor runs from `signoff run signoff/lake_ember.toml` at commit 9f9d515.
+No layout is drawn yet, so no figure is extracted. The model_agreement row compares the
+Verilog-A model, fitted at each corner, with the schematic transistors.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -34,7 +35,7 @@ No layout is drawn yet, so no figure is extracted, and the model is not built ye
 | pg_threshold_rising | at least 0.42 and at most 0.58 V | 0.4904 | ss_cold | schematic | met |
 | pg_hysteresis | at least 20 mV | 33.87 | ss_cold | schematic | met |
 | pg_low_below_threshold | at most 0.1 V | 0.00215 | ff_hot | schematic | met |
-| model_agreement | at most 40 mV | not measured | | | open |
+| model_agreement | at most 40 mV | 4.865 | tt vdd=0.2 | schematic | met |
 | ring_swing_80mv_stretch | at least 0.8 | 0 | tt vdd=0.08 | schematic | missed (stretch) |
 | ring_sustained_80mv_stretch | at least 0.98 | 0 | tt vdd=0.08 | schematic | missed (stretch) |
 | whole_vout_300_150mv_stretch | at least 0.6 V | 0.5777 | tt vdd=0.15 | schematic | missed (stretch) |
@@ -50,12 +51,11 @@ No layout is drawn yet, so no figure is extracted, and the model is not built ye
 - ring_swing_120mv_mismatch: 0.7682 at tt vdd=0.12 sample 12, 22 of 60 runs outside
 - ring_sustained_120mv_mismatch: 0 at ff_hot vdd=0.12 sample 1, 20 of 60 runs outside
 - input_charge_typical: 502.5 at tt vdd=0.2, 1 of 1 runs outside
-- model_agreement: not measured
 
 ## Whole circuit at 200 mV
 
 Schematic runs of `make sim` at the kit's process corners with nominal resistors and
-capacitors, at commit 08df1b1.
+capacitors, at commit 9f9d515.
 
 | figure | tt, 27 C | ss, 0 C | ff, 70 C |
 |---|---|---|---|
