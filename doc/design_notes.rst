@@ -55,7 +55,7 @@ chain, 96 and 192 um in the clkb chain, 32 um in the pair), VOUT reaches 0.667 V
 0.57 V at ff_hot. The wider first stages load osc, and 2 of the 20 tt mismatch samples at 120 mV
 now swing just under 0.8 of VIN (least 0.768).
 
-**Input charge far over 180 pC (open).** At tt the ring and buffer draw far more than the plan's 8
+**Input charge far over 180 pC (open).** At tt the ring and buffer draw far more than the budgeted 8
 and 45 pC, because the N devices must be 60 to 100 times wider than the P devices and charge
 their gates every period, with crowbar current on the slow edges. Attempts, all at tt and 200 mV:
 

@@ -15,10 +15,8 @@ from lake_ember.fit import FitError
 from lake_ember.measure import (RAMP_END, WHOLE_PERIODS, MeasureError, format_number, integrate,
                                 measure, measure_ring, ring_crossings, window_mean)
 from lake_ember.rawfile import RawFileError, read_raw
-from lake_ember.run import RunError, kit_library, started
+from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, started
 
-ROOT = Path(__file__).resolve().parents[1]
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
 

@@ -16,7 +16,7 @@ from lake_ember.rawfile import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# the cases are written afresh by their generator for each test session
+# the cases are written afresh by their generator for each test run
 def _generate_cases():
     spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "make_cases.py")
     generator = importlib.util.module_from_spec(spec)
