@@ -15,7 +15,7 @@ from lake_ember.fit import FitError
 from lake_ember.measure import (RAMP_END, WHOLE_PERIODS, MeasureError, format_number, integrate,
                                 measure, measure_ring, ring_crossings, window_mean)
 from lake_ember.rawfile import RawFileError, read_raw
-from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, started
+from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, started
 
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
@@ -132,16 +132,10 @@ def write_deck(setup, bench, name, vsupply=None, params=None):
 
 
 def simulate(folder, raw_name):
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {first}")
     try:
+        run_ngspice(folder)
         return read_raw(folder / raw_name)
-    except RawFileError as error:
+    except (RunError, RawFileError) as error:
         raise BenchError(str(error)) from error
 
 

@@ -64,16 +64,24 @@ def write_deck(bench, folder, process, temp, vin, bare=False):
     (folder / "run.sp").write_text("\n".join(deck[:1] + header + deck[1:]) + "\n")
 
 
+def run_ngspice(folder):
+    """Run run.sp in folder. A non-zero exit and any error line in the log both fail the run."""
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {result.returncode}"
+        raise RunError(f"ngspice failed in {folder}: {first}")
+
+
 def simulate(bench, process, temp, vin, bare=False):
     """Run one bench and return its figures; raises RunError when ngspice or the measurement fails."""
     if process not in PROCESSES:
         raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
     folder = run_folder(bench, process, temp, vin, bare)
     write_deck(bench, folder, process, temp, vin, bare)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"ngspice failed, see {folder / 'run.log'}")
+    run_ngspice(folder)
     try:
         figures, notes = measure(bench, [folder / name for name in raw_files(bench)])
     except (RawFileError, MeasureError) as error:
