@@ -167,15 +167,15 @@ def measure_whole(plot):
         end = crossings[WHOLE_PERIODS]
         start = crossings[WHOLE_PERIODS - WINDOW]
         figures["vout_300"] = float(np.interp(end, time, vout))
+        figures["qin_pc"] = integrate(time, currents["igen"], end) * 1e12
+        figures["q_ring_pc"] = integrate(time, currents["iring"], end) * 1e12
+        figures["q_pump_pc"] = integrate(time, currents["ipump"], end) * 1e12
     else:
-        end = time[-1]
+        # A short run's charge would read low and could pass its row, so it is left out and the row fails.
         figures["vout_300"] = 0.0
         notes.append(f"vout_300 = 0 because only {periods} periods follow the ramp, fewer than {WHOLE_PERIODS}")
-        notes.append(f"charges are integrated to the end of the run at {end:.6g} s")
-
-    figures["qin_pc"] = integrate(time, currents["igen"], end) * 1e12
-    figures["q_ring_pc"] = integrate(time, currents["iring"], end) * 1e12
-    figures["q_pump_pc"] = integrate(time, currents["ipump"], end) * 1e12
+        notes.append(f"qin_pc, q_ring_pc and q_pump_pc are left out because the charge of {periods} periods "
+                     f"is only part of that of {WHOLE_PERIODS}")
 
     rises, falls = pg_edges(vout, pg)
     figures["pg_rise_edges"] = rises

@@ -1,22 +1,35 @@
-"""Runs a bench deck in ngspice at any kit corner, for `make sim` and `make vmin`, outside sign-off."""
+"""Runs bench decks in ngspice at any kit corner, for `make sim`, `make vmin` and `make crossings`, outside sign-off."""
 
 import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from lake_ember.measure import MeasureError, measure
-from lake_ember.rawfile import RawFileError
+from lake_ember.rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("nom", "low", "high")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # bisection of the start-up input
 VMIN_LOW = 0.03
 VMIN_HIGH = 0.30
 VMIN_STEPS = 8
+
+# crossings of the specification's ranges
+CROSSINGS_JOBS = 3
+CROSSINGS_TABLE = ROOT / "build" / "crossings.md"
+VOUT_CEILING = 1.5
+SHOWN = {
+    "ring": ("period_us", "swing_ratio", "sustain_ratio", "osc_end_ratio"),
+    "pg": ("vth_rise", "vth_fall", "hyst_mv", "low_peak_v", "rate_delta_mv", "ipg_max_pa", "load_drop_mv"),
+    "whole": ("period_us", "swing_ratio_300", "vout_300", "vout_peak", "qin_pc", "pg_rise_edges", "pg_fall_edges"),
+}
 
 
 class RunError(Exception):
@@ -27,8 +40,9 @@ def raw_files(bench):
     return ["pg_slow.raw", "pg_fast.raw"] if bench == "pg" else [f"{bench}.raw"]
 
 
-def run_folder(bench, process, temp, vin, bare=False):
-    return ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V"
+def run_folder(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+    passives = "" if res == cap == "nom" else f"_res_{res}_cap_{cap}"
+    return ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V{passives}"
 
 
 def kit_library():
@@ -41,6 +55,52 @@ def kit_library():
     return library
 
 
+def kit_header(process, res="nom", cap="nom"):
+    """Model lines for a process with its own resistor and capacitor corners.
+
+    The kit's sections tie both passives to nominal, except ll, hh, hl and lh at tt,
+    so other pairings are assembled here from the same files in the same order.
+    """
+    if process not in PROCESSES:
+        raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
+    for name, level in (("res", res), ("cap", cap)):
+        if level not in PASSIVES:
+            raise RunError(f"unknown {name} corner '{level}' ({', '.join(PASSIVES)})")
+    library = kit_library()
+    if res == cap == "nom":
+        return [f".lib {library} {process}"]
+
+    rescap = {"nom": "typical", "low": "low", "high": "high"}
+    parts = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{rescap[res]}__cap_{rescap[cap]}.spice",
+        f"rescap/res_{rescap[res]}__cap_{rescap[cap]}__lin.spice",
+    ]
+    header = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for part in parts:
+        path = library.parent / part
+        if not path.is_file():
+            raise RunError(f"kit file not found for {process} with res {res} and cap {cap}: {path}")
+        header.append(f".include {path}")
+    return header
+
+
 def bare_ring(deck):
     """The ring bench with the ring alone in place of lake_ember and its store."""
     swapped = [line for line in deck if not line.startswith("xstore ")]
@@ -50,12 +110,11 @@ def bare_ring(deck):
     return swapped
 
 
-def write_deck(bench, folder, process, temp, vin, bare=False):
+def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="nom"):
     deck = (ROOT / "tb" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     if bare:
         deck = bare_ring(deck)
-    header = [
-        f".lib {kit_library()} {process}",
+    header = kit_header(process, res, cap) + [
         f".temp {temp}",
         f".param vdd={vin}",
     ]
@@ -75,19 +134,22 @@ def run_ngspice(folder):
         raise RunError(f"ngspice failed in {folder}: {first}")
 
 
-def simulate(bench, process, temp, vin, bare=False):
+def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
     """Run one bench and return its figures; raises RunError when ngspice or the measurement fails."""
     if process not in PROCESSES:
         raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
-    folder = run_folder(bench, process, temp, vin, bare)
-    write_deck(bench, folder, process, temp, vin, bare)
+    folder = run_folder(bench, process, temp, vin, bare, res, cap)
+    write_deck(bench, folder, process, temp, vin, bare, res, cap)
     run_ngspice(folder)
     try:
-        figures, notes = measure(bench, [folder / name for name in raw_files(bench)])
+        paths = [folder / name for name in raw_files(bench)]
+        figures, notes = measure(bench, paths)
+        if bench == "whole":
+            figures["vout_peak"] = float(read_raw(paths[0]).vector("vout").max())
     except (RawFileError, MeasureError) as error:
         raise RunError(f"{error} (run in {folder})") from error
     for note in notes:
-        print(f"note: {note}", file=sys.stderr)
+        print(f"note: {folder.name}: {note}", file=sys.stderr)
     return figures
 
 
@@ -112,13 +174,111 @@ def vmin(process, temp, bare):
     return high
 
 
+@dataclass(frozen=True)
+class Crossing:
+    bench: str
+    process: str
+    temp: str
+    vin: float
+    res: str = "nom"
+    cap: str = "nom"
+
+
+def crossings():
+    """Each block's shortest bench where the specification's ranges cross.
+
+    ss and ff keep the passives of their sign-off corners (high and low) when only the
+    temperature is crossed, and swap them in the two cases that set passives against
+    transistors. The pg bench takes no input voltage, so its vin is nominal.
+    """
+    points = [
+        ("ss", "70", "high"),
+        ("ff", "0", "low"),
+        ("sf", "0", "nom"),
+        ("sf", "70", "nom"),
+        ("fs", "0", "nom"),
+        ("fs", "70", "nom"),
+        ("ss", "0", "low"),
+        ("ff", "70", "high"),
+    ]
+    runs = []
+    for process, temp, passives in points:
+        runs.append(Crossing("ring", process, temp, 0.12, passives, passives))
+        runs.append(Crossing("pg", process, temp, 0.2, passives, passives))
+
+    # the pump and the store move with the passives, and 0.30 V fast and cold is the output's highest
+    runs.append(Crossing("whole", "ss", "0", 0.2, "low", "low"))
+    runs.append(Crossing("whole", "ff", "70", 0.2, "high", "high"))
+    runs.append(Crossing("whole", "ff", "0", 0.3, "low", "low"))
+    return runs
+
+
+def run_crossing(crossing):
+    """(figures, problem) of one crossing; problem is None when the run is good."""
+    try:
+        figures = simulate(crossing.bench, crossing.process, crossing.temp, crossing.vin,
+                           res=crossing.res, cap=crossing.cap)
+    except (RunError, OSError) as error:
+        return None, f"run failed: {error}"
+    if crossing.bench == "whole" and not figures["vout_peak"] < VOUT_CEILING:
+        return figures, f"VOUT reaches {figures['vout_peak']:.3f} V, not under {VOUT_CEILING} V"
+    return figures, None
+
+
+def run_crossings(runs, jobs):
+    def one(crossing):
+        # any fault of one run is reported in its row, so the others still print
+        try:
+            result = run_crossing(crossing)
+        except Exception as error:
+            result = None, f"run failed: {type(error).__name__}: {error}"
+        state = "done" if result[1] is None else "FAILED"
+        print(f"crossing {state}: {crossing.bench} {crossing.process} {crossing.temp} C "
+              f"res {crossing.res} cap {crossing.cap}", file=sys.stderr)
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, runs))
+
+
+def crossing_table(runs, results):
+    lines = ["| bench | process | temperature | VIN | res/cap | figures |", "|---|---|---|---|---|---|"]
+    for crossing, (figures, problem) in zip(runs, results):
+        shown = []
+        if figures is not None:
+            shown = [f"{name} {figures[name]:.4g}" for name in SHOWN[crossing.bench] if name in figures]
+        if problem is not None:
+            shown.append(problem)
+        vin = "" if crossing.bench == "pg" else f"{crossing.vin:g} V"
+        lines.append(f"| {crossing.bench} | {crossing.process} | {crossing.temp} C | {vin} | "
+                     f"{crossing.res}/{crossing.cap} | {', '.join(shown)} |")
+    return "\n".join(lines) + "\n"
+
+
+def crossings_job(jobs):
+    """Run every crossing, print and write the table; True when every run is good."""
+    if jobs < 1:
+        raise RunError(f"-j must be at least 1, not {jobs}")
+    runs = crossings()
+    results = run_crossings(runs, jobs)
+    table = crossing_table(runs, results)
+    print(table, end="")
+    CROSSINGS_TABLE.parent.mkdir(parents=True, exist_ok=True)
+    CROSSINGS_TABLE.write_text("# Crossings\n\n" + table)
+    failed = sum(problem is not None for _, problem in results)
+    if failed:
+        print(f"run: {failed} of {len(runs)} crossings failed", file=sys.stderr)
+    return failed == 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lake_ember.run")
-    parser.add_argument("job", choices=("sim", "vmin"))
+    parser.add_argument("job", choices=("sim", "vmin", "crossings"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vin", type=float, default=0.2)
     parser.add_argument("--bare", action="store_true", help="vmin of the ring alone, without buffer and pump")
+    parser.add_argument("-j", "--jobs", type=int, default=CROSSINGS_JOBS, help="crossings run at once, one thread each")
     arguments = parser.parse_args(argv)
     temp = f"{arguments.temp:g}"
     try:
@@ -128,9 +288,15 @@ def main(argv=None):
             print(f"ring period   {figures['period_us']:.4g} us")
             print(f"ring swing    {figures['swing_ratio_300']:.3f} of VIN")
             print(f"VOUT at 300   {figures['vout_300']:.4f} V")
-            print(f"input charge  {figures['qin_pc']:.1f} pC (ring_core {figures['q_ring_pc']:.1f}, "
-                  f"pump {figures['q_pump_pc']:.1f})")
+            if "qin_pc" in figures:
+                print(f"input charge  {figures['qin_pc']:.1f} pC (ring_core {figures['q_ring_pc']:.1f}, "
+                      f"pump {figures['q_pump_pc']:.1f})")
+            else:
+                print("input charge  not measured, fewer than 300 periods")
             print(f"PG edges      {figures['pg_rise_edges']} rising, {figures['pg_fall_edges']} falling")
+        elif arguments.job == "crossings":
+            if not crossings_job(arguments.jobs):
+                return 1
         else:
             level = vmin(arguments.corner, temp, arguments.bare)
             print(f"vmin = {level:.4f} V ({arguments.corner}, {temp} C, "

@@ -13,8 +13,9 @@ xdut vin vout pg osc 0 lake_ember
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * start-up kick
-* The transient has no device noise, so 2.5 fC (about 1% of VIN on osc) is injected
-* at the end of the ramp to move the ring off its metastable point.
+* The transient has no device noise, so 10 pA for 0.25 us (2.5 aC) is injected at the end of
+* the ramp to move the ring off its metastable point. On the 0.29 pF of osc at tt that is
+* about 9 uV, under 0.01% of VIN.
 ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
 
 * period counter, observes osc only

@@ -136,13 +136,29 @@ def test_whole_short_run_is_a_measured_miss():
     assert whole["periods"] == 149
     assert whole["vout_300"] == 0
     assert "vout_300" in result.stderr
-    assert "end of the run" in result.stderr
 
-    # charge up to the last sample at 350 us
-    assert whole["qin_pc"] == pytest.approx(200e-9 * 350e-6 * 1e12, rel=1e-4)
+    # no partial charge, so the charge row fails for want of its figure
+    for name in ("qin_pc", "q_ring_pc", "q_pump_pc"):
+        assert name not in whole
+        assert name in result.stderr
 
     # PG starts high, which is no edge, then falls once
     assert (whole["pg_rise_edges"], whole["pg_fall_edges"]) == (0, 1)
+
+
+def test_whole_charge_needs_300_periods():
+    short = run_cli("whole", CASES / "whole_cut_299.raw")
+    assert short.returncode == 0, short.stderr
+    whole = parse_stdout(short.stdout)
+    assert whole["periods"] == 299
+    assert "qin_pc" not in whole
+    assert "only part" in short.stderr
+
+    # c_300 of this run is its last crossing, at 650.5 us
+    full = figures("whole", "whole_cut_300.raw")
+    assert full["periods"] == 300
+    assert full["qin_pc"] == pytest.approx(200e-9 * 650.5e-6 * 1e12, rel=1e-4)
+    assert full["vout_300"] == pytest.approx(0.6505, rel=1e-4)
 
 
 def test_pg_chatter_counts_with_hysteresis():

@@ -1,3 +1,6 @@
+import threading
+import time
+
 import pytest
 
 from lake_ember import run
@@ -39,3 +42,155 @@ def test_bare_ring_swaps_the_device_under_test():
     assert run.bare_ring(deck) == ["* title", "xdut osc vin 0 ring", ".end"]
     with pytest.raises(run.RunError):
         run.bare_ring(["* title", ".end"])
+
+
+# crossings
+
+def fake_crossing_figures(bench, vin):
+    if bench == "ring":
+        return {"period_us": 12.5, "swing_ratio": 0.91, "sustain_ratio": 1.0, "osc_end_ratio": 0.4}
+    if bench == "pg":
+        return {"vth_rise": 0.496, "vth_fall": 0.459, "hyst_mv": 37.3, "low_peak_v": 0.0005}
+    return {"period_us": 2.0, "vout_300": 4.2 * vin, "vout_peak": 4.3 * vin, "pg_rise_edges": 1}
+
+
+@pytest.fixture
+def table_file(tmp_path, monkeypatch):
+    path = tmp_path / "crossings.md"
+    monkeypatch.setattr(run, "CROSSINGS_TABLE", path)
+    return path
+
+
+def test_crossings_reach_every_required_point():
+    runs = run.crossings()
+    points = {(crossing.bench, crossing.process, crossing.temp, crossing.vin, crossing.res, crossing.cap) for crossing in runs}
+    assert len(points) == len(runs) == 19
+
+    for process, temp in [("ss", "70"), ("ff", "0"), ("sf", "0"), ("sf", "70"), ("fs", "0"), ("fs", "70")]:
+        assert any(point[:4] == ("ring", process, temp, 0.12) for point in points)
+        assert any(point[:3] == ("pg", process, temp) for point in points)
+
+    # passives against transistors, and the highest output
+    for bench in ("ring", "pg"):
+        assert (bench, "ss", "0", 0.12 if bench == "ring" else 0.2, "low", "low") in points
+        assert (bench, "ff", "70", 0.12 if bench == "ring" else 0.2, "high", "high") in points
+    whole = {point for point in points if point[0] == "whole"}
+    assert whole == {
+        ("whole", "ss", "0", 0.2, "low", "low"),
+        ("whole", "ff", "70", 0.2, "high", "high"),
+        ("whole", "ff", "0", 0.3, "low", "low"),
+    }
+
+
+def test_crossings_run_in_folders_of_their_own():
+    folders = {run.run_folder(crossing.bench, crossing.process, crossing.temp, crossing.vin, res=crossing.res, cap=crossing.cap)
+               for crossing in run.crossings()}
+    assert len(folders) == len(run.crossings())
+    assert run.run_folder("ring", "ss", "0", 0.12).name == "ring_ss_0C_0.12V"
+    assert run.run_folder("ring", "ss", "0", 0.12, res="low", cap="low").name == "ring_ss_0C_0.12V_res_low_cap_low"
+
+
+def test_crossing_table(monkeypatch, table_file, capsys):
+    calls = []
+
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+        calls.append((bench, process, temp, vin, res, cap))
+        return fake_crossing_figures(bench, vin)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["crossings", "-j", "2"]) == 0
+    assert sorted(calls) == sorted((c.bench, c.process, c.temp, c.vin, c.res, c.cap) for c in run.crossings())
+
+    table = capsys.readouterr().out
+    assert table_file.read_text().endswith(table)
+    lines = table.splitlines()
+    assert lines[0] == "| bench | process | temperature | VIN | res/cap | figures |"
+    assert len(lines) == 2 + len(run.crossings())
+    assert "| ring | ss | 70 C | 0.12 V | high/high | period_us 12.5, swing_ratio 0.91, sustain_ratio 1, osc_end_ratio 0.4 |" in lines
+    assert "| pg | sf | 0 C |  | nom/nom | vth_rise 0.496, vth_fall 0.459, hyst_mv 37.3, low_peak_v 0.0005 |" in lines
+    assert "| whole | ff | 0 C | 0.3 V | low/low | period_us 2, vout_300 1.26, vout_peak 1.29, pg_rise_edges 1 |" in lines
+
+
+def test_failed_crossing_fails_the_command_after_the_others(monkeypatch, table_file, capsys):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+        if (bench, process, temp) == ("pg", "fs", "70"):
+            raise run.RunError("ngspice failed in pg_fs_70C: error on line 12")
+        if (bench, process, temp) == ("ring", "sf", "0"):
+            raise KeyError("swing_ratio")
+        return fake_crossing_figures(bench, vin)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["crossings", "-j", "3"]) == 1
+    captured = capsys.readouterr()
+    rows = [line for line in captured.out.splitlines()[2:]]
+    assert len(rows) == len(run.crossings())
+    failed = [row for row in rows if "run failed" in row]
+    assert len(failed) == 2
+    assert failed[0].startswith("| ring | sf | 0 C |") and "KeyError" in failed[0]
+    assert failed[1].startswith("| pg | fs | 70 C |") and "error on line 12" in failed[1]
+    assert "2 of 19 crossings failed" in captured.err
+    assert "run failed" in table_file.read_text()
+
+
+def test_output_over_the_ceiling_fails(monkeypatch, table_file, capsys):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+        figures = fake_crossing_figures(bench, vin)
+        if bench == "whole" and vin == 0.3:
+            figures["vout_peak"] = 1.52
+        return figures
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["crossings"]) == 1
+    row = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| whole | ff | 0 C | 0.3 V")]
+    assert len(row) == 1 and "VOUT reaches 1.520 V, not under 1.5 V" in row[0]
+
+
+def test_crossings_keep_to_the_job_limit(monkeypatch, table_file):
+    lock = threading.Lock()
+    running = [0, 0]
+
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+        with lock:
+            running[0] += 1
+            running[1] = max(running)
+        time.sleep(0.01)
+        with lock:
+            running[0] -= 1
+        return fake_crossing_figures(bench, vin)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["crossings", "-j", "2"]) == 0
+    assert running[1] == 2
+    assert run.main(["crossings", "-j", "0"]) == 1
+
+
+# kit headers
+
+def kit_section(name):
+    lines = run.kit_library().read_text().splitlines()
+    start = lines.index(f".lib {name}")
+    end = lines.index(f".endl {name}")
+    return [line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+
+
+def relative_header(process, res, cap):
+    combined = f".include {run.kit_library().parent}/"
+    return [line.replace(combined, ".include ") for line in run.kit_header(process, res, cap)]
+
+
+@pytest.mark.parametrize("section, process, res, cap", [("hh", "tt", "high", "high"), ("ll", "tt", "low", "low"), ("hl", "tt", "high", "low")])
+def test_assembled_header_matches_the_kit_sections(section, process, res, cap):
+    assert relative_header(process, res, cap) == kit_section(section)
+
+
+def test_assembled_header_crosses_process_and_passives():
+    header = relative_header("ss", "low", "low")
+    assert header == [line.replace("_tt", "_ss").replace("corners/tt", "corners/ss") for line in kit_section("ll")]
+    assert run.kit_header("ff") == [f".lib {run.kit_library()} ff"]
+
+
+def test_unknown_passive_corner_fails():
+    with pytest.raises(run.RunError, match="res corner"):
+        run.kit_header("ss", "slow", "low")
+    with pytest.raises(run.RunError, match="kit file not found"):
+        run.kit_header("ss", "nom", "low")

@@ -239,6 +239,8 @@ def cases():
     # whole bench
     files["whole_300.raw"] = raw_bytes(whole_trace(310, pg_rises_at_half))
     files["whole_short.raw"] = raw_bytes(whole_trace(150, pg_high_then_falls), binary=False)
+    files["whole_cut_299.raw"] = raw_bytes(whole_trace(300, pg_rises_at_half))
+    files["whole_cut_300.raw"] = raw_bytes(whole_trace(301, pg_rises_at_half))
     files["whole_chatter.raw"] = raw_bytes(whole_trace(310, pg_chatters))
 
     # power-good bench

@@ -69,14 +69,37 @@ make sim          # whole circuit at tt, 27 C, 200 mV: ring period, swing, VOUT 
 make test         # the measurements' tests (pytest)
 ```
 
+The first target that runs Python builds a virtual environment in `.venv` from `requirements.txt`
+and every later run reuses it. It is rebuilt when `requirements.txt` changes.
+
 `make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
 `make model` runs the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) fitted at tt
 over inputs from 0.12 to 0.30 V and into a 1 nF store. `make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
 eight steps from 30 to 300 mV, and `make vmin-bare` does the same for the ring alone. A ring has
 started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98.
 
-The project needs ngspice, OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the project's sign-off tool. `signoff run
+`make crossings` runs each block's shortest bench once where the specification's ranges cross,
+outside CI, and prints a table of the figures that it also writes to `build/crossings.md`. Up to
+three runs go at once (`make crossings JOBS=2` changes that), each on one ngspice thread in its
+own folder under `build/run/`. The command fails when a run fails or VOUT reaches 1.5 V, after
+printing every other row.
+
+| bench | process and temperature | VIN | res/cap |
+|---|---|---|---|
+| ring and pg | ss, 70 C | 120 mV | high |
+| ring and pg | ff, 0 C | 120 mV | low |
+| ring and pg | sf and fs, 0 and 70 C | 120 mV | nominal |
+| ring, pg and whole | ss, 0 C | 120 mV, whole 200 mV | low |
+| ring, pg and whole | ff, 70 C | 120 mV, whole 200 mV | high |
+| whole | ff, 0 C | 300 mV | low |
+
+The slow and fast rows that cross only the temperature keep the passives of the sign-off corners
+(ss_cold high, ff_hot low). The ss row at 0 C and the ff row at 70 C swap them, to set the passives
+against the transistors. The pg bench takes no input voltage.
+
+The project needs ngspice, OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3.11 or later with
+its venv module (Debian's python3-venv), and `signoff`, the project's sign-off tool. `make signoff`
+runs it with the environment's Python first on the PATH, which its measurements use. `signoff run
 signoff/lake_ember.toml` runs every bench at every corner and mismatch sample and holds each
 figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
