@@ -28,22 +28,39 @@ redge edges 0 1e12
 .control
 set num_threads=1
 
-* coarse pass, only to size the time step
+* coarse passes, only to size the time step, as in the ring bench
+set step_max = 5m
 stop when v(edges) > 12
-tran 1u 5 0 5m
-let dtmax = (time[length(time) - 1] - 50u)/6/200
-if dtmax > 5m
-  let dtmax = 5m
+tran 1u 20 0 $step_max
+let reached = v(edges)[length(v(edges)) - 1]
+if reached > 12
+  meas tran tlate when v(edges)=12
+  meas tran tearly when v(edges)=8
+  let dtmax = (tlate - tearly)/2/50
+  if dtmax < 5m
+    set step_max = $&dtmax
+  end
 end
-set step_max = $&dtmax
-delete all
+destroy all
+reset
+stop when v(edges) > 12
+tran 1u 20 0 $step_max
+let reached = v(edges)[length(v(edges)) - 1]
+if reached > 12
+  meas tran tlate when v(edges)=12
+  meas tran tearly when v(edges)=8
+  let dtmax = (tlate - tearly)/2/200
+  if dtmax < 5m
+    set step_max = $&dtmax
+  end
+end
 destroy all
 reset
 save v(osc) v(vref) v(edges) i(vmeter)
 
 * counted pass, 52 periods at about 200 points a period
 stop when v(edges) > 104
-tran 1u 5 0 $step_max
+tran 1u 20 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
