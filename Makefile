@@ -48,3 +48,40 @@ datasheet: $(STAMP)
 
 clean:
 	rm -rf build
+
+# ring_core layout: draw, compare with the schematic, extract
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout lvs pex layout-plot
+
+layout:
+	mkdir -p build && rm -f build/layout/ring_core.gds
+	$(MAGIC) layout/ring_core.tcl < /dev/null > build/layout.log 2>&1 || true
+	@grep "^ring_core:" build/layout.log
+	@test -s build/layout/ring_core.gds || { tail -20 build/layout.log; echo "make layout: no GDS written, see build/layout.log"; exit 1; }
+
+# Shorted dummies are dropped from the extracted netlist, as sign-off does, and the schematic's
+# estimated wire loads are left out of the comparison.
+lvs: layout
+	rm -rf build/lvs && mkdir -p build/lvs
+	cd build/lvs && LAYOUT_GDS=../layout/ring_core.gds EXTRACT_MODE=lvs NETLIST=extracted.spice \
+		$(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1 || true
+	@test -s build/lvs/extracted.spice || { tail -20 build/lvs/extract.log; echo "make lvs: extraction failed"; exit 1; }
+	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4)' build/lvs/extracted.spice > build/lvs/ring_core.spice
+	netgen -batch lvs "build/lvs/ring_core.spice ring_core" "ip/ring_core.spice ring_core" \
+		layout/lvs_setup.tcl build/lvs/report.txt > build/lvs/netgen.log 2>&1 || true
+	@grep -q "Circuits match uniquely" build/lvs/report.txt && ! grep -qi "property errors" build/lvs/report.txt \
+		|| { tail -30 build/lvs/netgen.log; echo "make lvs: ring_core does not match, see build/lvs/report.txt"; exit 1; }
+	@echo "make lvs: ring_core matches ip/ring_core.spice"
+
+# capacitance only
+pex: layout
+	mkdir -p build/pex
+	cd build/pex && LAYOUT_GDS=../layout/ring_core.gds EXTRACT_MODE=pex NETLIST=ring_core.spice \
+		$(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1 || true
+	@test -s build/pex/ring_core.spice || { tail -20 build/pex/extract.log; echo "make pex: extraction failed"; exit 1; }
+	@echo "make pex: $$(grep -c '^C' build/pex/ring_core.spice) capacitors in build/pex/ring_core.spice"
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/ring_core.gds doc/plots/ring_core_layout.png

@@ -1,4 +1,4 @@
-"""Figures of the ring, whole and pg benches, read from their ngspice raw files."""
+"""Figures of the ring, ring_core, whole and pg benches, read from their ngspice raw files."""
 
 import os
 import sys
@@ -24,8 +24,8 @@ IPG_LEVELS = (0.50, 0.60, 0.75)
 
 
 USAGE = """usage: python3 -m lake_ember.measure BENCH [RAWFILE ...]
-BENCH is ring, whole or pg. Without RAWFILE the files are read from $SIGNOFF_DIR
-(BENCH.raw, or pg_slow.raw and pg_fast.raw for pg)."""
+BENCH is ring, ring_core, whole or pg. Without RAWFILE the files are read from $SIGNOFF_DIR
+(BENCH.raw, or pg_slow.raw and pg_fast.raw for pg). ring_core is measured as ring."""
 
 
 class MeasureError(Exception):
@@ -307,14 +307,14 @@ def default_paths(bench):
 
 def measure(bench, paths):
     """Return (figures, notes) of a bench from its raw files."""
-    if bench not in ("ring", "whole", "pg"):
-        raise MeasureError(f"unknown bench '{bench}' (ring, whole or pg)")
+    if bench not in ("ring", "ring_core", "whole", "pg"):
+        raise MeasureError(f"unknown bench '{bench}' (ring, ring_core, whole or pg)")
     expected = 2 if bench == "pg" else 1
     if len(paths) != expected:
         raise MeasureError(f"bench {bench} takes {expected} raw file(s), got {len(paths)}")
 
     plots = [read_raw(path) for path in paths]
-    if bench == "ring":
+    if bench in ("ring", "ring_core"):
         return measure_ring(plots[0])
     if bench == "whole":
         return measure_whole(plots[0])

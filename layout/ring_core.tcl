@@ -586,7 +586,7 @@ puts "ring_core: [expr {([lindex [box values] 2] - [lindex [box values] 0]) / 20
 file mkdir $build
 set here [pwd]
 cd $build
-writeall force
+writeall force [concat $top [lmap key [array names cells] {lindex $cells($key) 0}]]
 gds write $top.gds
 cd $here
 quit -noprompt

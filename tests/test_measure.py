@@ -113,6 +113,25 @@ def test_vector_names_are_normalised():
     assert read_raw(CASES / "whole_300.raw").vector("igen")[0] == pytest.approx(200e-9)
 
 
+def test_ring_core_is_measured_as_ring_from_its_own_file(tmp_path):
+    # the same figures as ring, read from ring_core.raw and never from ring.raw
+    for name in ("ring_steps.raw", "ring_cut_49p5.raw"):
+        assert figures("ring_core", name) == figures("ring", name)
+
+    shutil.copy(CASES / "ring_steps.raw", tmp_path / "ring_core.raw")
+    shutil.copy(CASES / "ring_sine.raw", tmp_path / "ring.raw")
+    result = run_cli("ring_core", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    ring_core = parse_stdout(result.stdout)
+    assert ring_core["periods"] == 55
+    assert ring_core["swing_ratio"] == pytest.approx(0.9, rel=0.005)
+
+    (tmp_path / "ring_core.raw").unlink()
+    missing = run_cli("ring_core", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert missing.returncode != 0
+    assert missing.stdout == ""
+
+
 # whole bench
 
 def test_whole_after_300_periods():

@@ -1,0 +1,60 @@
+* ring_core start-up, driving the pump into the store
+* VIN ramps through the generator's 5 ohm. The run stops 52 periods after the ramp, or at the cap.
+* Sign-off puts the extracted ring_core in place of the schematic included here.
+
+* The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
+* well below the default 1 pS and 1 pA.
+.option gmin=1e-16 abstol=1e-17
+
+vgen gen 0 pwl(0 0 50u {vdd})
+rgen gen vin 5
+vref vref 0 {vdd}
+
+* ring_core and the pump fed and loaded as in the top level, wire loads included
+.include $ROOT/ip/ring_core.spice
+.include $ROOT/ip/pump.spice
+rwring vin vin_ring 0.2
+rwpump vin vin_pump 0.2
+xdut vin_ring osc clk clkb 0 ring_core
+xpump vin_pump clk clkb vout 0 pump
+cwosc osc 0 5f
+cwclk clk 0 20f
+cwclkb clkb 0 20f
+cwvout vout 0 15f
+xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* start-up kick
+* The transient has no device noise, so 2.5 fC (about 1% of VIN on osc) is injected
+* at the end of the ramp to move the ring off its metastable point.
+ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+
+* period counter, observes osc only
+* Each full swing of osc across VIN/2 adds one unit to v(edges), so a period adds two.
+bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+cedge edges 0 1
+redge edges 0 1e12
+
+.control
+set num_threads=1
+
+* coarse pass, only to size the time step
+stop when v(edges) > 12
+tran 1u 5 0 5m
+let dtmax = (time[length(time) - 1] - 50u)/6/200
+if dtmax > 5m
+  let dtmax = 5m
+end
+set step_max = $&dtmax
+delete all
+destroy all
+reset
+save v(osc) v(vref) v(edges)
+
+* counted pass, about 200 points a period
+stop when v(edges) > 104
+tran 1u 5 0 $step_max
+let osc = v(osc)
+let vref = v(vref)
+write ring_core.raw osc vref
+.endc
+.end
