@@ -7,10 +7,10 @@
 
 # ring stage device counts
 set p_half 8            ;# P in series from vin to pmid, and again from pmid to out
-set p_feedback 12       ;# P in series from pmid to vss
-set n_bank 80           ;# N in parallel in each pull-down position
+set p_feedback 16       ;# P in series from pmid to vss
+set n_bank 48           ;# N in parallel in each pull-down position
 set n_feedback 4        ;# feedback N in parallel from vin to nmid
-set n_row 20            ;# N fingers in a row, a multiple of four
+set n_row 16            ;# N fingers in a row, a multiple of four
 set dummy_fingers 2
 
 # stages along the row, folded so that no wire, the return from stage 5 included, spans more than two
@@ -21,16 +21,16 @@ set stage_order {1 5 2 4 3}
 # The clk chain stands above the ring and the clkb chain below it, mirrored, with equal slots
 # facing each other.
 set buffer_stages {
-    a1  osc  a1    1   24  clk   0
-    a2  a1   a2    1   48  clk   1
-    xa  a2   b1    1   16  clk   2
-    a3  a2   clk   1   96  clk   3
-    b1  osc  b1    1   48  clkb  1
-    xb  b1   a2    1   16  clkb  2
-    b2  b1   clkb  1   96  clkb  3
+    a1  osc  a1   16   16  clk   0
+    a2  a1   a2    8   32  clk   1
+    xa  a2   b1   16    8  clk   2
+    a3  a2   clk   4   96  clk   3
+    b1  osc  b1    8   32  clkb  1
+    xb  b1   a2   16    8  clkb  2
+    b2  b1   clkb  4   96  clkb  3
 }
 set buffer_rows 2       ;# N rows in every buffer stage
-set buffer_width 2.0    ;# N finger width, um
+set buffer_width 0.42   ;# N finger width, um
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set top ring_core
@@ -245,6 +245,7 @@ proc tap {kind x1 x2 y} {
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
     rect $diffusion $x1 [expr {$y - 34}] $x2 [expr {$y + 34}]
     rect $contact [expr {$x1 + 24}] [expr {$y - 17}] [expr {$x2 - 24}] [expr {$y + 17}]
+    rect locali [expr {$x1 + 8}] [expr {$y - 17}] [expr {$x2 - 8}] [expr {$y + 17}]
     rect mcon [expr {$x1 + 48}] [expr {$y - 17}] [expr {$x2 - 48}] [expr {$y + 17}]
     rect metal1 [expr {$x1 + 24}] [expr {$y - $::rail}] [expr {$x2 - 24}] [expr {$y + $::rail}]
 }
@@ -252,15 +253,20 @@ proc tap {kind x1 x2 y} {
 # ---------------------------------------------------------------- ring stage
 
 # y of the ring rows, with the P contacts at 0
+# The feedback P stands under the pull-up, so the four rails of the P pair lie between them and
+# the stubs to the pmid rail keep 0.17 um from the contacts they pass.
 set y_ntap 200
 set y_pa 0
-set y_p_vin -89
-set y_pb -178
-set y_nf -449
-set y_nf_nmid -529
-set y_bank -709
+set y_p_vin -80
+set y_p_pmid -160
+set y_pb -257
+set y_nf -528
+set y_nf_nmid -608
+set y_bank -788
 set ring_rows [bank_rows [expr {2 * $n_bank}] $n_row]
-set stage_columns [expr {max(2 * $p_half, $p_half + $p_feedback, $n_row)}]
+if {$p_feedback > 2 * $p_half} { error "the feedback P stack is longer than the pull-up" }
+set pb_first [expr {2 * $p_half - $p_feedback}]
+set stage_columns [expr {max(2 * $p_half, $n_row)}]
 set stage_pitch [expr {$stage_columns * $pitch + 58 + $stage_gap}]
 
 # metal2 straps of a stage
@@ -276,8 +282,8 @@ proc last_gate_y {ys rows w} {
 }
 
 proc ring_stage {in out} {
-    global p_half p_feedback n_feedback ring_rows stage_in stage_nmid stage_out
-    global y_pa y_p_vin y_pb y_nf y_nf_nmid y_bank
+    global p_half p_feedback pb_first n_feedback ring_rows stage_in stage_nmid stage_out
+    global y_pa y_p_vin y_p_pmid y_pb y_nf y_nf_nmid y_bank
 
     # pull-up, 2 p_half in series: vin at column 0, pmid in the middle, out at the end
     set pa [expr {2 * $p_half}]
@@ -286,18 +292,24 @@ proc ring_stage {in out} {
     gate_via $stage_in $gy
     li 0 [expr {$y_p_vin - 17}] $y_pa
     mcon 0 $y_p_vin
-    set pb_x [column_x 0 $p_half]
-    li $pb_x $y_pb $y_pa
+    set pmid_x [column_x 0 $p_half]
+    li $pmid_x [expr {$y_p_pmid - 17}] $y_pa
+    mcon $pmid_x $y_p_pmid
     set out_x [column_x 0 $pa]
     mcon $out_x $y_pa
     hrail $stage_out $out_x $y_pa
     via1 $stage_out $y_pa
 
-    # feedback P from pmid to vss, and feedback N under its end
+    # feedback P from vss (first column) to pmid (last), and feedback N under its end
     # The generator's well reaches 0.5 um past the P diffusion on the gate contact side, so the N
     # stands 0.34 um clear of it and its gate contacts join those of the P in li and poly.
+    set pb_x [column_x 0 $pb_first]
     set gy [fingers p $p_feedback 0.42 $pb_x $y_pb 0]
-    mcon [column_x $pb_x $p_feedback] $y_pb
+    mcon $pb_x $y_pb
+    set pb_end [column_x $pb_x $p_feedback]
+    li $pb_end $y_pb [expr {$y_p_pmid + 17}]
+    mcon $pb_end $y_p_pmid
+    hrail $pmid_x $pb_end $y_p_pmid
     set nf_first [expr {$p_feedback - $n_feedback}]
     set nf_x [column_x $pb_x $nf_first]
     set nf_gy [fingers n $n_feedback 0.42 $nf_x $y_nf 1]
@@ -333,37 +345,37 @@ proc ring_stage {in out} {
 }
 
 # Dummy fingers at one end of the row: side left draws the last fingers of a stage that would
-# stand to the left of the first one, side right the first fingers of one to the right of the last.
+# stand to the left of the first one, side right the first fingers of one to the right of the
+# last. Of the two P rows only the one that reaches the end of the stage gets a dummy, since the
+# other stands five micrometres from its neighbours anyway.
 proc ring_dummy {side} {
-    global p_half p_feedback dummy_fingers ring_rows y_pa y_p_vin y_pb y_bank
+    global p_half p_feedback pb_first dummy_fingers ring_rows y_pa y_p_vin y_pb y_bank
     set d $dummy_fingers
-    set pa [expr {2 * $p_half}]
-    set pb_x [column_x 0 $p_half]
+
+    # P dummies tied to vin through the vin rail of the P pair
     if {$side eq "left"} {
-        set pa_first [expr {$pa - $d}]
-        set pb_first [expr {$p_feedback - $d}]
+        set pb_x [column_x 0 $pb_first]
+        set first [expr {$p_feedback - $d}]
+        set gy [fingers p $d 0.42 [column_x $pb_x $first] $y_pb 0]
+        gate_strip $pb_x $first [expr {$first + $d - 1}] $gy
+        li [column_x $pb_x [expr {$first + 1}]] $y_pb $gy
+        for {set j 0} {$j <= $d} {incr j} {
+            set cx [column_x $pb_x [expr {$first + $j}]]
+            li $cx $y_pb [expr {$y_p_vin + 17}]
+            mcon $cx $y_p_vin
+        }
     } else {
-        set pa_first 0
-        set pb_first 0
+        set gy [fingers p $d 0.42 0 $y_pa 1]
+        gate_strip 0 0 [expr {$d - 1}] $gy
+        li [column_x 0 1] $y_pa $gy
+        for {set j 0} {$j <= $d} {incr j} {
+            set cx [column_x 0 $j]
+            li $cx [expr {$y_p_vin - 17}] $y_pa
+            mcon $cx $y_p_vin
+        }
     }
 
-    # P dummies tied to vin through the middle rail of the P pair
-    set gy [fingers p $d 0.42 [column_x 0 $pa_first] $y_pa 1]
-    gate_strip 0 $pa_first [expr {$pa_first + $d - 1}] $gy
-    li [column_x 0 [expr {$pa_first + 1}]] $y_pa $gy
-    set gy [fingers p $d 0.42 [column_x $pb_x $pb_first] $y_pb 0]
-    gate_strip $pb_x $pb_first [expr {$pb_first + $d - 1}] $gy
-    li [column_x $pb_x [expr {$pb_first + 1}]] $y_pb $gy
-    for {set j 0} {$j <= $d} {incr j} {
-        set cx [column_x 0 [expr {$pa_first + $j}]]
-        li $cx [expr {$y_p_vin - 17}] $y_pa
-        mcon $cx $y_p_vin
-        set cx [column_x $pb_x [expr {$pb_first + $j}]]
-        li $cx $y_pb [expr {$y_p_vin + 17}]
-        mcon $cx $y_p_vin
-    }
-
-    # N dummies tied to vss
+    # N dummies with drain, gate and source on vss
     set span {}
     foreach f $ring_rows {
         set first [expr {$side eq "left" ? $f - $d : 0}]
@@ -409,7 +421,6 @@ proc buffer_stage {in out p_series n_fingers channel} {
     vstrap $buffer_out $y_buffer_out $last_pair
     pin $in $buffer_in $gy $channel
     pin $out $buffer_out $y_buffer_out $channel
-    return [expr {[lindex $rows 0] * $::pitch + 58}]
 }
 
 # ---------------------------------------------------------------- wiring between stages
@@ -447,19 +458,42 @@ ring_dummy right
 set ox 0
 
 set d $dummy_fingers
-set ring_left [expr {-$stage_pitch + min(2 * $p_half - $d, $p_half + $p_feedback - $d, $n_row - $d) * $pitch - 29}]
-set ring_right [expr {5 * $stage_pitch + max($d, $p_half + $d) * $pitch + 29}]
+set ring_left [expr {-$stage_pitch + min($pb_first + $p_feedback - $d, $n_row - $d) * $pitch - 29}]
+set ring_right [expr {5 * $stage_pitch + $d * $pitch + 29}]
+
+# buffer slots, the same in both chains
+set slot_x {}
+set x 0
+foreach slot [lsort -integer -unique [lmap {- - - - - - s} $buffer_stages {set s}]] {
+    set widest 0
+    foreach {name in out p_series n_fingers chain s} $buffer_stages {
+        if {$s == $slot} {
+            set columns [expr {max($p_series, [lindex [buffer_rows_of $n_fingers] 0])}]
+            set widest [expr {max($widest, $columns * $pitch + 58)}]
+        }
+    }
+    dict set slot_x $slot $x
+    set x [expr {$x + $widest + $stage_gap}]
+}
+
+set buffer_right [expr {$x - $stage_gap - 29}]
 
 # end straps: from the outside in, vss and vin spines, then the wires that cross the ring
-set x_vss_left [expr {$ring_left - 600}]
+set x_vss_left [expr {$ring_left - 440}]
 set x_vin_left [expr {$x_vss_left + 120}]
 set x_cross(osc) [expr {$x_vin_left + 120}]
-set x_cross(a2) [expr {$ring_right + 240}]
+set x_cross(a2) [expr {max($ring_right, $buffer_right) + 200}]
 set x_cross(b1) [expr {$x_cross(a2) + 120}]
 set x_vin_right [expr {$x_cross(b1) + 120}]
 set x_vss_right [expr {$x_vin_right + 120}]
 set x_min [expr {$x_vss_left - 100}]
 set x_max [expr {$x_vss_right + 100}]
+
+# n-well of a row of P, reaching into the deep n-well's ring at both ends
+set wells {}
+proc well {y1 y2} {
+    lappend ::wells [list [expr {$::x_min - 100}] [to_y $y1] [expr {$::x_max + 100}] [to_y $y2]]
+}
 
 # supply rails along a row, as net y pairs, each to both spines of its net
 proc supply_rails {rails} {
@@ -476,8 +510,8 @@ set last_pair [lindex $ring_ys [expr {([llength $ring_rows] - 1) / 2 * 2}]]
 set y_ptap [expr {[slot_y $last_pair 0.42 2] - 200}]
 tap n $x_min $x_max $y_ntap
 tap p $x_min $x_max $y_ptap
-rect nwell [expr {$x_min - 40}] [expr {$y_pb - 142}] [expr {$x_max + 40}] [expr {$y_ntap + 70}]
-set rails [list vin $y_ntap vin $y_p_vin vss $y_pb vin $y_nf vss $y_ptap]
+well [expr {$y_pb - 142}] [expr {$y_ntap + 70}]
+set rails [list vin $y_ntap vin $y_p_vin vss $y_pb vin $y_nf vin $y_ptap]
 foreach {y -} $ring_ys { lappend rails vss [slot_y $y 0.42 2] }
 supply_rails $rails
 
@@ -495,19 +529,6 @@ set y_bottom_channel [track_y bottom [lindex $bottom_tracks end]]
 set buffer_ys [bank_geometry $y_buffer_bank $buffer_width [lrepeat $buffer_rows 1]]
 set buffer_last_pair [lindex $buffer_ys [expr {($buffer_rows - 1) / 2 * 2}]]
 set y_buffer_ptap [expr {[slot_y $buffer_last_pair $buffer_width 2] - $buffer_half - 160}]
-set slot_x {}
-set x 0
-foreach slot [lsort -integer -unique [lmap {- - - - - - s} $buffer_stages {set s}]] {
-    set widest 0
-    foreach {name in out p_series n_fingers chain s} $buffer_stages {
-        if {$s == $slot} {
-            set widest [expr {max($widest, [lindex [buffer_rows_of $n_fingers] 0] * $pitch + 58)}]
-        }
-    }
-    dict set slot_x $slot $x
-    set x [expr {$x + $widest + $stage_gap}]
-}
-
 foreach chain {clk clkb} {
     if {$chain eq "clk"} {
         set oy [expr {$y_top_channel + $track - $y_buffer_ptap}]
@@ -526,14 +547,24 @@ foreach chain {clk clkb} {
     set ox 0
     tap n $x_min $x_max $y_ntap
     tap p $x_min $x_max $y_buffer_ptap
-    rect nwell [expr {$x_min - 40}] [expr {$y_pa - 104}] [expr {$x_max + 40}] [expr {$y_ntap + 70}]
-    set rails [list vin $y_ntap vin $y_pa vss $y_buffer_ptap]
+    well [expr {$y_pa - 104}] [expr {$y_ntap + 70}]
+    set rails [list vin $y_ntap vin $y_pa vin $y_buffer_ptap]
     foreach {y -} $buffer_ys { lappend rails vss [slot_y $y $buffer_width 2] }
     supply_rails $rails
     set far($chain) [to_y [expr {$y_ntap + 26}]]
+    set edge($chain) [to_y [expr {$y_ntap + 70}]]
 }
 set oy 0
 set my 1
+
+# Deep n-well under everything, at vin through the n-wells. Its ring of n-well reaches 0.4 um
+# outside it and 1.03 um inside, and every N sits in a p-well hole tied to vin by its own taps.
+set inside [list [expr {$x_min - 100}] $edge(clkb) [expr {$x_max + 100}] $edge(clk)]
+lassign $inside x1 y1 x2 y2
+rect dnwell [expr {$x1 - 206}] [expr {$y1 - 206}] [expr {$x2 + 206}] [expr {$y2 + 206}]
+rect nwell [expr {$x1 - 286}] [expr {$y1 - 286}] [expr {$x2 + 286}] [expr {$y2 + 286}]
+rect pwell $x1 $y1 $x2 $y2
+foreach w $wells { rect nwell {*}$w }
 
 # spines over the full height
 foreach x [list $x_vss_left $x_vin_left $x_vin_right $x_vss_right] {
@@ -577,7 +608,7 @@ foreach p $pins {
     if {$net eq "clk"} { port_label clk metal2 $x $y 3 }
     if {$net eq "clkb"} { port_label clkb metal2 $x $y 4 }
 }
-port_label vss metal1 [expr {$x_min + 200}] $y_ptap 5
+port_label vss metal1 [expr {$x_min + 200}] [slot_y $y_bank 0.42 2] 5
 
 # views
 select top cell

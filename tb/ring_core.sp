@@ -24,8 +24,9 @@ cwvout vout 0 15f
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * start-up kick
-* The transient has no device noise, so 2.5 fC (about 1% of VIN on osc) is injected
-* at the end of the ramp to move the ring off its metastable point.
+* The transient has no device noise, so 10 pA for 0.25 us (2.5 aC) is injected at the end of
+* the ramp to move the ring off its metastable point. On the 0.29 pF of osc at tt that is
+* about 9 uV, under 0.01% of VIN.
 ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
 
 * period counter, observes osc only
@@ -37,22 +38,42 @@ redge edges 0 1e12
 .control
 set num_threads=1
 
-* coarse pass, only to size the time step
+* coarse passes, only to size the time step
+* A ring run with steps near its own period comes out several times too slow, so the first
+* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass.
+* A ring that never reaches six periods keeps the 5 ms step and reads as dead.
+set step_max = 5m
 stop when v(edges) > 12
-tran 1u 5 0 5m
-let dtmax = (time[length(time) - 1] - 50u)/6/200
-if dtmax > 5m
-  let dtmax = 5m
+tran 1u 20 0 $step_max
+let reached = v(edges)[length(v(edges)) - 1]
+if reached > 12
+  meas tran tlate when v(edges)=12
+  meas tran tearly when v(edges)=8
+  let dtmax = (tlate - tearly)/2/50
+  if dtmax < 5m
+    set step_max = $&dtmax
+  end
 end
-set step_max = $&dtmax
-delete all
+destroy all
+reset
+stop when v(edges) > 12
+tran 1u 20 0 $step_max
+let reached = v(edges)[length(v(edges)) - 1]
+if reached > 12
+  meas tran tlate when v(edges)=12
+  meas tran tearly when v(edges)=8
+  let dtmax = (tlate - tearly)/2/200
+  if dtmax < 5m
+    set step_max = $&dtmax
+  end
+end
 destroy all
 reset
 save v(osc) v(vref) v(edges)
 
 * counted pass, about 200 points a period
 stop when v(edges) > 104
-tran 1u 5 0 $step_max
+tran 1u 20 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 write ring_core.raw osc vref
