@@ -1,9 +1,5 @@
-# ring_core: the Schmitt-trigger ring and its two-phase buffer, drawn from the kit's device generators
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
-# Every device is a kit generator cell, and everything else is a straight wire. Coordinates are
-# in Magic's internal units of 5 nm.
+# ring_core from the kit's device generators and straight wires, run by make layout
+# Coordinates are in Magic's internal units of 5 nm.
 
 # ring stage device counts
 set p_half 8            ;# P in series from vin to pmid, and again from pmid to out
@@ -37,16 +33,13 @@ set top ring_core
 
 # geometry, from the sky130 rules at L 0.35 um
 set pitch 128           ;# finger pitch
-set w_min 84            ;# 0.42 um
 set pair_gap 94         ;# diffusion gap in a pair, so that the facing poly ends are 0.21 um apart
 set shared_gate 110     ;# diffusion to diffusion across a shared row of N gate contacts
 set gate_n 55           ;# diffusion edge to gate contact centre, N
 set gate_p 64           ;# the same, P
 set rail 26             ;# half height of a metal1 rail
 set track 80            ;# metal1 track pitch
-set strap 80            ;# metal2 strap pitch
 set stage_gap 54        ;# diffusion gap between stages
-set row_margin 400      ;# from the outer dummies to the end straps
 
 # ---------------------------------------------------------------- drawing primitives
 
@@ -172,10 +165,10 @@ proc slot_y {y w slot} {
     return [lindex [list $y [expr {($y + $lower) / 2}] $lower] $slot]
 }
 
-# Draws the rows. pattern: column nets; slots: net -> rail slot; straps: net -> metal2 x (the
-# gate net's strap gets a via on every row of gate contacts); local: nets whose rails stop at
-# this bank. For dummies, span gives the first and last finger of each row and tie the net of
-# every column and gate.
+# Draws the rows. Column nets repeat the pattern, slots gives the rail of each net, straps the
+# metal2 x of the gate net and of the local nets, whose rails stop at this bank. The gate strap
+# gets a via on every row of gate contacts. Dummies give the first and last finger of each row
+# in span, and in tie the one net of all their columns and gates.
 proc bank {x y_top w rows pattern slots gate straps local {span {}} {tie {}}} {
     set ys [bank_geometry $y_top $w $rows]
     set half [expr {round($w * 100)}]
@@ -208,7 +201,7 @@ proc bank {x y_top w rows pattern slots gate straps local {span {}} {tie {}}} {
         set b_last -1
         if {$r + 1 < [llength $rows]} { lassign [lindex $spans [expr {$r + 1}]] b_first b_last }
         set columns [lsort -integer -unique [concat \
-            [lseq_range $a_first [expr {$a_last + 1}]] [lseq_range $b_first [expr {$b_last + 1}]]]]
+            [integers $a_first [expr {$a_last + 1}]] [integers $b_first [expr {$b_last + 1}]]]]
         set on_rail {}
         foreach j $columns {
             set net [expr {$tie eq "" ? [lindex $pattern [expr {$j % [llength $pattern]}]] : $tie}]
@@ -232,7 +225,7 @@ proc bank {x y_top w rows pattern slots gate straps local {span {}} {tie {}}} {
     return $ys
 }
 
-proc lseq_range {from to} {
+proc integers {from to} {
     set values {}
     for {set i $from} {$i <= $to} {incr i} { lappend values $i }
     return $values
