@@ -25,11 +25,11 @@ xn1d nmid in vss vin nbank8
 xn1e nmid in vss vin nbank8
 xn1f nmid in vss vin nbank8
 
-* feedback N, four repeated units lift nmid while out is high
-xnf1 vin out nmid vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf2 vin out nmid vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf3 vin out nmid vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf4 vin out nmid vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback N, sixteen repeated units lift nmid while out is high
+* The lift sets the upper trip. At ss_cold a stage's slow pull-up then has longer to reach vin
+* before the wave returns, and a stage whose P is weak by mismatch still swings.
+xnfa vin out nmid vin nbank8
+xnfb vin out nmid vin nbank8
 
 * feedback P, sixteen in series
 * A shorter stack leaks enough at Vsg = 0 at ff_hot to hold pmid down while out is high,

@@ -5,7 +5,7 @@
 set p_half 8            ;# P in series from vin to pmid, and again from pmid to out
 set p_feedback 16       ;# P in series from pmid to vss
 set n_bank 48           ;# N in parallel in each pull-down position
-set n_feedback 4        ;# feedback N in parallel from vin to nmid
+set n_feedback 16       ;# feedback N in parallel from vin to nmid
 set n_row 16            ;# N fingers in a row, a multiple of four
 set dummy_fingers 2
 
