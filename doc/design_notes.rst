@@ -22,53 +22,68 @@ tt samples missed (a feedback P of 1 um helps by one sample). The stage now uses
 and a feedback P of 1 um. Every tt and ss_cold sample now passes, the least swing being 0.833 at
 tt. The cost is input charge, which rose from 305 to 385 pC at tt.
 
-**The ring does not start at ff_hot at 120 mV (open).** At ff and 70 C the lvt P at L 0.35 um
-conducts 33 nA/um at Vsg = 0 and its current changes only 5.6 times over 120 mV, so it acts as
-a resistor and the stage gain stays near 1. Three attempts, each at 120 mV and ff_hot with the
-bare ring:
+**The first cut did not start at ff_hot.** At ff and 70 C the lvt P at L 0.35 um conducts
+33 nA/um at Vsg = 0 and changes its current only about five times over 120 mV. The first cut's
+stage (P 1 um, N 64 um) was 24 times P-heavy there, and wider N (up to 256 um) or a stronger
+feedback P did not start it. Its bare ring started at 98.6 mV at tt, 73.2 mV at ss_cold,
+149 mV at ff and 0 C and only at 298.9 mV at ff_hot (``make vmin-bare``).
 
-1. Main N 8, 16 and 32 um, feedback N 0.42 and 2 um: no oscillation.
-2. Main N 64, 128 and 256 um: no oscillation. The stage trip point only moves from 96 to 73 mV.
-3. Feedback P 1, 2, 4 and 8 um, to pull the P mid-node down harder: no oscillation, and a
-   feedback P of 1 um raises the bare ring's start-up input at ff_hot from 0.23 to 0.27 V,
-   so the feedback P went back to 0.42 um.
+Rebalanced ring
+---------------
 
-The bare ring's start-up input at ff_hot was about 0.27 V with the 32 um stage
-(``make vmin-bare CORNER=ff TEMP=70``) and 0.30 V with the present one.
-Wider N devices would help only slowly, and each doubling adds about 0.1 pC a period of input
-charge at tt. The ring rows at ff_hot stay open.
+The stage is now balanced at ff_hot and ss_cold takes the spread. The pull-up is two stacks of
+eight minimum P, the pull-down is 48 repeated 0.42 um N in each position, the feedback P is a
+stack of sixteen and the feedback N is sixteen repeated units. The N p-wells sit in one deep
+n-well at vin. The steps that led there, each with the failure it met:
+
+1. **Feedback P too strong.** With the pull-up stacked eight deep and a single minimum feedback
+   P, a ring probe at ff_hot and 120 mV froze with osc at 0.24 of VIN whatever the N width
+   (4 to 25 um). The feedback P's own Vsg = 0 current (about 43 nA) is larger than the stacked
+   pull-up's, so it held pmid down. The feedback P is now as deep as the pull-up or deeper.
+2. **Gain below one at the trip.** With the feedback P eight deep and N 40 x 0.42 um, one stage's
+   DC transfer at ff_hot reached only 0.89 of VIN, tripped at 0.60 and had a gain of 1.4 there,
+   and the ring did not start. With N 80 the gain at the trip was 2.0 and the ring swung 0.82 of
+   VIN. A feedback P of sixteen lifted the high level to 0.94.
+3. **Input charge.** With the p-wells at vss and N 80 the bare ring alone drew 0.252 pC a
+   period at tt and 200 mV, which leaves too little of the 180 pC for the buffer. With the
+   p-wells at vin the N carries 2 to 2.6 times more current, so 48 N per position balance the
+   same stacks, and the bare ring draws 0.191 pC a period (period 106.7 us).
+4. **ss_cold mismatch.** With four feedback N, 3 of the 20 ss_cold samples at 120 mV swung below
+   0.8 of VIN (least 0.645, sample 19). At ss_cold the stage is N-heavy and its pull-up slow, and
+   a stage whose P is weak by mismatch does not reach vin before the wave returns. A pull-up of
+   two stacks of six fixed sample 19 (0.948) but left the worst ff_hot sample at 0.801. Sixteen
+   feedback N raise the upper trip instead, which gives the slow node more time, and sample 19
+   swung 0.976 with twelve and 0.925 with 24, while the worst ff_hot sample went from 0.830 to
+   0.834 and 0.863.
+
+The bare ring with mismatch (``ring.sp`` with the ring alone, eight samples and the nominal at
+each point, 120 mV, before step 4) swung 0.848 to 0.876 at ff_hot, 0.826 to 0.983 at ss_cold
+and 0.966 to 0.987 at ff and 0 C. The nominal bare ring at ff_hot, whose five stages are exactly
+alike, first settled in a slow mode of small swing for about ten periods and then ran with
+irregular periods (sustain ratio 0.926). Every mismatch sample ran regularly, and in lake_ember
+the buffer's load on osc breaks the symmetry, so the nominal runs regularly there too.
+
+**The time step was too coarse at ff_hot.** The benches took their step limit from the time of
+the first six periods of a pass with 5 ms steps. At ff_hot that pass ran several times too slow,
+so the counted pass had only about ten points a period and read the swing 5 to 8% wrong. The
+benches now run two coarse passes, the first sizing the second at 50 points a period and the
+second sizing the counted pass at 200, from the time between the 4th and 6th period.
 
 Buffer and input charge
 -----------------------
 
-**Clocks short of the rails.** The first buffer (final N 64 um) drove the pump's 1.23 pF a phase
-to only 0.88 of VIN on clk at tt, and VOUT reached 0.706 V after 300 periods. Final N devices of
-96 um, with 8, 24 and 24 um ahead of them, give 0.769 V with the first ring stage and 0.777 V
-with the present one.
+The first cut's buffer (finals of 192 um N, every P a single 0.42 um device) held VOUT at
+0.667 V at ff_hot and drew most of the first cut's 502.5 pC. The new buffer follows the ring's
+rules: each stage is a stack of minimum P against 0.42 um N copies in the ring's deep n-well,
+balanced at ff_hot. The chains are P 16 / N 16, P 8 / N 32 and P 4 / N 96 for clk, P 8 / N 32
+and P 4 / N 96 for clkb, and the aligning pair is P 16 / N 8. The first stages load osc with 48
+N, half of what a ring stage presents. Mismatch does not matter in the buffer, so its N copies
+are kit devices with ``m`` and ``mult``. A lighter first stage (N 8 and 16) moved the worst
+ss_cold ring sample only from 0.646 to 0.672 and was not kept.
 
-**The buffer stopped at ff_hot.** At ff and 70 C the buffer's lvt inverters could not pull clk and
-clkb low against their P, and VOUT stayed at 0.22 V after 300 periods although the ring ran. The
-cross-coupled pair, meant to be weak, was the worst part, since its own P held both of its nodes
-high. With every P at 0.42 um and each N about 100 times wider (48, 96 and 192 um in the clk
-chain, 96 and 192 um in the clkb chain, 32 um in the pair), VOUT reaches 0.667 V at ff_hot,
-0.836 V at tt and 0.799 V at ss_cold. Narrower first stages (16 to 32 um) reached only 0.12 to
-0.57 V at ff_hot. The wider first stages load osc, and 2 of the 20 tt mismatch samples at 120 mV
-now swing just under 0.8 of VIN (least 0.768).
-
-**Input charge far over 180 pC (open).** At tt the ring and buffer draw far more than the budgeted 8
-and 45 pC, because the N devices must be 60 to 100 times wider than the P devices and charge
-their gates every period, with crowbar current on the slow edges. Attempts, all at tt and 200 mV:
-
-1. Ring alone with main N 16, 24 and 32 um: 0.35, 0.43 and 0.51 pC a period, so 105 to 150 pC
-   over 300 periods before the buffer and pump. N 16 um does not start at 120 mV at tt.
-2. Lighter buffers (first stages 2 to 4 um, finals 48 um): 0.82 instead of 1.06 pC a period,
-   but clk and clkb swing only 0.30 to 0.86 of VIN into the pump's load and VOUT falls short.
-3. The buffer sized for VOUT at tt (finals 96 um) with the ring at N 32 um: 304.8 pC (ring_core
-   296), the best figure seen. The mismatch fix above raised it to 385.0 pC, and the buffer
-   sized for ff_hot to 502.5 pC.
-
-The row stays open at 502.5 pC. We chose to meet the output row at every corner and the ring's
-mismatch rows at tt and ss_cold rather than spend less charge.
+With the four-feedback-N ring (``signoff sim signoff/lake_ember.toml whole --corner C``), VOUT
+after 300 periods reached 0.825 V at tt, 0.836 V at ss_cold and 0.682 V at ff_hot, and the input
+charge at tt was 161.7 pC (ring_core 152.3 pC, pump 9.5 pC) against the first cut's 502.5 pC.
 
 Pump
 ----
@@ -137,4 +152,4 @@ with ``let`` in that plot, so the limit is kept in a shell variable.
 
 **A ring that never leaves its metastable point.** ngspice's transient has no device noise, and a
 symmetric ring can sit at its equilibrium for the whole run. The ring and whole benches inject
-2.5 fC into osc at the end of the ramp, about 1% of VIN on that node.
+2.5 aC into osc at the end of the ramp (10 pA for 0.25 us), which is enough to start it.

@@ -95,3 +95,98 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
      - medium
      - The thresholds and hyst_mv come from the slower ramp, and the two rates must agree.
      - The row pg_rate_agreement (at most 2 mV) at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as built, with a survey of the lvt pair in weak inversion, and the
+revised plan was reviewed once more. Rows R10 to R21 keep those findings. The figures named in
+the last column are schematic runs on sky130A unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Every ring and buffer stage was P-heavy at every corner (N 64 times the P, while the lvt
+       P carries 114 to 1523 times the N's current per um), so the ring did not start at ff_hot
+       below 0.30 V and ring_core drew 493 of the 502.5 pC at tt.
+     - high
+     - Each stage is balanced at ff_hot by stacking minimum P (two stacks of eight in the pull-up,
+       sixteen in the feedback P) against 48 repeated 0.42 um N in each pull-down position, with
+       the N p-wells in one deep n-well at vin. ss_cold takes the spread.
+     - The ring rows with 20 mismatch samples at every corner, input_charge_typical, and the
+       bare-ring runs before and after, recorded in the design notes.
+   * - R11
+     - PG rose at 0.588 V in the whole circuit at tt, because the detector lagged the real
+       charging rate by 2.5 ms, while the slow-ramp bench read 0.496 V.
+     - high
+     - See the detector rows of the design notes. The whole bench prints VOUT where PG rises.
+     - The row whole_pg_rise (0.42 to 0.58 V) at every corner.
+   * - R12
+     - The model was judged at the input where its pump was fitted, so model_agreement read its
+       own fit residue.
+     - high
+     - Belongs to the model. Not changed with the ring and buffer, and still open.
+     - Listed in the pending list until the model is fitted at 0.12 and 0.30 V.
+   * - R13
+     - The model's ring frequency had no temperature law.
+     - medium
+     - Belongs to the model. Still open.
+     - Listed in the pending list.
+   * - R14
+     - The detector's threshold compared a P stack with an N leak bank, so the skewed corners
+       pulled it to 0.424 and 0.570 V.
+     - high
+     - See the detector rows of the design notes.
+     - The detector rows with 20 mismatch samples at every CI corner, and the sf and fs
+       crossings in the design notes.
+   * - R15
+     - ``make test`` in a fresh clone stopped with "No module named pytest".
+     - medium
+     - Every make target that runs Python builds a virtual environment from requirements.txt
+       first, and ``.ci/run`` uses the same target.
+     - ``make test`` in a fresh clone with an empty HOME (70 passed).
+   * - R16
+     - The kick comment gave 2.5 fC for a 2.5 aC kick, and a short whole run printed a partial
+       input charge.
+     - low
+     - The comment gives the true charge. A whole run with fewer than 300 periods prints no
+       charge, so input_charge_typical fails.
+     - The measurement tests of a 299- and a 300-period run; the ring bench with a kick ten times
+       smaller, in the design notes.
+   * - R17
+     - The geometric centre of the corners left the stage 2.5 times P-heavy at ff_hot.
+     - high
+     - The stage is balanced at ff_hot, not at the centre, and the N is built from repeated
+       0.42 um devices, not fingers.
+     - The ring rows with samples at every corner; bare-ring samples at ff_hot, ff at 0 C and
+       ss_cold, recorded.
+   * - R18
+     - Centring with wide N alone spent the charge row before the buffer.
+     - high
+     - The N p-wells sit at vin, which halves the N width for the same balance. The bare ring
+       draws 0.191 pC a period at tt and 200 mV.
+     - input_charge_typical; the bare ring's charge a period, recorded.
+   * - R19
+     - The load budget on VOUT was three to five times loose at ss_cold.
+     - high
+     - The pg bench takes Rout from the ring period measured at each corner, and the hysteresis
+       moves a gate or a tap.
+     - pg_load_drop and pg_step_drop at every corner; whole_vout_300_every_corner.
+   * - R20
+     - A p-well tied to the stage input clamps the driving stage.
+     - high
+     - No p-well is tied to a stage input. The ring's and buffer's N share one deep n-well with
+       the p-wells at vin.
+     - The ring bench at ss and 70 C among the crossings in the design notes.
+   * - R21
+     - Fitting the model at the inputs it is judged at.
+     - medium
+     - Belongs to the model. Still open.
+     - Listed in the pending list.

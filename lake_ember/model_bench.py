@@ -323,6 +323,9 @@ def signoff_corner():
     figures, notes = measure("whole", [whole_folder / "whole.raw"])
     for note in notes:
         log(f"transistors: {note}")
+    if "qin_pc" not in figures:
+        raise BenchError(f"the transistors' whole run holds {figures['periods']} periods, "
+                         f"fewer than {WHOLE_PERIODS}")
     vout_transistors = figures["vout_300"]
 
     # the pump's Thevenin view at VDD, or where the pump was fitted if the ring stops at VDD

@@ -108,28 +108,45 @@ that everything that failed is on the pending list.
 
 | cell | file | ports | job |
 |---|---|---|---|
-| st_stage | ip/st_stage.spice | in out vin vss | six-transistor Schmitt trigger, lvt at L 0.35 um |
+| st_stage | ip/st_stage.spice | in out vin vss | Schmitt trigger, lvt at L 0.35 um: stacked minimum P against repeated 0.42 um N in a deep n-well at vin |
 | ring | ip/ring.spice | osc vin vss | five stages, osc brought out |
-| buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains aligned by a weak cross-coupled pair |
-| ring_core | ip/ring_core.spice | vin osc clk clkb vss | ring and buffer |
+| buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains aligned by a weak cross-coupled pair, stages built like the ring's |
+| ring_core | ip/ring_core.spice, layout/ring_core.tcl | vin osc clk clkb vss | ring and buffer, drawn in Magic |
 | pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM |
 | pump | ip/pump.spice | vin clk clkb vout vss | four stages in series |
 | pg | ip/pg.spice | vout pg vss | power-good detector supplied by VOUT |
-| lake_ember | ip/lake_ember.spice | vin vout pg osc vss | top level with estimated wire loads |
+| lake_ember | ip/lake_ember.spice | vin vout pg osc vss | top level with estimated wire loads between the blocks |
 
 ## Benches
 
 | bench | deck | what it does |
 |---|---|---|
-| ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 5 s) |
+| ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 20 s) |
+| ring_core | tb/ring_core.sp | the same on ring_core alone, its clocks loaded by the pump into the store (configuration ring_core) |
 | whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge and the PG edges |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | model | lake_ember/model_bench.py | block runs at the corner (tb/model_*.sp), the fit, the model's 300-period run and the transistors' |
 
-Every transient stops on a count of osc periods from a bench-side edge counter. A coarse first
-pass sizes the time step to about 200 points a period. The measurements are Python
+Every transient stops on a count of osc periods from a bench-side edge counter. Two coarse
+passes size the time step, the first at 5 ms steps for the second and the second at about 50
+points a period for the counted pass, which then takes about 200 points a period. The measurements are Python
 (`lake_ember/measure.py`), reading the raw file that each deck writes.
+
+## Layout
+
+`make layout` draws ring_core from `layout/ring_core.tcl` into `build/layout/ring_core.gds`, with
+Magic and the kit's device generators. The five ring stages stand in one row in the order
+1 5 2 4 3, so that no wire, the return from stage 5 included, spans more than two stages, with
+dummies at both ends. The clk chain stands above the ring and the clkb chain below it, mirrored.
+Every N device sits in one deep n-well whose p-well is tied to vin. `make lvs` extracts the layout
+with Magic and compares it with `ip/ring_core.spice` in netgen, and `make pex` writes the
+capacitance-only netlist to `build/pex/ring_core.spice`. `make layout-plot` redraws
+`doc/plots/ring_core_layout.png`.
+
+![ring_core layout](doc/plots/ring_core_layout.png)
+
+lake-ember has no logic, so it has no OpenROAD flow and no logic fault.
 
 ## CI
 
