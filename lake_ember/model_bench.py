@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,9 @@ CURRENT_PERIODS = (30, 50)
 
 # tb/model_store.sp ramps the store at 1 V/ms
 STORE_RAMP = 1e3
+
+# block runs at once, each its own folder and one ngspice thread
+WORKERS = 3
 
 # model runs
 STORE_SIDE = 70.7
@@ -155,10 +159,10 @@ def ring_point(setup, vin):
     return {"vin": vin, "frequency": 0.0, "current": window_mean(time, current, time[-1] / 2, time[-1])}
 
 
-def ring_survey(setup):
+def ring_survey(setup, pool):
     """Ring points at the fixed inputs and VDD, then a bisection of the start-up input."""
     inputs = sorted(set(RING_INPUTS) | {round(setup.vdd, 6)})
-    points = [ring_point(setup, vin) for vin in inputs]
+    points = list(pool.map(lambda vin: ring_point(setup, vin), inputs))
     running = [point["vin"] for point in points if point["frequency"] > 0]
     if not running:
         raise BenchError(f"the ring runs at none of {inputs} V")
@@ -183,8 +187,8 @@ def ring_survey(setup):
     return sorted(points, key=lambda point: point["vin"])
 
 
-def leak_run(setup, vsupply):
-    plot = simulate(write_deck(setup, "model_leak", "leak", vsupply=vsupply), "model_leak.raw")
+def leak_run(setup, vsupply, name="leak"):
+    plot = simulate(write_deck(setup, "model_leak", name, vsupply=vsupply), "model_leak.raw")
     return plot.vector("vout"), plot.vector("ishunt")
 
 
@@ -203,9 +207,9 @@ def store_capacitance(setup):
     return capacitance
 
 
-def pump_run(setup, vsupply):
+def pump_run(setup, vsupply, name="pump"):
     """VOUT at the first 301 rising crossings of osc after the ramp, and the mean period."""
-    plot = simulate(write_deck(setup, "model_pump", "pump", vsupply=vsupply), "model_pump.raw")
+    plot = simulate(write_deck(setup, "model_pump", name, vsupply=vsupply), "model_pump.raw")
     time, _, vin, crossings = ring_crossings(plot)
     if len(crossings) < WHOLE_PERIODS + 1:
         raise BenchError(f"the pump run holds {max(len(crossings) - 1, 0)} periods, "
@@ -218,11 +222,17 @@ def pump_run(setup, vsupply):
 
 # fit
 
-def fit_model(setup, log):
+def fit_model(setup, log, pool):
     """All model parameters at the setup's corner, from its own block runs."""
     phi_t = fit.thermal_voltage(setup.temp)
 
-    points = ring_survey(setup)
+    # runs that need no ring figure go first, the pump and leak at VDD as a guess of v_ref
+    pg_job = pool.submit(pg_run, setup)
+    store_job = pool.submit(store_capacitance, setup)
+    pump_job = pool.submit(pump_run, setup, setup.vdd)
+    leak_job = pool.submit(leak_run, setup, setup.vdd)
+
+    points = ring_survey(setup, pool)
     vin = np.array([point["vin"] for point in points])
     frequency = np.array([point["frequency"] for point in points])
     current = np.array([point["current"] for point in points])
@@ -235,11 +245,16 @@ def fit_model(setup, log):
     v_start, v_soft = fit.fit_start(vin, running)
     c_ring, g_ring = fit.fit_ring_current(vin, frequency, current)
 
-    g_shunt, i_shunt = fit.fit_shunt(*leak_run(setup, v_ref), phi_t)
-    pg = fit.fit_pg(*pg_run(setup), phi_t)
+    if v_ref == setup.vdd:
+        leak, pump_figures = leak_job.result(), pump_job.result()
+    else:
+        leak_job.result(), pump_job.result()
+        leak, pump_figures = leak_run(setup, v_ref, "leak_ref"), pump_run(setup, v_ref, "pump_ref")
+    g_shunt, i_shunt = fit.fit_shunt(*leak, phi_t)
+    pg = fit.fit_pg(*pg_job.result(), phi_t)
 
-    store = store_capacitance(setup)
-    periods, vout, v_pump, period = pump_run(setup, v_ref)
+    store = store_job.result()
+    periods, vout, v_pump, period = pump_figures
     shunt = fit.shunt_current(g_shunt, i_shunt, phi_t)
     pump = fit.fit_charging(periods, vout, v_pump, store, period, shunt)
     log(f"store {store * 1e12:.4f} pF; pump at {v_pump:.4f} V, period {period * 1e6:.6g} us: "
@@ -307,7 +322,11 @@ def signoff_corner():
     def log(text):
         print(f"model: {text}", file=sys.stderr)
 
-    params, pump_frequency = fit_model(setup, log)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        whole_folder = write_deck(setup, "whole", "whole")
+        whole_job = pool.submit(simulate, whole_folder, "whole.raw")
+        params, pump_frequency = fit_model(setup, log, pool)
+        whole_job.result()
     write_fit(folder / "model_fit.spice", params)
     for key, value in params.items():
         log(f"{key} = {value:.6g}")
@@ -318,8 +337,6 @@ def signoff_corner():
     plot = run_model(setup, params, "model", vdd, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
     vout_model, charge_model = model_vout_300(plot)
 
-    whole_folder = write_deck(setup, "whole", "whole")
-    simulate(whole_folder, "whole.raw")
     figures, notes = measure("whole", [whole_folder / "whole.raw"])
     for note in notes:
         log(f"transistors: {note}")
@@ -362,7 +379,8 @@ def sweep(process, temp, vdd):
     def log(text):
         print(text, file=sys.stderr)
 
-    params, _ = fit_model(setup, log)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        params, _ = fit_model(setup, log, pool)
     write_fit(folder / "model_fit.spice", params)
     for key, value in params.items():
         print(f"{key} = {value:.6g}")

@@ -33,6 +33,15 @@ set step_max = 5m
 stop when v(edges) > 12
 tran 1u 20 0 $step_max
 let reached = v(edges)[length(v(edges)) - 1]
+* a ring short of six periods here is dead, and this pass is its record
+if reached < 13
+  let osc = v(osc)
+  let vref = v(vref)
+  let iring = i(vmeter)
+  settype notype iring
+  write model_ring.raw osc vref iring
+  quit
+end
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
