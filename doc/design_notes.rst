@@ -63,6 +63,22 @@ alike, first settled in a slow mode of small swing for about ten periods and the
 irregular periods (sustain ratio 0.926). Every mismatch sample ran regularly, and in lake_ember
 the buffer's load on osc breaks the symmetry, so the nominal runs regularly there too.
 
+With sixteen feedback N and ring_core drawn (``signoff sim signoff/lake_ember.toml ring --corner
+C`` with 20 samples), the ring at 120 mV swung 1.002 at tt (samples 0.996 to 1.009), 0.989 at
+ss_cold (samples 0.831 to 0.995) and 0.850 at ff_hot (samples 0.849 to 0.882), and the 80 mV
+stretch row read 0.866 at tt. The lowest input at which the ring starts inside lake_ember
+(``make vmin CORNER=C TEMP=T``, schematic) is 74.3 mV at tt, 80.6 mV at ss and 0 C, 101.7 mV at
+ff and 0 C and 115.4 mV at ff and 70 C. The bare ring's own bisection (``make vmin-bare``) cannot
+be repeated on this stage. With five exactly equal stages and no load on osc, the nominal bare
+ring stays at its equilibrium at 0.30 V at ff and 0 C and at ff and 70 C, because the first
+coarse pass takes steps of milliseconds and damps the kick, so the bisection stops at its upper
+end. Inside lake_ember the buffer's load on osc breaks that symmetry, and the ring runs at 0.30 V
+at ff_hot (period 4.9 us, swing 1.005).
+
+**A kick ten times smaller.** The kick is 10 pA for 0.25 us, 2.5 aC. With 1 pA instead, the
+nominal ring at tt and 120 mV swung 1.002 with a sustained ratio of 1.000, the same as with the
+full kick.
+
 **The time step was too coarse at ff_hot.** The benches took their step limit from the time of
 the first six periods of a pass with 5 ms steps. At ff_hot that pass ran several times too slow,
 so the counted pass had only about ten points a period and read the swing 5 to 8% wrong. The
@@ -82,9 +98,29 @@ N, half of what a ring stage presents. Mismatch does not matter in the buffer, s
 are kit devices with ``m`` and ``mult``. A lighter first stage (N 8 and 16) moved the worst
 ss_cold ring sample only from 0.646 to 0.672 and was not kept.
 
-With the four-feedback-N ring (``signoff sim signoff/lake_ember.toml whole --corner C``), VOUT
-after 300 periods reached 0.825 V at tt, 0.836 V at ss_cold and 0.682 V at ff_hot, and the input
-charge at tt was 161.7 pC (ring_core 152.3 pC, pump 9.5 pC) against the first cut's 502.5 pC.
+**Input charge over 180 pC again once drawn (open).** Most of ring_core's charge is the clock
+drive of the flying capacitors, about 65 pC over 300 periods, which the pump passes on to the
+store. What is left for the ring's and buffer's own gates, wiring and crowbar is small, and the
+drawn core's wiring and the feedback N of step 4 above took it over the limit. Three attempts,
+each the whole bench at tt and 200 mV (``signoff sim signoff/lake_ember.toml whole --corner tt``)
+unless it says otherwise:
+
+1. Schematic core with four feedback N: 161.7 pC (ring_core 152.3 pC, pump 9.5 pC), with VOUT
+   after 300 periods at 0.825 V at tt, 0.836 V at ss_cold and 0.682 V at ff_hot. The row was met,
+   but 3 of the 20 ss_cold ring samples missed the swing row (step 4 above).
+2. Drawn core with sixteen feedback N: 220.8 pC (ring_core 211.1 pC, pump 9.7 pC), period
+   167.5 us. A ring_core run at 200 mV on the schematic, reading ring_core's charge over periods
+   30 to 50, drew 0.549 pC a period with four feedback N, 0.569 with eight, 0.587 with twelve and
+   0.603 with sixteen, so about 16 pC of the rise comes from the feedback N and about 43 pC from
+   the drawn wiring (about 40 to 55 fF on each ring node, ``make pex``).
+3. Lighter buffer, on the same schematic run with sixteen feedback N: finals of N 64 instead of
+   96 drew 0.582 pC a period, faster pre-drivers (P four deep, N 64) 0.643, and finals with the P
+   eight deep 0.540, but clk and clkb then swung only 0.84 to 0.90 of VIN and VOUT after 50
+   periods fell from 0.246 to 0.175 V. None of them closes the gap, and the buffer is unchanged.
+
+The row stays open at 220.8 pC. The ring's rows at every corner and in every mismatch sample came
+first. What is left to try is a tighter core with its inter-stage wires on a higher metal, and
+deeper P stacks with fewer N.
 
 Pump
 ----
