@@ -122,6 +122,126 @@ The row stays open at 220.8 pC. The ring's rows at every corner and in every mis
 first. What is left to try is a tighter core with its inter-stage wires on a higher metal, and
 deeper P stacks with fewer N.
 
+Crossings outside CI
+--------------------
+
+Each block's shortest bench was run once where the specification's ranges cross, on the
+schematic, by ``make crossings JOBS=2`` (``build/crossings.md``). The detector here is still the
+first cut's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 10 60
+
+   * - bench
+     - process, temperature
+     - VIN
+     - res/cap
+     - figures
+   * - ring
+     - ss, 70 C
+     - 0.12 V
+     - high/high
+     - swing_ratio 0.7722, sustain_ratio 1, period_us 568
+   * - pg
+     - ss, 70 C
+     - (triangle)
+     - high/high
+     - vth_rise 0.4913, hyst_mv 42.89, rate_delta_mv 0.0476, ipg_max_pa 16.68, load_drop_mv 0.6945
+   * - ring
+     - ff, 0 C
+     - 0.12 V
+     - low/low
+     - swing_ratio 0.9573, sustain_ratio 1, period_us 292.9
+   * - pg
+     - ff, 0 C
+     - (triangle)
+     - low/low
+     - vth_rise 0.5087, hyst_mv 35.13, rate_delta_mv 1.85, ipg_max_pa 0.5389, load_drop_mv 5.584
+   * - ring
+     - sf, 0 C
+     - 0.12 V
+     - nom/nom
+     - swing_ratio 0, sustain_ratio 0, period_us 0
+   * - pg
+     - sf, 0 C
+     - (triangle)
+     - nom/nom
+     - vth_rise 0.5732, hyst_mv 33.8, rate_delta_mv 2.57, ipg_max_pa 0.7774, load_drop_mv 7.348
+   * - ring
+     - sf, 70 C
+     - 0.12 V
+     - nom/nom
+     - swing_ratio 0, sustain_ratio 0, period_us 0
+   * - pg
+     - sf, 70 C
+     - (triangle)
+     - nom/nom
+     - vth_rise 0.5696, hyst_mv 44.07, rate_delta_mv 0.048, ipg_max_pa 53.52, load_drop_mv 2.252
+   * - ring
+     - fs, 0 C
+     - 0.12 V
+     - nom/nom
+     - swing_ratio 0, sustain_ratio 0, period_us 0
+   * - pg
+     - fs, 0 C
+     - (triangle)
+     - nom/nom
+     - vth_rise 0.4241, hyst_mv 33.48, rate_delta_mv 0.149, ipg_max_pa 0.1064, load_drop_mv 1.051
+   * - ring
+     - fs, 70 C
+     - 0.12 V
+     - nom/nom
+     - swing_ratio 0, sustain_ratio 0, period_us 0
+   * - pg
+     - fs, 70 C
+     - (triangle)
+     - nom/nom
+     - vth_rise 0.4284, hyst_mv 42.68, rate_delta_mv 0.2082, ipg_max_pa 13.78, load_drop_mv 0.5656
+   * - ring
+     - ss, 0 C
+     - 0.12 V
+     - low/low
+     - swing_ratio 0.9852, sustain_ratio 1, period_us 4.256e+04
+   * - pg
+     - ss, 0 C
+     - (triangle)
+     - low/low
+     - vth_rise 0.4899, hyst_mv 33.5, rate_delta_mv 0.5361, ipg_max_pa 0.1529, load_drop_mv 1.482
+   * - ring
+     - ff, 70 C
+     - 0.12 V
+     - high/high
+     - swing_ratio 0.8445, sustain_ratio 1, period_us 22.18
+   * - pg
+     - ff, 70 C
+     - (triangle)
+     - high/high
+     - vth_rise 0.5036, hyst_mv 43.69, rate_delta_mv 0.1532, ipg_max_pa 45.19, load_drop_mv 1.867
+   * - whole
+     - ss, 0 C
+     - 0.2 V
+     - low/low
+     - vout_300 0.8276, vout_peak 0.8282, qin_pc 193.5, period_us 6579
+   * - whole
+     - ff, 70 C
+     - 0.2 V
+     - high/high
+     - vout_300 0.6882, vout_peak 0.6906, qin_pc 318.2, period_us 8.404
+   * - whole
+     - ff, 0 C
+     - 0.3 V
+     - low/low
+     - vout_300 1.21, vout_peak 1.215, qin_pc 229, period_us 11.12
+
+The ring does not start at 120 mV at sf or fs, at 0 or at 70 C. The skewed corners move the lvt P
+against the lvt N by about 0.15 V, against a stage that is balanced for the spread from ss at 0 C
+to ff at 70 C, and that shift is several times what a 120 mV stage can absorb. At ss and 70 C the
+ring swings 0.772 of VIN, short of 0.8. The detector's sf and fs thresholds (0.573 and 0.424 V)
+stay inside 0.42 to 0.58 V but with little margin, its thresholds at sf and 0 C differ by 2.57 mV
+between the two ramp rates, and its supply current at sf and 70 C is 53.5 pA. These cases are on
+the pending list. The output at 0.30 V at ff and 0 C is 1.21 V, inside the 1.5 V budget.
+
 Pump
 ----
 
