@@ -34,14 +34,6 @@ stop when v(edges) > 12
 tran 1u 20 0 $step_max
 let reached = v(edges)[length(v(edges)) - 1]
 * a ring short of six periods here is dead, and this pass is its record
-if reached < 13
-  let osc = v(osc)
-  let vref = v(vref)
-  let iring = i(vmeter)
-  settype notype iring
-  write model_ring.raw osc vref iring
-  quit
-end
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
@@ -49,6 +41,13 @@ if reached > 12
   if dtmax < 5m
     set step_max = $&dtmax
   end
+else
+  let osc = v(osc)
+  let vref = v(vref)
+  let iring = i(vmeter)
+  settype notype iring
+  write model_ring.raw osc vref iring
+  quit
 end
 destroy all
 reset
