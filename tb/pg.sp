@@ -7,10 +7,12 @@
 .param ramp=1e5
 
 * store behind the pump
-* Rout follows the temperature, the only part of the corner that the deck sees:
-* 10 Gohm at ss_cold (0 C), 0.45 Gohm at tt (27 C), 0.04 Gohm at ff_hot (70 C).
+* Rout = N*T/(2*Cf), N = 4 and Cf = 0.30 pF, from the ring period of the whole run at 200 mV:
+* 9.25 ms at ss_cold, 167.5 us at tt and 11.2 us at ff_hot. The temperature is the only part
+* of the corner that the deck sees, so it picks the period.
+.param period={temper < 13.5 ? 9.25m : (temper < 48.5 ? 167.5u : 11.2u)}
 vtriangle source 0 pwl(0 0 {ramp} 1.0 {2*ramp} 0)
-rout source vout r={temper < 13.5 ? 10g : (temper < 48.5 ? 0.45g : 0.04g)}
+rout source vout r={4*period/(2*0.30p)}
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * detector, metered at its supply pin
