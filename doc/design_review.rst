@@ -126,8 +126,8 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - PG rose at 0.588 V in the whole circuit at tt, because the detector lagged the real
        charging rate by 2.5 ms, while the slow-ramp bench read 0.496 V.
      - high
-     - See the detector rows of the design notes. The whole bench prints VOUT where PG rises.
-     - The row whole_pg_rise (0.42 to 0.58 V) at every corner.
+     - Not done yet. The detector is still the first cut's.
+     - Nothing yet. The item is on the pending list.
    * - R12
      - The model was judged at the input where its pump was fitted, so model_agreement read its
        own fit residue.
@@ -143,9 +143,9 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - The detector's threshold compared a P stack with an N leak bank, so the skewed corners
        pulled it to 0.424 and 0.570 V.
      - high
-     - See the detector rows of the design notes.
-     - The detector rows with 20 mismatch samples at every CI corner, and the sf and fs
-       crossings in the design notes.
+     - Not done yet. The detector is still the first cut's.
+     - The sf and fs crossings in the design notes (0.573 V at sf and 0 C, 0.424 V at fs and
+       0 C). The like-device trip and the mismatch rows are on the pending list.
    * - R15
      - ``make test`` in a fresh clone stopped with "No module named pytest".
      - medium
@@ -176,8 +176,9 @@ the last column are schematic runs on sky130A unless the row says otherwise.
    * - R19
      - The load budget on VOUT was three to five times loose at ss_cold.
      - high
-     - The pg bench takes Rout from the ring period measured at each corner, and the hysteresis
-       moves a gate or a tap.
+     - The pg bench takes Rout from the ring period of the whole run at each corner (61.7 Gohm
+       at ss_cold, 1.12 Gohm at tt, 0.075 Gohm at ff_hot). The hysteresis still adds a parallel
+       pull-up, which is on the pending list with the detector.
      - pg_load_drop and pg_step_drop at every corner; whole_vout_300_every_corner.
    * - R20
      - A p-well tied to the stage input clamps the driving stage.
