@@ -30,6 +30,7 @@ set num_threads=1
 
 * coarse passes, only to size the time step, as in the ring bench
 set step_max = 5m
+set stop_time = 20
 stop when v(edges) > 12
 tran 1u 20 0 $step_max
 let reached = v(edges)[length(v(edges)) - 1]
@@ -58,8 +59,10 @@ if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
   let dtmax = (tlate - tearly)/2/100
+  let tcap = tlate + 70*(tlate - tearly)/2
   if dtmax < 5m
     set step_max = $&dtmax
+    set stop_time = $&tcap
   end
 end
 destroy all
@@ -67,8 +70,10 @@ reset
 save v(osc) v(vref) v(edges) i(vmeter)
 
 * counted pass, 52 periods at about 100 points a period
+* A ring that decays after the coarse passes stops 70 of their periods on, near the start-up
+* input where the model's bisection spends its runs.
 stop when v(edges) > 104
-tran 1u 20 0 $step_max
+tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
