@@ -50,7 +50,7 @@ let reached = v(edges)[length(v(edges)) - 1]
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/100
+  let dtmax = (tlate - tearly)/2/50
   if dtmax < 5m
     set step_max = $&dtmax
   end
@@ -59,7 +59,7 @@ destroy all
 reset
 save v(osc) v(vref) v(vout) v(edges)
 
-* counted pass, 303 periods at about 100 points a period
+* counted pass, 303 periods at about 50 points a period
 stop when v(edges) > 606
 tran 1u 50 0 $step_max
 let osc = v(osc)

@@ -40,25 +40,15 @@ except where the run column names a `make` target. The limits are the specificat
 | ring start-up input in lake_ember | | 103.8 mV | | | schematic | `make vmin` |
 | model against transistors, VOUT after 300 periods | at most 40 mV | 4.9 mV | 2.3 mV | 4.5 mV | model and schematic | signoff run |
 
-Runs of `make sim` outside the CI corners give VOUT after 300 periods of 0.781 V at ss and 70 C,
-0.713 V at ff and 0 C (both from 200 mV), and 1.258 V at ff and 0 C from 300 mV, inside the
-devices' 1.8 V rating.
+The crossings of the specification's ranges outside CI (`make crossings`) are in the design
+notes. There the output from 300 mV at ff and 0 C is 1.21 V, inside the devices' 1.8 V rating,
+and the ring does not start at the skewed corners sf and fs. The rows that are not met yet, and
+the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
+The design notes in `doc/design_notes.rst` give the causes and the attempts made.
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` after a sign-off run) holds the
-full table, the charging curves and the detector's transfer. The rows that are not met yet, and
-the parts not built yet, are listed with their figures in
-`signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
-and the attempts made.
-
-The model, fitted at tt, carries the input sweep (`make model`):
-
-| VIN | VOUT after 300 periods | time to charge 1 nF to 0.6 V |
-|---|---|---|
-| 0.12 V | 0.518 V | not within the 1000 s cap |
-| 0.14 V | 0.601 V | 7.63 s |
-| 0.16 V | 0.683 V | 3.55 s |
-| 0.20 V | 0.841 V | 1.24 s |
-| 0.30 V | 1.193 V | 0.138 s |
+The datasheet (`doc/datasheet.md`, written by `make datasheet` after a sign-off run) and the
+model's input sweep (`make model`) were last made from the first cut (commit 9f9d515) and have
+not been made again for the rebalanced ring. Their figures describe that earlier design.
 
 ## Using it
 
@@ -130,7 +120,8 @@ that everything that failed is on the pending list.
 
 Every transient stops on a count of osc periods from a bench-side edge counter. Two coarse
 passes size the time step, the first at 5 ms steps for the second and the second at about 50
-points a period for the counted pass, which then takes about 100 points a period. The measurements are Python
+points a period for the counted pass, which then takes about 100 points a period (50 in the
+300-period runs of the whole circuit and the pump). The measurements are Python
 (`lake_ember/measure.py`), reading the raw file that each deck writes.
 
 ## Layout
