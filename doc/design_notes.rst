@@ -83,8 +83,9 @@ full kick.
 the first six periods of a pass with 5 ms steps. At ff_hot that pass ran several times too slow,
 so the counted pass had only about ten points a period and read the swing 5 to 8% wrong. The
 benches now run two coarse passes, the first sizing the second at 50 points a period and the
-second sizing the counted pass at 100, from the time between the 4th and 6th period. At
-ff_hot the worst-case ring deck read a swing of 0.8493 at 100 points a period and 0.8499 at 200.
+second sizing the counted pass at 100 (50 in the 300-period runs, to keep CI short), from the
+time between the 4th and 6th period. At ff_hot the worst-case ring deck read a swing of 0.8493 at
+100 points a period and 0.8499 at 200.
 
 Buffer and input charge
 -----------------------
