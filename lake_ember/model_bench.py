@@ -24,7 +24,7 @@ TOP = ROOT / "ip" / "lake_ember.spice"
 # ring survey
 RING_INPUTS = (0.15, 0.20, 0.25, 0.30)
 STARTUP_FLOOR = 0.05
-STARTUP_STEPS = 4
+STARTUP_STEPS = 2
 CURRENT_PERIODS = (30, 50)
 
 # tb/model_store.sp ramps the store at 1 V/ms

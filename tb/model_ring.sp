@@ -39,8 +39,10 @@ if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
   let dtmax = (tlate - tearly)/2/50
+  let tcap = tlate + 30*(tlate - tearly)/2
   if dtmax < 5m
     set step_max = $&dtmax
+    set stop_time = $&tcap
   end
 else
   let osc = v(osc)
@@ -53,7 +55,7 @@ end
 destroy all
 reset
 stop when v(edges) > 12
-tran 1u 20 0 $step_max
+tran 1u $stop_time 0 $step_max
 let reached = v(edges)[length(v(edges)) - 1]
 if reached > 12
   meas tran tlate when v(edges)=12

@@ -18,27 +18,38 @@ can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
 
 ## Results
 
-Schematic ngspice runs on sky130A with junction areas and estimated wire loads. Each figure is
-from the `signoff run signoff/lake_ember.toml` run of the commit that last changed this table,
-except where the run column names a `make` target. The limits are the specification's.
+ngspice runs on sky130A with junction areas. ring_core is drawn and simulated from its extracted
+netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
+schematic with estimated wire loads. Each figure is from the `.ci/run` of commit f456cf6 in a
+clean clone (`signoff run` of both configurations), except where the run column names a `make`
+target. The limits are the specification's.
 
 | figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source | run |
 |---|---|---|---|---|---|---|
-| ring swing over VIN at 120 mV | at least 0.8 | 0.912 | 1.003 | 0 (no start) | schematic | signoff run |
-| ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 0 (no start) | schematic | signoff run |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.768, 18 of 20 pass | least 0.918 | 0 of 20 | schematic | signoff run |
-| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | 0 of 20 | schematic | signoff run |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.836 V | 0.799 V | 0.667 V | schematic | signoff run |
-| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.578 V | | | schematic | signoff run |
-| input charge over the 200 mV bench | at most 180 pC | 502.5 pC | | | schematic | signoff run |
+| ring swing over VIN at 120 mV | at least 0.8 | 1.002 | 0.988 | 0.849 | extracted | signoff run |
+| ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted | signoff run |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.831 | least 0.849 | extracted | signoff run |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted | signoff run |
+| ring_core alone, swing at 120 mV | at least 0.8 | 1.002 | 0.988 | 0.849 | extracted | signoff run (ring_core) |
+| ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted | signoff run |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.841 V | 0.698 V | extracted core | signoff run |
+| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.581 V | | | extracted core | signoff run |
+| input charge over the 200 mV bench | at most 180 pC | 220.9 pC (missed) | | | extracted core | signoff run |
 | PG rising threshold | 0.42 to 0.58 V | 0.496 V | 0.490 V | 0.504 V | schematic | signoff run |
-| PG hysteresis | at least 20 mV | 37.3 mV | 33.9 mV | 43.8 mV | schematic | signoff run |
+| PG hysteresis | at least 20 mV | 37.2 mV | 33.4 mV | 44.2 mV | schematic | signoff run |
 | PG low below threshold | at most 0.1 V | 0.5 mV | 0.4 mV | 2.2 mV | schematic | signoff run |
-| PG thresholds, two ramp rates | within 2 mV | 0.30 mV | 0.29 mV | 0.01 mV | schematic | signoff run |
-| detector drop across Rout | at most 50 mV | 0.90 mV | 1.44 mV | 1.85 mV | schematic | signoff run |
-| bare ring start-up input | | 98.6 mV | 73.2 mV | 298.9 mV | schematic | `make vmin-bare` |
-| ring start-up input in lake_ember | | 103.8 mV | | | schematic | `make vmin` |
-| model against transistors, VOUT after 300 periods | at most 40 mV | 4.9 mV | 2.3 mV | 4.5 mV | model and schematic | signoff run |
+| PG thresholds, two ramp rates | within 2 mV | 0.13 mV | 0.38 mV | 0.16 mV | schematic | signoff run |
+| detector drop across Rout | at most 50 mV | 2.2 mV | 9.3 mV | 3.5 mV | schematic | signoff run |
+| model against transistors, VOUT after 300 periods | at most 40 mV | not finished (see below) | 1.5 mV | 1.9 mV | model and extracted core | signoff run |
+| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic | `make vmin` |
+
+ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
+and Magic's full rules and an LVS match of 799 devices. The detector is still the first cut's.
+In that run the model bench at tt was still in a near-threshold ring run of its start-up
+bisection after 50 minutes. The bench now bisects in two steps, not four, and bounds its
+second coarse pass by the period it has seen, and has not been run through CI since. The whole
+bench's ring period at 200 mV is 167.6 us at tt and 11.2 us at ff_hot, and the pg
+bench takes the pump's output resistance from these periods.
 
 The crossings of the specification's ranges outside CI (`make crossings`) are in the design
 notes. There the output from 300 mV at ff and 0 C is 1.21 V, inside the devices' 1.8 V rating,
