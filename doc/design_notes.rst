@@ -297,6 +297,14 @@ and then on the curve itself.
 because the MIM store is 8.9 pF at the low-cap corner. The model bench measures the store at its
 corner and fits into it.
 
+**The model bench outran CI.** With the rebalanced ring every transistor run takes minutes, and
+the model bench ran its block runs one after another. It now runs them three at a time, a dead
+ring ends after its first coarse pass, and the start-up bisection takes two steps instead of
+four. In the clean-clone CI run of commit f456cf6 the bench at tt was still in a near-threshold
+ring run of the four-step bisection after 50 minutes, while ss_cold and ff_hot gave model errors
+of 1.5 and 1.9 mV. The coarse and counted passes of that deck are now bounded by the periods they
+have seen. The change has not been through CI yet.
+
 Benches
 -------
 
