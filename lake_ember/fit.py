@@ -10,6 +10,9 @@ STAGES = 4
 # the charging fit must follow the pump's curve this closely
 CHARGE_RMS_LIMIT = 5e-3
 
+# and the ring law its points, in log f
+FREQUENCY_LOG_LIMIT = 0.05
+
 # 1/v_sat below this reads as switches that never limit the pump
 SATURATION_FLOOR = 1e-3
 V_SAT_NONE = 1e3
@@ -45,31 +48,44 @@ def samples(name, *arrays, minimum=2):
 
 # ring
 
-def fit_frequency(vin, frequency, v_ref, phi_t):
-    """f_ref and n_ring of f = f_ref * exp((VIN - v_ref)/(n_ring * phi_t)).
+def ring_law(vin, f_s, v_t, n_ring, phi_t):
+    """f = f_s*ln(1 + exp((VIN - v_t)/(2*n_ring*phi_t)))^2, weak to moderate inversion in one law."""
+    return f_s * np.log1p(np.exp((np.asarray(vin, dtype=float) - v_t) / (2 * n_ring * phi_t))) ** 2
 
-    Only running points (frequency > 0) count. The law passes exactly through the point at
-    v_ref, where the model is compared with the transistors, and its slope is the least-squares
-    slope of log f through that point.
+
+def fit_frequency(vin, frequency, phi_t):
+    """f_s, v_t and n_ring of the ring law, through the running points (frequency > 0).
+
+    The fit works on log f, so that every point counts by its relative error.
     """
     vin, frequency = samples("ring frequency", vin, frequency)
     if np.any(frequency < 0):
         raise FitError("ring frequency: a negative frequency")
     running = frequency > 0
-    anchor = running & np.isclose(vin, v_ref, rtol=0, atol=1e-9)
-    if not anchor.any():
-        raise FitError(f"ring frequency: no running point at v_ref = {v_ref:g} V")
-    others = running & ~anchor
-    if not others.any():
-        raise FitError("ring frequency: a single running point gives no slope")
+    if np.count_nonzero(running) < 3:
+        raise FitError(f"ring frequency: {np.count_nonzero(running)} running points, the law needs three")
+    vin, frequency = vin[running], frequency[running]
+    order = np.argsort(vin)
+    vin, frequency = vin[order], frequency[order]
+    slopes = np.diff(np.log(frequency)) / np.diff(vin)
+    if np.any(slopes <= 0):
+        raise FitError("ring frequency falls with VIN")
 
-    f_ref = float(frequency[anchor][0])
-    step = vin[others] - v_ref
-    rise = np.log(frequency[others] / f_ref)
-    slope = float(np.sum(step * rise) / np.sum(step * step))
-    if slope <= 0:
-        raise FitError(f"ring frequency falls with VIN (slope {slope:.4g} /V)")
-    return f_ref, 1 / (slope * phi_t)
+    def residual(x):
+        return np.log(ring_law(vin, np.exp(x[0]), x[1], x[2], phi_t)) - np.log(frequency)
+
+    # from a weak-inversion start, where the law is exp((VIN - v_t)/(n*phi_t))
+    n_guess = 1 / (slopes[0] * phi_t)
+    v_guess = vin[-1]
+    f_guess = frequency[-1] / np.log1p(np.exp((vin[-1] - v_guess) / (2 * n_guess * phi_t))) ** 2
+    result = least_squares(residual, [np.log(f_guess), v_guess, n_guess],
+                           bounds=([-np.inf, -1.0, 0.5], [np.inf, 1.5, 10.0]), xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise FitError(f"ring frequency: the law did not converge ({result.message})")
+    worst = float(np.abs(result.fun).max())
+    if worst > FREQUENCY_LOG_LIMIT:
+        raise FitError(f"ring frequency: the law misses a point by {100 * np.expm1(worst):.1f}%")
+    return float(np.exp(result.x[0])), float(result.x[1]), float(result.x[2])
 
 
 def fit_start(vin, running):
@@ -87,7 +103,8 @@ def fit_start(vin, running):
     if not stopped.any():
         raise FitError(f"ring start-up: no stopped point below {lowest:g} V")
     highest = vin[stopped].max()
-    return (lowest + highest) / 2, (lowest - highest) / 4
+    # the law then runs at 0.9997 of itself at the lowest running point
+    return (lowest + highest) / 2, (lowest - highest) / 8
 
 
 def fit_ring_current(vin, frequency, current):
@@ -190,6 +207,18 @@ def fit_charging(periods, vout, vin, c_store, period, shunt=None, stages=STAGES)
         "rms": rms,
         "worst": float(np.abs(result.fun).max()),
     }
+
+
+def fit_gain(gains, slope):
+    """gain_max and gain_loss of gain = gain_max - gain_loss*exp(-VIN/slope), through two inputs."""
+    if len(gains) != 2:
+        raise FitError(f"pump gain: {len(gains)} inputs, the law takes two")
+    (v_1, g_1), (v_2, g_2) = sorted(gains.items())
+    if not (np.isfinite(g_1) and np.isfinite(g_2)) or slope <= 0 or v_1 == v_2:
+        raise FitError("pump gain: the inputs do not define the law")
+    e_1, e_2 = np.exp(-v_1 / slope), np.exp(-v_2 / slope)
+    gain_loss = (g_2 - g_1) / (e_1 - e_2)
+    return float(g_2 + gain_loss * e_2), float(gain_loss)
 
 
 def fit_shunt(vout, current, phi_t):

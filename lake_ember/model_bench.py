@@ -21,16 +21,19 @@ from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, 
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
 
-# ring survey
-RING_INPUTS = (0.15, 0.20, 0.25, 0.30)
-STARTUP_FLOOR = 0.05
-STARTUP_STEPS = 2
+# fit points: every block at two temperatures of the corner's process, the pump at two inputs
+FIT_TEMPS = {"cold": 0.0, "hot": 70.0}
+PUMP_INPUTS = {"low": 0.12, "high": 0.30}
+RING_INPUTS = (0.12, 0.25, 0.30)
+DEAD_INPUT = 0.06
+LEAK_INPUT = 0.30
 CURRENT_PERIODS = (30, 50)
+CLOCK_POINTS = 100
 
 # tb/model_store.sp ramps the store at 1 V/ms
 STORE_RAMP = 1e3
 
-# block runs at once, each its own folder and one ngspice thread
+# block runs at once, each its own folder and one ngspice thread, beside the transistors' whole run
 WORKERS = 3
 
 # model runs
@@ -39,15 +42,21 @@ TIME_CAP = 50.0
 PERIODS_PAST = 5
 STEP_PERIODS = 10
 
+# ring law table for the datasheet
+LAW_TEMPS = (0.0, 27.0, 70.0)
+LAW_INPUTS = tuple(np.round(np.arange(0.10, 0.3001, 0.01), 3))
+
 # datasheet sweep
 SWEEP_INPUTS = tuple(np.round(np.arange(0.12, 0.3001, 0.02), 3))
+SWEEP_TEMPS = (0.0, 27.0, 70.0)
 SWEEP_STORE_SIDE = 707.1
 SWEEP_LEVEL = 0.6
 SWEEP_TIME_CAP = 1000.0
 
 USAGE_NOTE = """Without --sweep the bench runs at one sign-off corner and reads SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP. With --sweep it fits at the given kit corner and
-prints the model's VOUT after 300 periods and the time to charge 1 nF, for VIN from 0.12 to 0.30 V."""
+prints the model's VOUT after 300 periods and the time to charge 1 nF to 0.6 V, for VIN from 0.12
+to 0.30 V at 0, 27 and 70 C."""
 
 
 class BenchError(Exception):
@@ -111,7 +120,20 @@ def prepare(folder, header, netlist, vdd, temp):
     return Setup(folder, header.resolve(), netlist.resolve(), top, compile_model(folder), vdd, temp)
 
 
-def write_deck(setup, bench, name, vsupply=None, params=None):
+def header_at(setup, temp):
+    """The corner's header with its temperature set to temp, written once into the bench folder."""
+    path = setup.folder / f"header_{temp:g}C.spice"
+    if not path.is_file():
+        lines = setup.header.read_text().splitlines()
+        marks = [index for index, line in enumerate(lines) if line.lower().startswith(".temp")]
+        if len(marks) != 1:
+            raise BenchError(f"{setup.header} needs exactly one .temp line, it has {len(marks)}")
+        lines[marks[0]] = f".temp {temp:g}"
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_deck(setup, bench, name, vsupply=None, params=None, temp=None):
     """Run folder with the deck tb/BENCH.sp behind the corner's header and the cells."""
     lines = (ROOT / "tb" / f"{bench}.sp").read_text().splitlines()
     title, body = lines[0], lines[1:]
@@ -126,7 +148,8 @@ def write_deck(setup, bench, name, vsupply=None, params=None):
     if any("$ROOT" in line for line in body):
         raise BenchError(f"tb/{bench}.sp refers to $ROOT in a line the bench cannot replace")
 
-    head = [title, f".include {setup.header}", f".include {setup.netlist}"]
+    header = setup.header if temp is None else header_at(setup, temp)
+    head = [title, f".include {header}", f".include {setup.netlist}"]
     head += [f".param {key}={value:.10g}" for key, value in (params or {}).items()]
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -145,162 +168,249 @@ def simulate(folder, raw_name):
 
 # block runs
 
-def ring_point(setup, vin):
-    """Frequency and supply current of ring_core at one input; frequency 0 where it stops."""
-    plot = simulate(write_deck(setup, "model_ring", f"ring_{vin:.4f}", vsupply=vin), "model_ring.raw")
+def ring_point(setup, temp, vin):
+    """Frequency, supply current and one period of the clocks of ring_core; frequency 0 where it stops."""
+    name = f"ring_{temp:g}C_{vin:.3f}V"
+    plot = simulate(write_deck(setup, "model_ring", name, vsupply=vin, temp=temp), "model_ring.raw")
     figures, _ = measure_ring(plot)
     time = plot.vector("time")
     current = plot.vector("iring")
-    if started(figures):
-        crossings = ring_crossings(plot)[3]
-        first, last = CURRENT_PERIODS
-        mean = window_mean(time, current, crossings[first], crossings[last])
-        return {"vin": vin, "frequency": 1e6 / figures["period_us"], "current": mean}
-    return {"vin": vin, "frequency": 0.0, "current": window_mean(time, current, time[-1] / 2, time[-1])}
+    point = {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None}
+    if not started(figures):
+        point["current"] = window_mean(time, current, time[-1] / 2, time[-1])
+        return point
+
+    crossings = ring_crossings(plot)[3]
+    first, last = CURRENT_PERIODS
+    point["frequency"] = 1e6 / figures["period_us"]
+    point["current"] = window_mean(time, current, crossings[first], crossings[last])
+
+    # the last whole period, from a rising crossing of osc
+    start, end = crossings[-2], crossings[-1]
+    phase = np.linspace(0, end - start, CLOCK_POINTS + 1)
+    clocks = {"period": end - start, "time": phase}
+    for name in ("clk", "clkb"):
+        wave = np.interp(start + phase, time, plot.vector(name))
+        wave[-1] = wave[0]
+        clocks[name] = wave
+    point["clocks"] = clocks
+    return point
 
 
-def ring_survey(setup, pool):
-    """Ring points at the fixed inputs and VDD, then a bisection of the start-up input."""
-    inputs = sorted(set(RING_INPUTS) | {round(setup.vdd, 6)})
-    points = list(pool.map(lambda vin: ring_point(setup, vin), inputs))
-    running = [point["vin"] for point in points if point["frequency"] > 0]
-    if not running:
-        raise BenchError(f"the ring runs at none of {inputs} V")
-
-    high = min(running)
-    stopped = [point["vin"] for point in points if point["frequency"] == 0 and point["vin"] < high]
-    if stopped:
-        low = max(stopped)
-    else:
-        low = STARTUP_FLOOR
-        points.append(ring_point(setup, low))
-        if points[-1]["frequency"] > 0:
-            raise BenchError(f"the ring already runs at {low} V, below the start-up search")
-    for _ in range(STARTUP_STEPS):
-        middle = round((low + high) / 2, 6)
-        point = ring_point(setup, middle)
-        points.append(point)
-        if point["frequency"] > 0:
-            high = middle
-        else:
-            low = middle
-    return sorted(points, key=lambda point: point["vin"])
+def clock_source(name, node, time, wave):
+    pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(time, wave)]
+    lines = [f"v{name} {node} 0 pwl("]
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    lines.append("+ ) r=0")
+    return lines
 
 
-def leak_run(setup, vsupply, name="leak"):
-    plot = simulate(write_deck(setup, "model_leak", name, vsupply=vsupply), "model_leak.raw")
+def pump_run(setup, temp, vin, clocks):
+    """VOUT at the start of each of 301 clock periods of the pump alone, from ring_core's clocks."""
+    folder = write_deck(setup, "model_pump", f"pump_{temp:g}C_{vin:.3f}V", vsupply=vin, temp=temp)
+    lines = [f"* one period of clk and clkb from ring_core at {vin:g} V and {temp:g} C, repeated",
+             f".param period={clocks['period']:.10g}"]
+    lines += clock_source("clk", "clk", clocks["time"], clocks["clk"])
+    lines += clock_source("clkb", "clkb", clocks["time"], clocks["clkb"])
+    (folder / "clocks.spice").write_text("\n".join(lines) + "\n")
+    plot = simulate(folder, "model_pump.raw")
+
+    time = plot.vector("time")
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"{folder}: time runs backwards in model_pump.raw")
+    starts = clocks["period"] * np.arange(WHOLE_PERIODS + 1)
+    if time[-1] < starts[-1] * (1 - 1e-9):
+        raise BenchError(f"{folder}: the pump run stops at {time[-1]:.6g} s, short of "
+                         f"{WHOLE_PERIODS} periods ({starts[-1]:.6g} s)")
+    vout = np.interp(starts, time, plot.vector("vout"))
+    return np.arange(WHOLE_PERIODS + 1, dtype=float), vout, vin, clocks["period"]
+
+
+def leak_run(setup, temp):
+    plot = simulate(write_deck(setup, "model_leak", f"leak_{temp:g}C", vsupply=LEAK_INPUT, temp=temp),
+                    "model_leak.raw")
     return plot.vector("vout"), plot.vector("ishunt")
 
 
-def pg_run(setup):
-    plot = simulate(write_deck(setup, "model_pg", "pg"), "model_pg.raw")
+def pg_run(setup, temp):
+    plot = simulate(write_deck(setup, "model_pg", f"pg_{temp:g}C", temp=temp), "model_pg.raw")
     return plot.vector("vout"), plot.vector("pg"), plot.vector("ipg")
 
 
-def store_capacitance(setup):
-    """The store and its wire, as the pump and model decks hold them at this corner."""
-    plot = simulate(write_deck(setup, "model_store", "store"), "model_store.raw")
+def store_capacitance(setup, temp):
+    """The store and its wire, as the pump and model decks hold them."""
+    plot = simulate(write_deck(setup, "model_store", f"store_{temp:g}C", temp=temp), "model_store.raw")
     time = plot.vector("time")
     capacitance = window_mean(time, plot.vector("istore"), 0.1 * time[-1], time[-1]) / STORE_RAMP
     if not 1e-12 < capacitance < 1e-10:
-        raise BenchError(f"the store reads {capacitance:.4g} F, far from 10 pF")
+        raise BenchError(f"the store reads {capacitance:.4g} F at {temp:g} C, far from 10 pF")
     return capacitance
 
 
-def pump_run(setup, vsupply, name="pump"):
-    """VOUT at the first 301 rising crossings of osc after the ramp, and the mean period."""
-    plot = simulate(write_deck(setup, "model_pump", name, vsupply=vsupply), "model_pump.raw")
-    time, _, vin, crossings = ring_crossings(plot)
-    if len(crossings) < WHOLE_PERIODS + 1:
-        raise BenchError(f"the pump run holds {max(len(crossings) - 1, 0)} periods, "
+def whole_run(setup, vsupply):
+    """The transistors' whole bench, tb/whole.sp, at the input the model is judged at."""
+    folder = write_deck(setup, "whole", "whole")
+    if abs(setup.vdd - vsupply) > 1e-9:
+        raise BenchError(f"the whole bench runs at the corner's {setup.vdd:g} V, not at {vsupply:g} V")
+    simulate(folder, "whole.raw")
+    figures, notes = measure("whole", [folder / "whole.raw"])
+    if "qin_pc" not in figures:
+        raise BenchError(f"the transistors' whole run holds {figures['periods']} periods, "
                          f"fewer than {WHOLE_PERIODS}")
-    crossings = crossings[:WHOLE_PERIODS + 1]
-    vout = np.interp(crossings, time, plot.vector("vout"))
-    period = (crossings[-1] - crossings[0]) / WHOLE_PERIODS
-    return np.arange(len(vout), dtype=float), vout, vin, period
+    plot = read_raw(folder / "whole.raw")
+    time, _, _, crossings = ring_crossings(plot)
+    figures["vout_periods"] = np.interp(crossings[:WHOLE_PERIODS + 1], time, plot.vector("vout"))
+    return figures, notes
 
 
 # fit
 
 def fit_model(setup, log, pool):
-    """All model parameters at the setup's corner, from its own block runs."""
-    phi_t = fit.thermal_voltage(setup.temp)
+    """Every model parameter at the setup's process, from its own block runs at 0 and 70 C."""
+    jobs = {}
+    for side, temp in FIT_TEMPS.items():
+        for vin in RING_INPUTS + (DEAD_INPUT,):
+            jobs["ring", side, vin] = pool.submit(ring_point, setup, temp, vin)
+        jobs["pg", side] = pool.submit(pg_run, setup, temp)
+        jobs["store", side] = pool.submit(store_capacitance, setup, temp)
+        jobs["leak", side] = pool.submit(leak_run, setup, temp)
 
-    # runs that need no ring figure go first, the pump and leak at VDD as a guess of v_ref
-    pg_job = pool.submit(pg_run, setup)
-    store_job = pool.submit(store_capacitance, setup)
-    pump_job = pool.submit(pump_run, setup, setup.vdd)
-    leak_job = pool.submit(leak_run, setup, setup.vdd)
+    # the pump runs on the clocks of the ring points at its two inputs
+    for side, temp in FIT_TEMPS.items():
+        for level, vin in PUMP_INPUTS.items():
+            clocks = jobs["ring", side, vin].result()["clocks"]
+            if clocks is None:
+                raise BenchError(f"the ring does not run at {vin:g} V and {temp:g} C, so the pump has no clocks")
+            jobs["pump", side, level] = pool.submit(pump_run, setup, temp, vin, clocks)
 
-    points = ring_survey(setup, pool)
-    vin = np.array([point["vin"] for point in points])
-    frequency = np.array([point["frequency"] for point in points])
-    current = np.array([point["current"] for point in points])
-    for point in points:
-        log(f"ring at {point['vin']:.4f} V: {point['frequency']:.6g} Hz, {point['current']:.4g} A")
+    params = {"t_cold": FIT_TEMPS["cold"] + 273.15, "t_hot": FIT_TEMPS["hot"] + 273.15,
+              "v_low": PUMP_INPUTS["low"], "v_high": PUMP_INPUTS["high"], "stages": fit.STAGES}
+    points = []
+    soft = []
+    for side, temp in FIT_TEMPS.items():
+        phi_t = fit.thermal_voltage(temp)
+        ring = [jobs["ring", side, vin].result() for vin in RING_INPUTS + (DEAD_INPUT,)]
+        points += ring
+        for point in ring:
+            log(f"ring at {temp:g} C, {point['vin']:.3f} V: {point['frequency']:.6g} Hz, {point['current']:.4g} A")
+        vin = np.array([point["vin"] for point in ring])
+        frequency = np.array([point["frequency"] for point in ring])
+        current = np.array([point["current"] for point in ring])
 
-    running = frequency > 0
-    v_ref = setup.vdd if running[np.isclose(vin, setup.vdd)].any() else float(vin[running].min())
-    f_ref, n_ring = fit.fit_frequency(vin, frequency, v_ref, phi_t)
-    v_start, v_soft = fit.fit_start(vin, running)
-    c_ring, g_ring = fit.fit_ring_current(vin, frequency, current)
+        f_s, v_t, n_ring = fit.fit_frequency(vin, frequency, phi_t)
+        v_start, v_soft = fit.fit_start(vin, frequency > 0)
+        running = frequency > 0
+        c_ring, g_ring = fit.fit_ring_current(vin[running], frequency[running], current[running])
+        g_shunt, i_shunt = fit.fit_shunt(*jobs["leak", side].result(), phi_t)
+        shunt = fit.shunt_current(g_shunt, i_shunt, phi_t)
+        pg = fit.fit_pg(*jobs["pg", side].result(), phi_t)
+        store = jobs["store", side].result()
+        params.update({f"f_s_{side}": f_s, f"v_t_{side}": v_t, f"n_ring_{side}": n_ring,
+                       f"v_start_{side}": v_start, f"c_ring_{side}": c_ring, f"g_ring_{side}": g_ring,
+                       f"g_shunt_{side}": g_shunt, f"i_shunt_{side}": i_shunt})
+        params.update({f"{key}_{side}": value for key, value in pg.items() if key != "v_pg_soft"})
+        params["v_pg_soft"] = pg["v_pg_soft"]
+        soft.append(v_soft)
 
-    if v_ref == setup.vdd:
-        leak, pump_figures = leak_job.result(), pump_job.result()
-    else:
-        leak_job.result(), pump_job.result()
-        leak, pump_figures = leak_run(setup, v_ref, "leak_ref"), pump_run(setup, v_ref, "pump_ref")
-    g_shunt, i_shunt = fit.fit_shunt(*leak, phi_t)
-    pg = fit.fit_pg(*pg_job.result(), phi_t)
-
-    store = store_job.result()
-    periods, vout, v_pump, period = pump_figures
-    shunt = fit.shunt_current(g_shunt, i_shunt, phi_t)
-    pump = fit.fit_charging(periods, vout, v_pump, store, period, shunt)
-    log(f"store {store * 1e12:.4f} pF; pump at {v_pump:.4f} V, period {period * 1e6:.6g} us: "
-        f"rms {pump['rms'] * 1e3:.2f} mV, worst {pump['worst'] * 1e3:.2f} mV")
-
-    params = {
-        "f_ref": f_ref, "v_ref": v_ref, "n_ring": n_ring, "v_start": v_start, "v_soft": v_soft,
-        "c_ring": c_ring, "g_ring": g_ring,
-        "stages": fit.STAGES, "gain": pump["gain"], "cf_eff": pump["cf_eff"], "v_sat": pump["v_sat"],
-        "g_shunt": g_shunt, "i_shunt": i_shunt,
-    }
-    params.update(pg)
-    return params, 1 / period
+        gains = {}
+        for level in PUMP_INPUTS:
+            periods, vout, v_pump, period = jobs["pump", side, level].result()
+            pump = fit.fit_charging(periods, vout, v_pump, store, period, shunt)
+            log(f"pump at {temp:g} C, {v_pump:g} V, period {period * 1e6:.6g} us, store {store * 1e12:.4f} pF: "
+                f"gain {pump['gain']:.4f}, rms {pump['rms'] * 1e3:.2f} mV, worst {pump['worst'] * 1e3:.2f} mV")
+            gains[v_pump] = pump["gain"]
+            params.update({f"cf_{level}_{side}": pump["cf_eff"], f"v_sat_{level}_{side}": pump["v_sat"]})
+        gain_max, gain_loss = fit.fit_gain(gains, n_ring * phi_t)
+        params.update({f"gain_max_{side}": gain_max, f"gain_loss_{side}": gain_loss})
+    params["v_soft"] = min(soft)
+    return params, points
 
 
-def model_frequency(params, vin, phi_t):
-    running = 0.5 * (1 + np.tanh((vin - params["v_start"]) / params["v_soft"]))
-    return params["f_ref"] * np.exp((vin - params["v_ref"]) / (params["n_ring"] * phi_t)) * running
+# the model's laws, as model/lake_ember.va writes them
+
+def between(params, name, temp, power=False):
+    cold, hot = params[f"{name}_cold"], params[f"{name}_hot"]
+    kelvin = temp + 273.15
+    if power and cold > 0 and hot > 0:
+        span = np.log(params["t_hot"] / params["t_cold"])
+        return cold * (kelvin / params["t_cold"]) ** (np.log(hot / cold) / span)
+    share = (kelvin - params["t_cold"]) / (params["t_hot"] - params["t_cold"])
+    return cold + share * (hot - cold)
 
 
-def run_model(setup, params, name, vsupply, store_side, phase_stop, vout_stop, time_cap):
-    frequency = model_frequency(params, vsupply, fit.thermal_voltage(setup.temp))
+def model_frequency(params, vin, temp):
+    phi_t = fit.thermal_voltage(temp)
+    f_s = between(params, "f_s", temp, power=True)
+    v_t = between(params, "v_t", temp)
+    n_ring = between(params, "n_ring", temp)
+    v_start = between(params, "v_start", temp)
+    running = 0.5 * (1 + np.tanh((vin - v_start) / params["v_soft"]))
+    return fit.ring_law(vin, f_s, v_t, n_ring, phi_t) * running
+
+
+def model_pump(params, vin, temp):
+    """gain, cf and v_sat of the pump at one input and temperature, as the model has them."""
+    share = (vin - params["v_low"]) / (params["v_high"] - params["v_low"])
+    ends = {}
+    for name in ("cf", "v_sat"):
+        for side in ("cold", "hot"):
+            low, high = params[f"{name}_low_{side}"], params[f"{name}_high_{side}"]
+            ends[f"{name}_{side}"] = low + share * (high - low)
+    values = {name: between({**params, **ends}, name, temp) for name in ("cf", "v_sat")}
+    slope = between(params, "n_ring", temp) * fit.thermal_voltage(temp)
+    loss = between(params, "gain_loss", temp) * np.exp(-vin / slope)
+    values["gain"] = max(between(params, "gain_max", temp) - loss, 0.0)
+    return values
+
+
+def run_model(setup, params, name, vsupply, store_side, phase_stop, vout_stop, time_cap, temp=None):
+    frequency = model_frequency(params, vsupply, setup.temp if temp is None else temp)
     step_max = min(time_cap / 1000, STEP_PERIODS / frequency) if frequency > 0 else time_cap / 1000
     controls = {"store_side": store_side, "phase_stop": phase_stop, "vout_stop": vout_stop,
                 "time_cap": time_cap, "step_max": step_max}
-    folder = write_deck(setup, "model_whole", name, vsupply=vsupply, params={**params, **controls})
+    folder = write_deck(setup, "model_whole", name, vsupply=vsupply, params={**params, **controls}, temp=temp)
     shutil.copyfile(setup.osdi, folder / "lake_ember.osdi")
     return simulate(folder, "model_whole.raw")
 
 
-def model_vout_300(plot):
-    """VOUT and input charge 300 model periods after the ramp; 0 V where fewer periods follow."""
+def model_periods(plot):
+    """VOUT at each whole model period after the ramp, up to 300, and the input charge to the last."""
     time = plot.vector("time")
     phase = np.maximum.accumulate(plot.vector("phase"))
     vout = plot.vector("vout")
-    target = np.interp(RAMP_END, time, phase) + WHOLE_PERIODS
-    if phase[-1] < target:
-        return 0.0, integrate(time, plot.vector("iin"), time[-1])
-    end = float(np.interp(target, phase, time))
-    return float(np.interp(end, time, vout)), integrate(time, plot.vector("iin"), end)
+    first = np.interp(RAMP_END, time, phase)
+    reached = int(np.floor(phase[-1] - first))
+    counts = np.arange(min(reached, WHOLE_PERIODS) + 1)
+    moments = np.interp(first + counts, phase, time)
+    return np.interp(moments, time, vout), integrate(time, plot.vector("iin"), moments[-1])
+
+
+def model_vout_300(plot):
+    """VOUT and input charge 300 model periods after the ramp; 0 V where fewer periods follow."""
+    vout, charge = model_periods(plot)
+    if len(vout) < WHOLE_PERIODS + 1:
+        return 0.0, charge
+    return float(vout[-1]), charge
 
 
 def write_fit(path, params):
     lines = ["* lake-ember model parameters fitted at this corner"]
     lines += [f".param {key}={value:.10g}" for key, value in params.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_table(path, header, rows):
+    lines = [",".join(header)]
+    lines += [",".join(f"{value:.8g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_ring_tables(folder, params, points):
+    write_table(folder / "ring_points.csv", ("temp_c", "vin", "frequency_hz", "current_a"),
+                [(point["temp"], point["vin"], point["frequency"], point["current"]) for point in points])
+    write_table(folder / "ring_law.csv", ("temp_c", "vin", "frequency_hz"),
+                [(temp, vin, model_frequency(params, vin, temp)) for temp in LAW_TEMPS for vin in LAW_INPUTS])
 
 
 # sign-off corner
@@ -322,41 +432,45 @@ def signoff_corner():
     def log(text):
         print(f"model: {text}", file=sys.stderr)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        whole_folder = write_deck(setup, "whole", "whole")
-        whole_job = pool.submit(simulate, whole_folder, "whole.raw")
-        params, pump_frequency = fit_model(setup, log, pool)
-        whole_job.result()
+    with ThreadPoolExecutor(1) as single, ThreadPoolExecutor(WORKERS) as pool:
+        whole_job = single.submit(whole_run, setup, vdd)
+        params, points = fit_model(setup, log, pool)
+        transistors, notes = whole_job.result()
     write_fit(folder / "model_fit.spice", params)
+    write_ring_tables(folder, params, points)
     for key, value in params.items():
         log(f"{key} = {value:.6g}")
-
-    phi_t = fit.thermal_voltage(temp)
-    frequency = model_frequency(params, vdd, phi_t)
-    phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
-    plot = run_model(setup, params, "model", vdd, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
-    vout_model, charge_model = model_vout_300(plot)
-
-    figures, notes = measure("whole", [whole_folder / "whole.raw"])
     for note in notes:
         log(f"transistors: {note}")
-    if "qin_pc" not in figures:
-        raise BenchError(f"the transistors' whole run holds {figures['periods']} periods, "
-                         f"fewer than {WHOLE_PERIODS}")
-    vout_transistors = figures["vout_300"]
 
-    # the pump's Thevenin view at VDD, or where the pump was fitted if the ring stops at VDD
-    if frequency <= 0.01 * pump_frequency:
-        log(f"the ring stops at {vdd:g} V, so Rout is given at {params['v_ref']:g} V")
-        frequency = pump_frequency
+    frequency = model_frequency(params, vdd, temp)
+    if frequency <= 0:
+        raise BenchError(f"the model's ring does not run at {vdd:g} V and {temp:g} C")
+    phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
+    plot = run_model(setup, params, "model", vdd, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
+    vout_model, charge_model = model_periods(plot)
+    vout_transistors = transistors["vout_periods"]
+    count = min(len(vout_model), len(vout_transistors))
+    write_table(folder / "vout_periods.csv", ("period", "vout_transistors", "vout_model"),
+                [(k, vout_transistors[k], vout_model[k]) for k in range(count)])
+    vout_300_model = float(vout_model[-1]) if len(vout_model) > WHOLE_PERIODS else 0.0
+    if vout_300_model == 0.0:
+        log(f"the model's run holds {len(vout_model) - 1} periods, fewer than {WHOLE_PERIODS}")
+
+    pump = model_pump(params, vdd, temp)
+    period_model = 1e6 / frequency
+    period_transistors = transistors["period_us"]
     results = {
-        "vout_error_mv": abs(vout_model - vout_transistors) * 1e3,
-        "vout_300_model": vout_model,
-        "vout_300_transistors": vout_transistors,
-        "pump_vinf": vdd * (1 + params["stages"] * params["gain"]),
-        "pump_rout_gohm": params["stages"] / (2 * frequency * params["cf_eff"]) / 1e9,
+        "vout_error_mv": abs(vout_300_model - transistors["vout_300"]) * 1e3,
+        "vout_300_model": vout_300_model,
+        "vout_300_transistors": transistors["vout_300"],
+        "period_error_pct": abs(period_model - period_transistors) / period_transistors * 100,
+        "period_us_model": period_model,
+        "period_us_transistors": period_transistors,
+        "pump_vinf": vdd * (1 + params["stages"] * pump["gain"]),
+        "pump_rout_gohm": params["stages"] / (2 * frequency * pump["cf"]) / 1e9,
         "qin_pc_model": charge_model * 1e12,
-        "qin_pc_transistors": figures["qin_pc"],
+        "qin_pc_transistors": transistors["qin_pc"],
     }
     for name, value in results.items():
         if not np.isfinite(value):
@@ -367,7 +481,7 @@ def signoff_corner():
 # datasheet sweep
 
 def sweep(process, temp, vdd):
-    folder = ROOT / "build" / "model" / f"sweep_{process}_{temp:g}C"
+    folder = ROOT / "build" / "model" / f"sweep_{process}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {process}, {temp:g} C\n.lib {kit_library()} {process}\n.temp {temp:g}\n"
@@ -380,42 +494,43 @@ def sweep(process, temp, vdd):
         print(text, file=sys.stderr)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        params, _ = fit_model(setup, log, pool)
+        params, points = fit_model(setup, log, pool)
     write_fit(folder / "model_fit.spice", params)
+    write_ring_tables(folder, params, points)
     for key, value in params.items():
         print(f"{key} = {value:.6g}")
 
-    phi_t = fit.thermal_voltage(temp)
-    print(f"\n{'VIN (V)':>8} {'VOUT at 300 (V)':>16} {'1 nF to 0.6 V (s)':>18}")
-    for vin in SWEEP_INPUTS:
-        frequency = model_frequency(params, vin, phi_t)
-        phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
-        plot = run_model(setup, params, f"model_{vin:.3f}", vin, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
-        vout_300 = model_vout_300(plot)[0]
+    print(f"\\n{'VIN (V)':>8} {'T (C)':>6} {'VOUT at 300 (V)':>16} {'1 nF to 0.6 V (s)':>18}")
+    for point_temp in SWEEP_TEMPS:
+        for vin in SWEEP_INPUTS:
+            frequency = model_frequency(params, vin, point_temp)
+            phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
+            tag = f"{vin:.3f}V_{point_temp:g}C"
+            plot = run_model(setup, params, f"model_{tag}", vin, STORE_SIDE, phase_stop, 10.0, TIME_CAP,
+                             temp=point_temp)
+            vout_300 = model_vout_300(plot)[0]
 
-        plot = run_model(setup, params, f"charge_{vin:.3f}", vin, SWEEP_STORE_SIDE, 1e12, SWEEP_LEVEL,
-                         SWEEP_TIME_CAP)
-        time, vout = plot.vector("time"), plot.vector("vout")
-        reached = np.nonzero(vout >= SWEEP_LEVEL)[0]
-        if reached.size:
-            j = reached[0]
-            moment = np.interp(SWEEP_LEVEL, vout[j - 1:j + 1], time[j - 1:j + 1])
-            charge = f"{moment:.4g}"
-        else:
-            charge = f"> {SWEEP_TIME_CAP:g}"
-        print(f"{vin:8.3f} {vout_300:16.4f} {charge:>18}")
+            plot = run_model(setup, params, f"charge_{tag}", vin, SWEEP_STORE_SIDE, 1e12, SWEEP_LEVEL,
+                             SWEEP_TIME_CAP, temp=point_temp)
+            time, vout = plot.vector("time"), plot.vector("vout")
+            reached = np.nonzero(vout >= SWEEP_LEVEL)[0]
+            if reached.size:
+                j = reached[0]
+                moment = np.interp(SWEEP_LEVEL, vout[j - 1:j + 1], time[j - 1:j + 1])
+                charge = f"{moment:.4g}"
+            else:
+                charge = f"> {SWEEP_TIME_CAP:g}"
+            print(f"{vin:8.3f} {point_temp:6g} {vout_300:16.4f} {charge:>18}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lake_ember.model_bench", epilog=USAGE_NOTE)
     parser.add_argument("--sweep", action="store_true", help="model sweeps for the datasheet")
     parser.add_argument("--corner", default="tt", help="kit corner of the sweep")
-    parser.add_argument("--temp", type=float, default=27, help="temperature of the sweep")
-    parser.add_argument("--vin", type=float, default=0.2, help="input at which the sweep's pump is fitted")
     arguments = parser.parse_args(argv)
     try:
         if arguments.sweep:
-            sweep(arguments.corner, arguments.temp, arguments.vin)
+            sweep(arguments.corner, 27.0, 0.2)
         else:
             signoff_corner()
     except (BenchError, FitError, MeasureError, RawFileError, RunError) as error:

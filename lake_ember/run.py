@@ -16,6 +16,9 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nom", "low", "high")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# ngspice goes on after these and exits 0, with the analysis cut short
+ABORTED = ("timestep too small", "simulation(s) aborted")
+
 # bisection of the start-up input
 VMIN_LOW = 0.03
 VMIN_HIGH = 0.30
@@ -128,7 +131,8 @@ def run_ngspice(folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
+              or any(mark in line.lower() for mark in ABORTED)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit code {result.returncode}"
         raise RunError(f"ngspice failed in {folder}: {first}")

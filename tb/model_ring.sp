@@ -60,7 +60,7 @@ let reached = v(edges)[length(v(edges)) - 1]
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/100
+  let dtmax = (tlate - tearly)/2/50
   let tcap = tlate + 70*(tlate - tearly)/2
   if dtmax < 5m
     set step_max = $&dtmax
@@ -69,17 +69,18 @@ if reached > 12
 end
 destroy all
 reset
-save v(osc) v(vref) v(edges) i(vmeter)
+save v(osc) v(vref) v(edges) i(vmeter) v(clk) v(clkb)
 
-* counted pass, 52 periods at about 100 points a period
-* A ring that decays after the coarse passes stops 70 of their periods on, near the start-up
-* input where the model's bisection spends its runs.
+* counted pass, 52 periods at about 50 points a period
+* A ring that decays after the coarse passes stops 70 of their periods on.
 stop when v(edges) > 104
 tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
+let clk = v(clk)
+let clkb = v(clkb)
 settype notype iring
-write model_ring.raw osc vref iring
+write model_ring.raw osc vref iring clk clkb
 .endc
 .end

@@ -13,13 +13,20 @@ rgen gen vin 5
 vref vref 0 {vsupply}
 vmeter vin vin_model 0
 nstarter vin_model vout phase 0 lake_ember_model
-+ f_ref={f_ref} v_ref={v_ref} n_ring={n_ring} v_start={v_start} v_soft={v_soft}
-+ c_ring={c_ring} g_ring={g_ring}
-+ stages={stages} gain={gain} cf_eff={cf_eff} v_sat={v_sat}
-+ g_shunt={g_shunt} i_shunt={i_shunt}
-+ v_pg_trip={v_pg_trip} v_pg_soft={v_pg_soft}
-+ i_pg_low={i_pg_low} g_pg_low={g_pg_low} i_pg_high={i_pg_high} g_pg_high={g_pg_high}
++ t_cold={t_cold} t_hot={t_hot} v_low={v_low} v_high={v_high} stages={stages} v_soft={v_soft} v_pg_soft={v_pg_soft}
++ f_s_cold={f_s_cold} f_s_hot={f_s_hot} v_t_cold={v_t_cold} v_t_hot={v_t_hot} n_ring_cold={n_ring_cold} n_ring_hot={n_ring_hot} v_start_cold={v_start_cold} v_start_hot={v_start_hot}
++ c_ring_cold={c_ring_cold} c_ring_hot={c_ring_hot} g_ring_cold={g_ring_cold} g_ring_hot={g_ring_hot}
++ gain_max_cold={gain_max_cold} gain_max_hot={gain_max_hot} gain_loss_cold={gain_loss_cold} gain_loss_hot={gain_loss_hot}
++ cf_low_cold={cf_low_cold} cf_high_cold={cf_high_cold} cf_low_hot={cf_low_hot} cf_high_hot={cf_high_hot}
++ v_sat_low_cold={v_sat_low_cold} v_sat_high_cold={v_sat_high_cold} v_sat_low_hot={v_sat_low_hot} v_sat_high_hot={v_sat_high_hot}
++ g_shunt_cold={g_shunt_cold} g_shunt_hot={g_shunt_hot} i_shunt_cold={i_shunt_cold} i_shunt_hot={i_shunt_hot}
++ v_pg_trip_cold={v_pg_trip_cold} v_pg_trip_hot={v_pg_trip_hot} i_pg_low_cold={i_pg_low_cold} i_pg_low_hot={i_pg_low_hot} g_pg_low_cold={g_pg_low_cold} g_pg_low_hot={g_pg_low_hot}
++ i_pg_high_cold={i_pg_high_cold} i_pg_high_hot={i_pg_high_hot} g_pg_high_cold={g_pg_high_cold} g_pg_high_hot={g_pg_high_hot}
 .model lake_ember_model lake_ember
+
+* The phase node's operating point is the frequency over its 1 pS leak, so the count is held at
+* zero there and starts with the transient.
+.ic v(phase)=0
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w={store_side} l={store_side}
 cwvout vout 0 15f
 

@@ -18,43 +18,59 @@ PHI_T = fit.thermal_voltage(27)
 
 # ring frequency law
 
-def frequency_law(vin, f0=12e3, n=1.8, v_ref=0.2):
-    return f0 * np.exp((vin - v_ref) / (n * PHI_T))
+def frequency_law(vin, f_s=9e3, v_t=0.21, n_ring=1.6):
+    return fit.ring_law(vin, f_s, v_t, n_ring, PHI_T)
 
 
 def test_frequency_law_is_recovered():
-    vin = np.array([0.15, 0.2, 0.25, 0.3])
-    f_ref, n_ring = fit.fit_frequency(vin, frequency_law(vin), 0.2, PHI_T)
-    assert f_ref == pytest.approx(12e3, rel=1e-9)
-    assert n_ring == pytest.approx(1.8, rel=1e-6)
+    vin = np.array([0.12, 0.25, 0.3])
+    f_s, v_t, n_ring = fit.fit_frequency(vin, frequency_law(vin), PHI_T)
+    assert f_s == pytest.approx(9e3, rel=1e-5)
+    assert v_t == pytest.approx(0.21, abs=1e-6)
+    assert n_ring == pytest.approx(1.6, rel=1e-5)
 
 
-def test_stopped_points_do_not_enter_the_slope():
-    vin = np.array([0.1, 0.15, 0.2, 0.3])
+def test_law_is_exponential_in_weak_inversion():
+    vin = np.array([0.05, 0.06])
+    low, high = frequency_law(vin, v_t=0.5)
+    rise = np.log(high / low) / 0.01
+    assert rise == pytest.approx(1 / (1.6 * PHI_T), rel=0.02)
+
+
+def test_stopped_points_do_not_enter_the_law():
+    vin = np.array([0.06, 0.12, 0.25, 0.3])
     frequency = frequency_law(vin)
     frequency[0] = 0
-    f_ref, n_ring = fit.fit_frequency(vin, frequency, 0.2, PHI_T)
-    assert n_ring == pytest.approx(1.8, rel=1e-6)
+    f_s, v_t, n_ring = fit.fit_frequency(vin, frequency, PHI_T)
+    assert n_ring == pytest.approx(1.6, rel=1e-5)
 
 
 def test_frequency_falling_with_input_is_refused():
-    vin = np.array([0.15, 0.2, 0.25])
+    vin = np.array([0.12, 0.25, 0.3])
     with pytest.raises(FitError, match="falls"):
-        fit.fit_frequency(vin, frequency_law(vin[::-1]), 0.2, PHI_T)
+        fit.fit_frequency(vin, frequency_law(vin[::-1]), PHI_T)
 
 
-def test_frequency_needs_a_running_point_at_v_ref():
-    vin = np.array([0.15, 0.2, 0.25])
+def test_frequency_needs_three_running_points():
+    vin = np.array([0.06, 0.12, 0.3])
     frequency = frequency_law(vin)
-    frequency[1] = 0
-    with pytest.raises(FitError, match="v_ref"):
-        fit.fit_frequency(vin, frequency, 0.2, PHI_T)
+    frequency[0] = 0
+    with pytest.raises(FitError, match="three"):
+        fit.fit_frequency(vin, frequency, PHI_T)
+
+
+def test_frequency_off_the_law_is_refused():
+    vin = np.array([0.12, 0.2, 0.25, 0.3])
+    frequency = frequency_law(vin)
+    frequency[1] *= 1.5
+    with pytest.raises(FitError, match="misses"):
+        fit.fit_frequency(vin, frequency, PHI_T)
 
 
 def test_start_up_lies_between_stopped_and_running():
     v_start, v_soft = fit.fit_start([0.05, 0.1, 0.12, 0.2], [0, 0, 1, 1])
     assert v_start == pytest.approx(0.11)
-    assert v_soft == pytest.approx(0.005)
+    assert v_soft == pytest.approx(0.0025)
 
 
 def test_ring_stopping_above_a_running_point_is_refused():

@@ -1,3 +1,4 @@
+import subprocess
 import threading
 import time
 
@@ -194,3 +195,17 @@ def test_unknown_passive_corner_fails():
         run.kit_header("ss", "slow", "low")
     with pytest.raises(run.RunError, match="kit file not found"):
         run.kit_header("ss", "nom", "low")
+
+
+# an analysis that ngspice cuts short still exits 0
+
+def test_aborted_transient_fails_the_run(monkeypatch, tmp_path):
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 0.000327559, timestep = 6.25e-15: '
+           'trouble with node "clkb"\n\ntran simulation(s) aborted\n')
+
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+
+    monkeypatch.setattr(run.subprocess, "run", finished)
+    with pytest.raises(run.RunError, match="Timestep too small"):
+        run.run_ngspice(tmp_path)
