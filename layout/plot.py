@@ -5,8 +5,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 1400
-HEIGHT = 560
+WIDTH = 1000
+HEIGHT = 400
 
 
 def main(gds, png):
@@ -17,8 +17,8 @@ def main(gds, png):
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
     size = os.path.getsize(png)
-    if size > 200_000:
-        sys.exit(f"{png}: {size} bytes, over the 200 kB a committed plot may take")
+    if size > 60_000:
+        sys.exit(f"{png}: {size} bytes, over the 60 kB a committed plot may take")
     print(f"{png}: {size} bytes")
 
 
