@@ -42,7 +42,7 @@ test: $(STAMP)
 signoff: $(STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lake_ember.toml
 
-# needs the figures of a finished sign-off run
+# reads the latest sign-off runs of lake_ember and ring_core and simulates nothing
 datasheet: $(STAMP)
 	$(PYTHON) -m lake_ember.datasheet
 

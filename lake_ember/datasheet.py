@@ -1,27 +1,56 @@
-"""Writes doc/datasheet.md and its plots from the last sign-off run and three `make sim` runs."""
+"""Writes doc/datasheet.md and its plots from the latest sign-off run, simulating nothing."""
 
+import argparse
 import csv
+import fnmatch
+import hashlib
+import json
+import math
+import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
-from lake_ember.measure import RAMP_END, rising_crossings
-from lake_ember.rawfile import read_raw
-from lake_ember.run import ROOT, RunError, run_folder, simulate
+from lake_ember.measure import MeasureError, ring_crossings
+from lake_ember.rawfile import RawFileError, read_raw
 
-VALUES = ROOT / "build" / "signoff" / "lake_ember" / "spec" / "values.csv"
-LIMITS = ROOT / "signoff" / "lake_ember.limits.toml"
-OWN_ROWS = ROOT / "signoff" / "lake_ember.toml"
-DATASHEET = ROOT / "doc" / "datasheet.md"
-PLOTS = ROOT / "doc" / "plots"
-CORNERS = (("tt", "27", "tt, 27 C"), ("ss", "0", "ss, 0 C"), ("ff", "70", "ff, 70 C"))
+ROOT = Path(__file__).resolve().parents[1]
+SIGNOFF = ROOT / "build" / "signoff"
+DOC = ROOT / "doc"
+PENDING = ROOT / "signoff" / "pending"
+CONFIGURATIONS = ("lake_ember", "ring_core")
 
-# layout allowances for the device area sum
+CORNERS = ("tt", "ss_cold", "ff_hot")
+WHOLE_VIN = "0.2"
+WHOLE_PERIODS = 300
+PLOT_BYTES = 60_000
+LAYOUT_PLOT = "ring_core_layout.png"
+ESTIMATED_CELLS = ("pump", "pg")
+
+# cells that each bench simulates
+BENCH_CELLS = {
+    "ring": ("ring_core", "pump", "pg"),
+    "whole": ("ring_core", "pump", "pg"),
+    "model": ("ring_core", "pump", "pg"),
+    "pg": ("pg",),
+    "ring_core": ("ring_core", "pump"),
+}
+
+RING_POINTS = ("temp_c", "vin", "frequency_hz", "current_a")
+RING_LAW = ("temp_c", "vin", "frequency_hz")
+VOUT_PERIODS = ("period", "vout_transistors", "vout_model")
+VALUES = ("row", "where", "value", "unit", "netlist")
+VERDICTS = ("PASS", "OPEN", "FAIL")
+
+# gate length plus source and drain on each side, times the width, and the MIM plates
 DIFFUSION_EXTENSION_UM = 0.29
 
 
@@ -29,205 +58,590 @@ class DatasheetError(Exception):
     pass
 
 
-def read_rows():
-    """Sign-off rows with their limits, from the limits file and the project's own rows."""
-    rows = {}
-    for path in (LIMITS, OWN_ROWS):
-        with path.open("rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                rows[spec["name"]] = {
-                    "min": spec.get("min"),
-                    "max": spec.get("max"),
-                    "unit": spec.get("unit", ""),
-                    "stretch": spec.get("stretch", False),
-                }
+@dataclass
+class Row:
+    name: str
+    bench: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    stretch: bool
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    report: dict
+    values: list
+    rows: list
+    corners: dict
+    kinds: dict
+    date: str
+    label: str = ""
+    misses: list = field(default_factory=list)
+
+
+# sign-off files
+
+def need(path, hint=""):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing{hint}")
+    return path
+
+
+def read_text(path, hint=""):
+    try:
+        return need(path, hint).read_text()
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path}: not text") from None
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_report(path, name):
+    text = read_text(path, f", so the sign-off run of {name} did not finish (signoff run signoff/{name}.toml)")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: truncated or not JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a sign-off report")
+    for key, kind in (("name", str), ("verdict", str), ("figures", dict), ("checks", dict), ("inputs", dict)):
+        if not isinstance(report.get(key), kind):
+            raise DatasheetError(f"{path}: no '{key}' of the right type")
+    if report["name"] != name:
+        raise DatasheetError(f"{path}: report of {report['name']}, not {name}")
+    if report.get("early") or report["verdict"] not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {report['verdict']}{' (early)' * bool(report.get('early'))}, "
+                             "not a full run")
+    for check, result in report["checks"].items():
+        if not isinstance(result, dict) or not isinstance(result.get("status"), str) \
+                or not isinstance(result.get("items"), list):
+            raise DatasheetError(f"{path}: check '{check}' has no status or items")
+        for item in result["items"]:
+            if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+                raise DatasheetError(f"{path}: an item of check '{check}' lacks a name, status or text")
+    return report
+
+
+def read_csv(path, columns, hint=""):
+    """Rows of a CSV file with exactly these columns, numbers where the column is numeric."""
+    text = read_text(path, hint)
+    if not text.endswith("\n"):
+        raise DatasheetError(f"{path}: truncated (the last line has no end)")
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or tuple(lines[0]) != columns:
+        found = ",".join(lines[0]) if lines else "nothing"
+        raise DatasheetError(f"{path}: columns should be {','.join(columns)}, found {found}")
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no data rows")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(columns):
+            raise DatasheetError(f"{path}: line {number} has {len(line)} fields, not {len(columns)}")
+        rows.append(dict(zip(columns, line)))
     return rows
 
 
-def read_values():
-    if not VALUES.is_file():
-        raise DatasheetError(f"{VALUES} is missing: run `signoff run signoff/lake_ember.toml` first")
-    with VALUES.open() as handle:
-        values = list(csv.DictReader(handle))
-    if not values:
-        raise DatasheetError(f"{VALUES} holds no values")
-    return values
+def number(text, path, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}: {what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {what} is {text}")
+    return value
 
+
+def read_table(path, columns):
+    """A numeric CSV table as {column: array}."""
+    rows = read_csv(path, columns, ", and the model bench writes it")
+    table = {column: np.array([number(row[column], path, f"{column} on line {index + 2}") for index, row in enumerate(rows)])
+             for column in columns}
+    return table
+
+
+def read_ring_points(path):
+    table = read_table(path, RING_POINTS)
+    if (table["frequency_hz"] < 0).any() or (table["current_a"] < 0).any():
+        raise DatasheetError(f"{path}: negative frequency or current")
+    return table
+
+
+def read_ring_law(path):
+    table = read_table(path, RING_LAW)
+    if (table["frequency_hz"] < 0).any():
+        raise DatasheetError(f"{path}: negative frequency")
+    return table
+
+
+def read_vout_periods(path):
+    table = read_table(path, VOUT_PERIODS)
+    if np.any(np.diff(table["period"]) <= 0):
+        raise DatasheetError(f"{path}: periods do not rise")
+    return table
+
+
+def read_values(path, corners):
+    rows = read_csv(path, VALUES, ", so the sign-off run wrote no specification table")
+    for index, row in enumerate(rows, start=2):
+        row["value"] = number(row["value"], path, f"the value on line {index}")
+        row["corner"] = row["where"].split()[0] if row["where"].split() else ""
+        if row["corner"] not in corners:
+            raise DatasheetError(f"{path}: line {index} is at an unknown corner: {row['where']!r}")
+    return rows
+
+
+def read_figures(path):
+    """The 'name = number' lines that a bench's post step printed."""
+    figures = {}
+    for line in read_text(path, ", so that bench's figures were not printed").splitlines():
+        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), path, match.group(1))
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def read_pending(path):
+    pending = []
+    for number_, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}: line {number_} ({key}) gives no reason")
+        pending.append((key, reason.strip()))
+    return pending
+
+
+def read_plot(path, vectors):
+    try:
+        plot = read_raw(path)
+        for name in vectors:
+            plot.vector(name)
+    except RawFileError as error:
+        raise DatasheetError(str(error)) from None
+    return plot
+
+
+# configuration
+
+def load_toml(path):
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_configuration(name):
+    """Rows, corners and cells of one configuration, its include first."""
+    main = load_toml(ROOT / "signoff" / f"{name}.toml")
+    parts = [load_toml(ROOT / main["include"]), main] if "include" in main else [main]
+    rows = []
+    corners = {}
+    cells = []
+    for part in parts:
+        for corner in part.get("corner", []):
+            corners[corner["name"]] = corner
+        for cell in part.get("cell", []):
+            cells.append(cell["name"])
+        for spec in part.get("spec", []):
+            rows.append(Row(spec["name"], spec["figure"].split(".")[0], spec.get("min"), spec.get("max"),
+                            spec.get("unit", ""), spec.get("stretch", False)))
+    return rows, corners, cells
+
+
+def netlist_kinds(folder, cells):
+    """extracted or schematic for each configured cell, as the run's netlists folder shows."""
+    kinds = {}
+    for cell in cells:
+        if (folder / "netlists" / f"{cell}.spice").is_file():
+            kinds[cell] = "extracted"
+        elif (folder / "netlists" / f"{cell}.schematic.spice").is_file():
+            kinds[cell] = "schematic"
+        else:
+            raise DatasheetError(f"{folder / 'netlists'}: no netlist of {cell}")
+    return kinds
+
+
+def bench_kind(run, bench):
+    if bench not in BENCH_CELLS:
+        raise DatasheetError(f"no netlist kind is known for the {bench} bench of {run.name}")
+    kinds = {run.kinds.get(cell, "schematic") for cell in BENCH_CELLS[bench]}
+    if kinds == {"extracted"}:
+        kind = "extracted"
+    elif "extracted" in kinds:
+        kind = "extracted core"
+    else:
+        kind = "schematic"
+    return f"model against {kind}" if bench == "model" else kind
+
+
+# the checkout and the run
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def checkout():
+    """Short HEAD and whether the tree has local changes, this generator's outputs aside."""
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changes = git("status", "--porcelain", "--", ".", ":(exclude)doc/datasheet.md", ":(exclude)doc/plots").strip()
+    return head, bool(changes)
+
+
+def check_inputs(run):
+    """Refuse a run whose tracked inputs differ from this checkout's files."""
+    tracked = set(git("ls-files").splitlines())
+    changed = []
+    for name, digest in run.report["inputs"].items():
+        if name not in tracked:
+            continue
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise DatasheetError(f"{run.folder}: the run read other files than this checkout's "
+                             f"({', '.join(sorted(changed))}), so run sign-off again")
+
+
+def read_run(folder, name):
+    rows, corners, cells = read_configuration(name)
+    report_path = folder / "report.json"
+    report = read_report(report_path, name)
+    date = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    values = read_values(folder / "spec" / "values.csv", corners)
+    run = Run(name, folder, report, values, rows, corners, netlist_kinds(folder, cells), date)
+    check_inputs(run)
+    return run
+
+
+# results
 
 def limit_text(row):
     parts = []
-    if row["min"] is not None:
-        parts.append(f"at least {row['min']}")
-    if row["max"] is not None:
-        parts.append(f"at most {row['max']}")
-    return " and ".join(parts) + (f" {row['unit']}" if row["unit"] else "")
+    if row.minimum is not None:
+        parts.append(f"at least {row.minimum:g}")
+    if row.maximum is not None:
+        parts.append(f"at most {row.maximum:g}")
+    return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def meets(row, value):
-    if row["min"] is not None and value < float(row["min"]):
-        return False
-    if row["max"] is not None and value > float(row["max"]):
-        return False
-    return True
+def within(row, value):
+    return not (row.minimum is not None and value < row.minimum or row.maximum is not None and value > row.maximum)
 
 
-def results_table(rows, values):
-    grouped = {}
-    for entry in values:
-        grouped.setdefault(entry["row"], []).append(entry)
-    lines = ["| row | limit | worst | where | source | status |", "|---|---|---|---|---|---|"]
+def worst(row, entries):
+    """The entry farthest on the wrong side of the limit, else the one nearest it."""
+    def distance(entry):
+        value = entry["value"]
+        below = row.minimum - value if row.minimum is not None else -math.inf
+        above = value - row.maximum if row.maximum is not None else -math.inf
+        return max(below, above)
+    return max(entries, key=distance)
+
+
+def figure_text(value, unit):
+    return f"{value:.4g}" + (f" {unit}" if unit else "")
+
+
+def spec_item(run, row):
+    for item in run.report["checks"].get("spec", {}).get("items", []):
+        if item["name"] == row.name:
+            return item
+    return None
+
+
+def row_status(run, row, entries):
+    item = spec_item(run, row)
+    missed = not entries or not all(within(row, entry["value"]) for entry in entries)
+    missed |= item is not None and item["status"] != "pass"
+    status = "missed" if missed else "met"
+    if missed and item is not None and "pending" in item:
+        status = "open"
+    return status + " (stretch)" * row.stretch
+
+
+def results_table(run):
+    titles = [f"{corner}, {run.corners[corner]['temp']} C" for corner in CORNERS]
+    lines = ["| row | limit | " + " | ".join(titles) + " | status | netlist |", "|---" * (len(titles) + 4) + "|"]
     misses = []
-    for name, row in rows.items():
-        entries = grouped.get(name)
-        if not entries:
-            lines.append(f"| {name} | {limit_text(row)} | not measured | | | open |")
-            misses.append(f"{name}: not measured")
-            continue
-        numbers = [float(entry["value"]) for entry in entries]
-        failing = [entry for entry, number in zip(entries, numbers) if not meets(row, number)]
-        if failing:
-            worst = failing[0]
-        elif row["min"] is not None:
-            worst = entries[int(np.argmin(numbers))]
-        else:
-            worst = entries[int(np.argmax(numbers))]
-        status = "met" if not failing else ("missed (stretch)" if row["stretch"] else "missed")
-        value = float(worst["value"])
-        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {worst['where']} | {worst['netlist']} | {status} |")
-        if failing and not row["stretch"]:
-            misses.append(f"{name}: {value:.4g} at {worst['where']}, {len(failing)} of {len(entries)} runs outside")
+    for row in run.rows:
+        entries = [entry for entry in run.values if entry["row"] == row.name]
+        cells = []
+        for corner in CORNERS:
+            here = [entry for entry in entries if entry["corner"] == corner]
+            if not here:
+                cells.append("" if entries else "not measured")
+                continue
+            text = figure_text(worst(row, here)["value"], row.unit)
+            cells.append(f"{text}, worst of {len(here)}" if len(here) > 1 else text)
+        status = row_status(run, row, entries)
+        kind = bench_kind(run, row.bench)
+        lines.append(f"| {row.name} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {kind} |")
+        if not status.startswith("met"):
+            figure = f"{figure_text(worst(row, entries)['value'], row.unit)} at {worst(row, entries)['where']} ({kind})" \
+                if entries else "not measured"
+            misses.append((f"{run.name}:spec:{row.name}", figure, spec_item(run, row)))
     return lines, misses
 
 
-def device_area():
-    """Sum of device footprints per leaf cell, gate with source and drain, and MIM plates."""
-    files = {
-        "ring_core": ["st_stage.spice"] * 5 + ["buffer.spice"],
-        "pump": ["pump_stage.spice"] * 4,
-        "pg": ["pg.spice"],
+def failed_items(run):
+    """Every item of the report that did not pass, outside the specification rows."""
+    rows = {row.name for row in run.rows}
+    failed = []
+    for check, result in run.report["checks"].items():
+        items = [item for item in result["items"] if item["status"] not in ("pass", "n/a")]
+        for item in items:
+            if check == "spec" and item["name"] in rows:
+                continue
+            failed.append((f"{run.name}:{check}:{item['name']}", item["text"], item))
+        if result["status"] in ("fail", "error") and not items:
+            failed.append((f"{run.name}:{check}", "; ".join(result.get("notes", [])) or result["status"], None))
+    return failed
+
+
+def misses_table(runs, pending):
+    lines = ["| item | figure | reason |", "|---|---|---|"]
+    used = set()
+
+    def reason_for(key, item, stretch=False):
+        for index, (pattern, reason) in enumerate(pending):
+            if fnmatch.fnmatchcase(key, pattern) or key.startswith(pattern + ":"):
+                used.add(index)
+                return reason
+        if stretch:
+            return "a stretch row, printed and gating nothing"
+        if item is not None:
+            return f"not on the pending list ({item['text']})"
+        return "not on the pending list"
+
+    for run in runs:
+        stretch = {f"{run.name}:spec:{row.name}" for row in run.rows if row.stretch}
+        for key, figure, item in run.misses + failed_items(run):
+            lines.append(f"| {key} | {figure} | {reason_for(key, item, key in stretch)} |")
+    for index, (key, reason) in enumerate(pending):
+        if index not in used:
+            lines.append(f"| {key} | in the reason | {reason} |")
+    return [line.replace("\n", " ") for line in lines]
+
+
+# figures and plots from the run folders
+
+def run_folder(run, bench, corner, vin=None):
+    return run.folder / "spec" / bench / (f"{corner}_vdd_{vin}" if vin else corner)
+
+
+def whole_table(run):
+    labels = (
+        ("ring period (us)", "whole", "period_us", "{:.4g}"),
+        ("VOUT after 300 periods (V)", "whole", "vout_300", "{:.3f}"),
+        ("input charge over 300 periods (pC)", "whole", "qin_pc", "{:.1f}"),
+        ("of which ring_core (pC)", "whole", "q_ring_pc", "{:.1f}"),
+        ("PG rising edges, falling edges", "whole", ("pg_rise_edges", "pg_fall_edges"), "{:.0f}, {:.0f}"),
+        ("detector current at 0.60 V (pA)", "pg", "ipg_pa_0p60", "{:.3g}"),
+    )
+    figures = {
+        corner: {
+            "whole": read_figures(run_folder(run, "whole", corner, WHOLE_VIN) / "post.log"),
+            "pg": read_figures(run_folder(run, "pg", corner) / "post.log"),
+        }
+        for corner in CORNERS
     }
-    areas = {}
-    for cell, names in files.items():
-        total = 0.0
-        for name in names:
-            for line in (ROOT / "ip" / name).read_text().splitlines():
-                width = re.search(r"\bw=([\d.]+)", line)
-                length = re.search(r"\bl=([\d.]+)", line)
-                if not (line.startswith("x") and width and length):
-                    continue
-                w, l = float(width.group(1)), float(length.group(1))
-                if "cap_mim" in line:
-                    total += w * l
-                else:
-                    total += w * (l + 2 * DIFFUSION_EXTENSION_UM)
-        areas[cell] = total
-    return areas
+    titles = [f"{corner}, {run.corners[corner]['temp']} C" for corner in CORNERS]
+    lines = ["| figure | " + " | ".join(titles) + " | netlist |", "|---" * (len(titles) + 2) + "|"]
+    for label, bench, keys, style in labels:
+        cells = []
+        for corner in CORNERS:
+            printed = figures[corner][bench]
+            names = keys if isinstance(keys, tuple) else (keys,)
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise DatasheetError(f"{run_folder(run, bench, corner)}: post.log has no {', '.join(missing)}")
+            cells.append(style.format(*(printed[name] for name in names)))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench_kind(run, bench)} |")
+    return lines
 
 
-def charging_curve(corner, temp):
-    plot = read_raw(run_folder("whole", corner, temp, 0.2) / "whole.raw")
-    time = plot.vector("time")
-    osc = plot.vector("osc")
-    vin = float(plot.vector("vref")[-1])
-    crossings = rising_crossings(time, osc, vin / 2, RAMP_END)
+def charging_curve(path):
+    plot = read_plot(path, ("time", "osc", "vref", "vout"))
+    try:
+        time, _, _, crossings = ring_crossings(plot)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
     if crossings.size < 2:
-        return np.array([0.0]), np.array([0.0])
+        return None
     periods = np.interp(time, crossings, np.arange(crossings.size), left=0.0)
-    return periods, plot.vector("vout")
+    keep = periods <= WHOLE_PERIODS
+    return periods[keep], plot.vector("vout")[keep]
 
 
-def plot_figures():
+def model_tables(run):
+    tables = {}
+    for corner in CORNERS:
+        folder = run_folder(run, "model", corner, WHOLE_VIN) / "model"
+        paths = [folder / "ring_points.csv", folder / "ring_law.csv", folder / "vout_periods.csv"]
+        missing = [str(path) for path in paths if not path.is_file()]
+        if missing:
+            raise DatasheetError("the model bench wrote no " + ", no ".join(missing))
+        tables[corner] = (read_ring_points(paths[0]), read_ring_law(paths[1]), read_vout_periods(paths[2]))
+    return tables
+
+
+def gather_plots(run):
+    """Every trace the plots need, read before anything is drawn."""
+    charging = {corner: charging_curve(run_folder(run, "whole", corner, WHOLE_VIN) / "whole.raw") for corner in CORNERS}
+    ramps = {corner: read_plot(run_folder(run, "pg", corner) / "pg_slow.raw", ("time", "source", "vout", "pg", "ipg"))
+             for corner in CORNERS}
+    return charging, ramps, model_tables(run)
+
+
+def draw_plots(run, charging, ramps, models, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    PLOTS.mkdir(parents=True, exist_ok=True)
+    def corner_label(corner):
+        return f"{corner}, {run.corners[corner]['temp']} C"
 
-    def finish(figure, axes, xlabel, ylabel, title, xlim, corner, name):
-        axes.set_xlabel(xlabel)
-        axes.set_ylabel(ylabel)
-        axes.set_title(title)
-        axes.set_xlim(*xlim)
-        axes.legend(loc=corner)
-        axes.grid(alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(PLOTS / name)
+    def finish(figure, name):
+        figure.text(0.99, 0.01, run.label, ha="right", va="bottom", fontsize=7, color="grey")
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        path = folder / name
+        figure.savefig(path, dpi=90)
         plt.close(figure)
+        if path.stat().st_size > PLOT_BYTES:
+            raise DatasheetError(f"{name}: {path.stat().st_size} bytes, over the {PLOT_BYTES} a plot may take")
 
     # VOUT against ring periods
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner, temp, label in CORNERS:
-        periods, vout = charging_curve(corner, temp)
-        keep = periods <= 300
-        axes.plot(periods[keep], vout[keep], label=label)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        if charging[corner] is None:
+            axes.plot([], [], label=f"{corner_label(corner)}, ring did not start")
+        else:
+            axes.plot(*charging[corner], label=corner_label(corner))
     axes.axhline(0.60, color="grey", linestyle=":", linewidth=1)
     axes.axhline(0.75, color="grey", linestyle="--", linewidth=1)
-    finish(figure, axes, "ring periods after the ramp", "VOUT (V)", "VOUT from 200 mV into 10 pF, schematic",
-           (0, 300), "lower right", "vout_charging.png")
+    axes.set(xlabel="ring periods after the ramp", ylabel="VOUT (V)", xlim=(0, WHOLE_PERIODS),
+             title=f"VOUT from 200 mV into 10 pF, {bench_kind(run, 'whole')}")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    finish(figure, "vout_charging.png")
 
-    # PG against VOUT
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner, temp, label in CORNERS:
-        plot = read_raw(run_folder("pg", corner, temp, 0.2) / "pg_slow.raw")
-        vout = plot.vector("vout")
+    # PG against VOUT, up and down the slow ramp
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        ramp = ramps[corner]
+        vout, pg = ramp.vector("vout"), ramp.vector("pg")
         peak = int(np.argmax(vout))
-        line = axes.plot(vout[:peak + 1], plot.vector("pg")[:peak + 1], label=f"{label}, rising")[0]
-        axes.plot(vout[peak:], plot.vector("pg")[peak:], linestyle="--", color=line.get_color())
-    finish(figure, axes, "VOUT (V)", "PG (V)", "PG on a slow triangle through Rout (dashed: falling), schematic",
-           (0.3, 0.7), "upper left", "pg_transfer.png")
+        line = axes.plot(vout[:peak + 1], pg[:peak + 1], label=corner_label(corner))[0]
+        axes.plot(vout[peak:], pg[peak:], linestyle="--", color=line.get_color())
+    axes.set(xlabel="VOUT (V)", ylabel="PG (V)", xlim=(0.3, 0.7),
+             title=f"PG on the slow ramp (dashed: falling), {bench_kind(run, 'pg')}")
+    axes.legend(loc="upper left", fontsize=8)
+    axes.grid(alpha=0.3)
+    finish(figure, "pg_transfer.png")
+
+    # ring frequency against VIN and temperature
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(9, 3.4), sharey=True)
+    temperatures = sorted({float(t) for corner in CORNERS for table in models[corner][:2] for t in table["temp_c"]})
+    colours = dict(zip(temperatures, plt.rcParams["axes.prop_cycle"].by_key()["color"] * 4))
+    for axes, corner in zip(panels, CORNERS):
+        points, law, _ = models[corner]
+        for temperature in temperatures:
+            on_law = (law["temp_c"] == temperature) & (law["frequency_hz"] > 0)
+            order = np.argsort(law["vin"][on_law])
+            axes.plot(1000 * law["vin"][on_law][order], law["frequency_hz"][on_law][order],
+                      color=colours[temperature], label=f"model, {temperature:g} C")
+            running = (points["temp_c"] == temperature) & (points["frequency_hz"] > 0)
+            axes.plot(1000 * points["vin"][running], points["frequency_hz"][running], "o", markersize=4,
+                      color=colours[temperature], label=f"transistors, {temperature:g} C")
+        axes.set_yscale("log")
+        axes.set(xlabel="VIN (mV)", title=corner_label(corner), xlim=(100, 300))
+        axes.grid(alpha=0.3, which="both")
+    for axes, corner in zip(panels, CORNERS):
+        points = models[corner][0]
+        dead = points["frequency_hz"] == 0
+        bottom = axes.get_ylim()[0]
+        axes.plot(1000 * points["vin"][dead], np.full(dead.sum(), bottom), "x", color="black", markersize=5,
+                  clip_on=False, label="transistors, ring does not run")
+    panels[0].set_ylabel("ring frequency (Hz)")
+    handles, labels = panels[0].get_legend_handles_labels()
+    for axes in panels[1:]:
+        for handle, label in zip(*axes.get_legend_handles_labels()):
+            if label not in labels:
+                handles.append(handle)
+                labels.append(label)
+    panels[-1].legend(handles, labels, fontsize=6, loc="lower right")
+    figure.suptitle("Ring frequency, model against transistors (extracted core)", fontsize=10)
+    finish(figure, "ring_frequency.png")
+
+    # VOUT of the model against the transistors
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        table = models[corner][2]
+        line = axes.plot(table["period"], table["vout_transistors"], label=f"{corner_label(corner)}, transistors")[0]
+        axes.plot(table["period"], table["vout_model"], linestyle="--", color=line.get_color(),
+                  label=f"{corner_label(corner)}, model")
+    axes.set(xlabel="ring periods after the ramp", ylabel="VOUT (V)", xlim=(0, WHOLE_PERIODS),
+             title=f"VOUT from 200 mV, {bench_kind(run, 'model')}")
+    axes.legend(loc="lower right", fontsize=7)
+    axes.grid(alpha=0.3)
+    finish(figure, "model_vout.png")
 
 
-def run_corners():
-    jobs = [(bench, corner, temp) for bench in ("whole", "pg") for corner, temp, _ in CORNERS]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = list(pool.map(lambda job: simulate(job[0], job[1], job[2], 0.2), jobs))
-    return {job: figures for job, figures in zip(jobs, results)}
+# area
+
+def device_area(cell_files):
+    """Sum of device footprints, gate with source and drain, and MIM plates."""
+    total = 0.0
+    for name in cell_files:
+        for line in read_text(ROOT / "ip" / name).splitlines():
+            width = re.search(r"\bw=([\d.]+)", line)
+            length = re.search(r"\bl=([\d.]+)", line)
+            if not (line.startswith("x") and width and length):
+                continue
+            w, l = float(width.group(1)), float(length.group(1))
+            total += w * l if "cap_mim" in line else w * (l + 2 * DIFFUSION_EXTENSION_UM)
+    return total
 
 
-def sim_table(figures):
-    lines = ["| figure | tt, 27 C | ss, 0 C | ff, 70 C |", "|---|---|---|---|"]
-    rows = (
-        ("ring period at 200 mV (us)", "whole", "period_us", "{:.4g}"),
-        ("VOUT after 300 periods (V)", "whole", "vout_300", "{:.3f}"),
-        ("input charge over 300 periods (pC)", "whole", "qin_pc", "{:.1f}"),
-        ("of which ring_core (pC)", "whole", "q_ring_pc", "{:.1f}"),
-        ("PG rising edges, falling edges", "whole", None, None),
-        ("detector current at 0.60 V (pA)", "pg", "ipg_pa_0p60", "{:.3g}"),
-    )
-    for label, bench, key, style in rows:
-        cells = []
-        for corner, temp, _ in CORNERS:
-            result = figures[(bench, corner, temp)]
-            if key is None:
-                cells.append(f"{result['pg_rise_edges']}, {result['pg_fall_edges']}")
-            else:
-                cells.append(style.format(result[key]))
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    return lines
+def area_table(core):
+    area = core.report["figures"].get("ring_core.area_um2")
+    if not isinstance(area, (int, float)):
+        raise DatasheetError(f"{core.folder / 'report.json'}: no figure ring_core.area_um2")
+    return [
+        "| cell | area (um²) | from |",
+        "|---|---|---|",
+        f"| ring_core | {area:,.0f} | drawn layout, {core.label} |",
+        f"| pump | {device_area(['pump_stage.spice'] * 4):,.0f} | estimate from the schematic's devices |",
+        f"| pg | {device_area(['pg.spice']):,.0f} | estimate from the schematic's devices |",
+    ]
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise DatasheetError("cannot read the commit: " + result.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "ip", "tb", "signoff"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+# the document
 
-
-def write(rows_lines, misses, sim_lines, areas, revision):
-    area_lines = ["| cell | device area sum (um^2) | budget (um^2) |", "|---|---|---|"]
-    for cell, budget in (("ring_core", 2000), ("pump", 4000), ("pg", 1000)):
-        area_lines.append(f"| {cell} | {areas[cell]:.0f} | {budget} |")
-    text = [
-        "<!-- Generated by `make datasheet` (lake_ember/datasheet.py); do not edit by hand. -->",
+def document(runs, tables, whole_lines, area_lines, miss_lines):
+    ember, core = runs
+    return "\n".join([
+        "<!-- Generated by `make datasheet` (lake_ember/datasheet.py) from the sign-off runs in "
+        "build/signoff/. Do not edit by hand. -->",
         "",
         "# lake-ember datasheet",
         "",
         "lake-ember starts a patch chip from a body-heat thermoelectric generator of 120 to 300 mV",
         "and 5 ohm. A five-stage Schmitt-trigger ring drives a two-phase buffer and a four-stage",
         "cross-coupled complementary charge pump into a 10 pF store, and a detector supplied by the",
-        "store raises PG near 0.5 V. Every figure here is untrimmed.",
+        "store raises PG near 0.5 V. Nothing is trimmed or tuned, and every figure here is untrimmed.",
+        "",
+        "lake-ember has no logic, so it has no OpenROAD flow and no logic fault.",
         "",
         "## Ports",
         "",
@@ -239,53 +653,117 @@ def write(rows_lines, misses, sim_lines, areas, revision):
         "| osc | output | ring node, for test |",
         "| vss | ground | |",
         "",
+        "## Runs",
+        "",
+        "Every figure and plot below comes from one of two sign-off runs, named by the commit of the",
+        "checkout and the date of the report. The datasheet reads their files and simulates nothing.",
+        "",
+        "| configuration | run | verdict |",
+        "|---|---|---|",
+        *[f"| {run.name} | {run.label} | {run.report['verdict']} |" for run in runs],
+        "",
+        "In lake_ember's configuration ring_core is simulated from its extracted netlist (capacitance",
+        "only), and the pump and the detector from their schematics. The netlist column says",
+        "extracted core for that mix and schematic where no drawn cell takes part. The model rows",
+        "compare the Verilog-A model, fitted at each corner, with the same transistors.",
+        "",
         "## Results against the specification",
         "",
-        f"Schematic transistor runs from `signoff run signoff/lake_ember.toml` at commit {revision}.",
-        "No layout is drawn yet, so no figure is extracted. The model_agreement row compares the",
-        "Verilog-A model, fitted at each corner, with the schematic transistors.",
+        f"Rows of lake_ember, from the {ember.label}. A corner with several values shows the worst",
+        "of its mismatch samples.",
         "",
-        *rows_lines,
+        *tables[0],
         "",
-        "## Misses",
+        f"Rows of ring_core, from the {core.label}.",
         "",
-        *([f"- {miss}" for miss in misses] or ["None."]),
+        *tables[1],
         "",
         "## Whole circuit at 200 mV",
         "",
-        "Schematic runs of `make sim` at the kit's process corners with nominal resistors and",
-        f"capacitors, at commit {revision}.",
+        f"Figures printed by the whole and pg benches in the {ember.label}.",
         "",
-        *sim_lines,
+        *whole_lines,
         "",
-        "![VOUT against ring periods](plots/vout_charging.png)",
+        f"![VOUT against ring periods, extracted core, {ember.label}](plots/vout_charging.png)",
         "",
-        "![PG against VOUT](plots/pg_transfer.png)",
+        f"![PG against VOUT, schematic, {ember.label}](plots/pg_transfer.png)",
+        "",
+        "## Model",
+        "",
+        "The model bench fits the model at each corner, then prints the ring's frequency over VIN and",
+        "temperature for the model (lines) and the transistors (points), and VOUT against periods",
+        f"from 200 mV for both. The plots are from the {ember.label}.",
+        "",
+        f"![Ring frequency, model against transistors, {ember.label}](plots/ring_frequency.png)",
+        "",
+        f"![VOUT of the model against the transistors, {ember.label}](plots/model_vout.png)",
+        "",
+        "## Misses",
+        "",
+        "Every row that is not met, every failed item of the two reports and every open item of the",
+        "pending list, with its figure and reason.",
+        "",
+        *miss_lines,
         "",
         "## Area",
         "",
-        "No block is drawn yet. The table sums each cell's device footprints (gate length plus",
-        "0.29 um of source and drain on each side, times the width, and the MIM plates), without",
-        "spacing or wiring, so the drawn blocks will be larger.",
+        "ring_core's area is that of its drawn layout. The pump and the detector are not drawn yet,",
+        "so their areas are estimates that sum each device's footprint (gate length plus 0.29 um of",
+        "source and drain on each side, times the width, and the MIM plates) without spacing or",
+        "wiring. The drawn blocks will be larger.",
         "",
         *area_lines,
         "",
-    ]
-    DATASHEET.write_text("\n".join(text))
+        "![ring_core layout](plots/ring_core_layout.png)",
+        "",
+    ])
 
 
-def main():
+def generate(signoff=SIGNOFF, doc=DOC):
+    """Read everything, draw into a scratch folder, then move the results into doc."""
+    head, changed = checkout()
+    layout_plot = doc / "plots" / LAYOUT_PLOT
+    need(layout_plot, ", draw it with `make layout-plot`")
+    pending = read_pending(PENDING)
+
+    runs = [read_run(signoff / name, name) for name in CONFIGURATIONS]
+    tables = []
+    for run in runs:
+        run.label = f"sign-off run of commit {head}{' with local changes' * changed} on {run.date}"
+        lines, run.misses = results_table(run)
+        tables.append(lines)
+    ember, core = runs
+    whole_lines = whole_table(ember)
+    area_lines = area_table(core)
+    miss_lines = misses_table(runs, pending)
+    charging, ramps, models = gather_plots(ember)
+    text = document(runs, tables, whole_lines, area_lines, miss_lines)
+
+    (doc / "plots").mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=".datasheet_", dir=doc))
     try:
-        rows = read_rows()
-        values = read_values()
-        rows_lines, misses = results_table(rows, values)
-        figures = run_corners()
-        plot_figures()
-        write(rows_lines, misses, sim_table(figures), device_area(), commit())
-    except (DatasheetError, RunError, KeyError) as error:
+        draw_plots(ember, charging, ramps, models, scratch)
+        (scratch / "datasheet.md").write_text(text)
+        for path in scratch.glob("*.png"):
+            os.replace(path, doc / "plots" / path.name)
+        os.replace(scratch / "datasheet.md", doc / "datasheet.md")
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lake_ember.datasheet")
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="folder of the sign-off runs")
+    parser.add_argument("--doc", type=Path, default=DOC, help="folder of datasheet.md and plots/")
+    args = parser.parse_args(argv)
+    try:
+        runs = generate(args.signoff, args.doc)
+    except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
+        print("datasheet: nothing was written", file=sys.stderr)
         return 1
-    print(f"wrote {DATASHEET.relative_to(ROOT)} and {PLOTS.relative_to(ROOT)}/*.png")
+    print(f"datasheet: wrote {args.doc / 'datasheet.md'} and its plots from the {runs[0].label}")
     return 0
 
 
