@@ -389,7 +389,7 @@ def results_table(run):
         if not status.startswith("met"):
             figure = f"{figure_text(worst(row, entries)['value'], row.unit)} at {worst(row, entries)['where']} ({kind})" \
                 if entries else "not measured"
-            misses.append((f"{run.name}:spec:{row.name}", figure, spec_item(run, row)))
+            misses.append((f"{run.name}:spec:{row.name}", figure))
     return lines, misses
 
 
@@ -402,9 +402,9 @@ def failed_items(run):
         for item in items:
             if check == "spec" and item["name"] in rows:
                 continue
-            failed.append((f"{run.name}:{check}:{item['name']}", item["text"], item))
+            failed.append((f"{run.name}:{check}:{item['name']}", item["text"]))
         if result["status"] in ("fail", "error") and not items:
-            failed.append((f"{run.name}:{check}", "; ".join(result.get("notes", [])) or result["status"], None))
+            failed.append((f"{run.name}:{check}", "; ".join(result.get("notes", [])) or result["status"]))
     return failed
 
 
@@ -412,21 +412,17 @@ def misses_table(runs, pending):
     lines = ["| item | figure | reason |", "|---|---|---|"]
     used = set()
 
-    def reason_for(key, item, stretch=False):
+    def reason_for(key, stretch):
         for index, (pattern, reason) in enumerate(pending):
             if fnmatch.fnmatchcase(key, pattern) or key.startswith(pattern + ":"):
                 used.add(index)
                 return reason
-        if stretch:
-            return "a stretch row, printed and gating nothing"
-        if item is not None:
-            return f"not on the pending list ({item['text']})"
-        return "not on the pending list"
+        return "a stretch row, printed and gating nothing" if stretch else "not on the pending list"
 
     for run in runs:
         stretch = {f"{run.name}:spec:{row.name}" for row in run.rows if row.stretch}
-        for key, figure, item in run.misses + failed_items(run):
-            lines.append(f"| {key} | {figure} | {reason_for(key, item, key in stretch)} |")
+        for key, figure in run.misses + failed_items(run):
+            lines.append(f"| {key} | {figure} | {reason_for(key, key in stretch)} |")
     for index, (key, reason) in enumerate(pending):
         if index not in used:
             lines.append(f"| {key} | in the reason | {reason} |")
@@ -515,7 +511,7 @@ def draw_plots(run, charging, ramps, models, folder):
         figure.text(0.99, 0.01, run.label, ha="right", va="bottom", fontsize=7, color="grey")
         figure.tight_layout(rect=(0, 0.03, 1, 1))
         path = folder / name
-        figure.savefig(path, dpi=90)
+        figure.savefig(path, dpi=85)
         plt.close(figure)
         if path.stat().st_size > PLOT_BYTES:
             raise DatasheetError(f"{name}: {path.stat().st_size} bytes, over the {PLOT_BYTES} a plot may take")
@@ -719,12 +715,12 @@ def document(runs, tables, whole_lines, area_lines, miss_lines):
     ])
 
 
-def generate(signoff=SIGNOFF, doc=DOC):
+def generate(signoff=SIGNOFF, doc=DOC, pending=PENDING):
     """Read everything, draw into a scratch folder, then move the results into doc."""
     head, changed = checkout()
     layout_plot = doc / "plots" / LAYOUT_PLOT
     need(layout_plot, ", draw it with `make layout-plot`")
-    pending = read_pending(PENDING)
+    pending = read_pending(pending)
 
     runs = [read_run(signoff / name, name) for name in CONFIGURATIONS]
     tables = []

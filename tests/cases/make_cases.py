@@ -1,9 +1,17 @@
-# Generates the raw files that tests/test_measure.py reads, into a folder of its own: python3 tests/cases/make_cases.py FOLDER
+# Generates the raw files that tests/test_measure.py reads and the sign-off runs that tests/test_datasheet.py reads:
+# python3 tests/cases/make_cases.py FOLDER
 
+import csv
+import hashlib
+import json
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
 
 RAMP_END = 50e-6
 
@@ -254,11 +262,129 @@ def cases():
     return files
 
 
+# sign-off runs for the datasheet
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TEMPERATURES = (0, 27, 70)
+
+
+def write_csv(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        csv.writer(handle, lineterminator="\n").writerows(rows)
+
+
+def write_figures(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def png_bytes():
+    """A 1 by 1 grey PNG."""
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
+    header = struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0)
+    return b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(b"\x00\x80")) + chunk(b"IEND", b"")
+
+
+def item(name, passed=True, text="met", pending=None):
+    entry = {"name": name, "status": "pass" if passed else "fail", "text": text}
+    return entry | ({"pending": pending} if pending else {})
+
+
+def report(name, verdict, items, figures=None, inputs=None, failed_check=None):
+    checks = {"spec": {"status": "pass", "seconds": 1.0, "items": items, "figures": {}, "notes": []}}
+    if failed_check:
+        checks["faults"] = {"status": "fail", "seconds": 1.0, "items": [failed_check], "figures": {}, "notes": []}
+    return json.dumps({"version": "1.6c", "name": name, "top": None, "verdict": verdict, "release": False,
+                       "not_run": [], "figures": figures or {}, "checks": checks, "inputs": inputs or {}}, indent=1) + "\n"
+
+
+def ring_frequency(corner, temperature, vin):
+    base = {"tt": 6e3, "ss_cold": 8e2, "ff_hot": 9e4}[corner]
+    return base * np.exp(14 * (vin - 0.2) + 0.03 * (temperature - 27)) if vin >= 0.11 else 0.0
+
+
+def datasheet_case(folder):
+    """Both configurations' runs under FOLDER/signoff and a doc folder holding only the layout plot.
+
+    Only some rows of lake_ember have values, so the others read as not measured, and the
+    faults check of lake_ember fails one item that is on no pending list.
+    """
+    folder = Path(folder)
+    ember = folder / "signoff" / "lake_ember"
+    core = folder / "signoff" / "ring_core"
+
+    # reports, values and netlists
+    tracked = "ip/pg.spice"
+    inputs = {tracked: hashlib.sha256((ROOT / tracked).read_bytes()).hexdigest(),
+              "build/layout/ring_core.gds": "0" * 64}
+    (ember / "spec").mkdir(parents=True)
+    (ember / "report.json").write_text(report(
+        "lake_ember", "FAIL",
+        [item("ring_swing_120mv"), item("input_charge_typical", False, "220.9 (at most 180) at tt vdd=0.2",
+                                         "lake_ember:spec:input_charge_typical")],
+        inputs=inputs, failed_check=item("model_one_stage_short", False, "not caught by spec:model_agreement")))
+    values = [("row", "where", "value", "unit", "netlist")]
+    values += [("ring_swing_120mv", f"{corner} vdd=0.12", swing, "", "schematic")
+               for corner, swing in zip(CORNERS, (1.0017, 0.9883, 0.8493))]
+    values += [("ring_swing_120mv_mismatch", f"{corner} vdd=0.12 sample {sample}", 0.9 + 0.01 * sample, "", "schematic")
+               for corner in CORNERS for sample in (1, 2)]
+    values += [("input_charge_typical", "tt vdd=0.2", 220.92, "pC", "schematic"),
+               ("pg_hysteresis", "tt", 37.2, "mV", "schematic"),
+               ("pg_hysteresis", "ss_cold", 33.4, "mV", "schematic"),
+               ("pg_hysteresis", "ff_hot", 44.2, "mV", "schematic"),
+               ("whole_vout_300_150mv_stretch", "tt vdd=0.15", 0.5815, "V", "schematic")]
+    values += [("model_agreement", f"{corner} vdd=0.2", error, "mV", "schematic")
+               for corner, error in zip(CORNERS, (0.39, 1.51, 1.88))]
+    write_csv(ember / "spec" / "values.csv", values)
+    (ember / "netlists").mkdir()
+    for name in ("ring_core.spice", "pump.schematic.spice", "pg.schematic.spice"):
+        (ember / "netlists" / name).write_text("* stand-in\n")
+
+    (core / "spec").mkdir(parents=True)
+    (core / "report.json").write_text(report("ring_core", "PASS", [item("ring_core_swing_120mv")],
+                                             figures={"ring_core.area_um2": 2022.7123}))
+    write_csv(core / "spec" / "values.csv", [("row", "where", "value", "unit", "netlist")] +
+              [("ring_core_swing_120mv", f"{corner} vdd=0.12", 0.95, "", "layout") for corner in CORNERS])
+    (core / "netlists").mkdir()
+    (core / "netlists" / "ring_core.spice").write_text("* stand-in\n")
+
+    # bench runs at each corner
+    for corner in CORNERS:
+        whole = ember / "spec" / "whole" / f"{corner}_vdd_0.2"
+        whole.mkdir(parents=True)
+        (whole / "whole.raw").write_bytes(raw_bytes(whole_trace(310, pg_rises_at_half)))
+        write_figures(whole / "post.log", {"periods": 309, "vout_300": 0.6505, "qin_pc": 220.9, "q_ring_pc": 211.2,
+                                           "pg_rise_edges": 1, "pg_fall_edges": 0, "period_us": 2.0})
+        pg = ember / "spec" / "pg" / corner
+        pg.mkdir(parents=True)
+        (pg / "pg_slow.raw").write_bytes(raw_bytes(pg_ramp(520, 490, 1e-3)))
+        write_figures(pg / "post.log", {"vth_rise": 0.52, "hyst_mv": 30.0, "ipg_pa_0p60": 0.534})
+
+        model = ember / "spec" / "model" / f"{corner}_vdd_0.2" / "model"
+        grid = np.round(np.arange(0.10, 0.301, 0.01), 3)
+        write_csv(model / "ring_law.csv", [("temp_c", "vin", "frequency_hz")] +
+                  [(t, v, f"{ring_frequency(corner, t, v):.6g}") for t in TEMPERATURES for v in grid])
+        write_csv(model / "ring_points.csv", [("temp_c", "vin", "frequency_hz", "current_a")] +
+                  [(t, v, f"{1.05 * ring_frequency(corner, t, v):.6g}", f"{4e-7 * v:.4g}")
+                   for t in TEMPERATURES for v in (0.10, 0.12, 0.15, 0.20, 0.25, 0.30)])
+        periods = np.arange(0, 301, 10)
+        write_csv(model / "vout_periods.csv", [("period", "vout_transistors", "vout_model")] +
+                  [(p, f"{0.84 * (1 - np.exp(-p / 90)):.6g}", f"{0.842 * (1 - np.exp(-p / 91)):.6g}") for p in periods])
+
+    plots = folder / "doc" / "plots"
+    plots.mkdir(parents=True)
+    (plots / "ring_core_layout.png").write_bytes(png_bytes())
+    return folder
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, content in cases().items():
         (folder / name).write_bytes(content)
+    datasheet_case(folder / "datasheet")
 
 
 if __name__ == "__main__":
