@@ -316,6 +316,8 @@ def read_run(folder, name):
     rows, corners, cells = read_configuration(name)
     report_path = folder / "report.json"
     report = read_report(report_path, name)
+
+    # The report holds no date, so we take the day its file was written.
     date = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     values = read_values(folder / "spec" / "values.csv", corners)
     run = Run(name, folder, report, values, rows, corners, netlist_kinds(folder, cells), date)

@@ -57,9 +57,10 @@ and the ring does not start at the skewed corners sf and fs. The rows that are n
 the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
 The design notes in `doc/design_notes.rst` give the causes and the attempts made.
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` after a sign-off run) and the
-model's input sweep (`make model`) were last made from the first cut (commit 9f9d515) and have
-not been made again for the rebalanced ring. Their figures describe that earlier design.
+The datasheet in `doc/datasheet.md` and the model's input sweep (`make model`) were last made
+from the first cut (commit 9f9d515) and have not been made again for the rebalanced ring. Their
+figures describe that earlier design until `make datasheet` is run after the next sign-off run
+(see Datasheet below).
 
 ## Using it
 
@@ -67,7 +68,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 
 ```
 make sim          # whole circuit at tt, 27 C, 200 mV: ring period, swing, VOUT after 300 periods
-make test         # the measurements' tests (pytest)
+make test         # the measurements' and the datasheet's tests (pytest)
 ```
 
 The first target that runs Python builds a virtual environment in `.venv` from `requirements.txt`
@@ -148,7 +149,43 @@ capacitance-only netlist to `build/pex/ring_core.spice`. `make layout-plot` redr
 
 ![ring_core layout](doc/plots/ring_core_layout.png)
 
-lake-ember has no logic, so it has no OpenROAD flow and no logic fault.
+## No logic
+
+lake-ember has no logic, so it has no OpenROAD flow and no logic fault. Every cell is analog
+(the ring and its buffer, the pump and the detector). Sign-off judges the cells by their benches
+and the Verilog-A model by its agreement with the transistors.
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/plots/` from the latest sign-off
+runs of both configurations in `build/signoff/`, lake_ember and ring_core. It runs no simulation.
+Every figure names the run that made it by the commit of the checkout and the date of the
+report, for example "sign-off run of commit abc1234 on 2026-12-24", with "with local changes"
+when the tree was not clean, and says whether it is schematic, extracted (core) or model. The
+datasheet holds the specification's rows at each corner, the misses with their figures and
+the reasons from `signoff/pending`, the drawn area of ring_core and the estimated areas of the
+pump and the detector.
+
+| file in build/signoff/ | what is read |
+|---|---|
+| NAME/report.json | verdict, items that failed, ring_core.area_um2 (ring_core), input hashes |
+| NAME/spec/values.csv | every value of every row, with its corner |
+| NAME/netlists/ | which cells were extracted and which were schematic |
+| lake_ember/spec/whole/CORNER_vdd_0.2/ | whole.raw and post.log, for VOUT against periods and the 200 mV table |
+| lake_ember/spec/pg/CORNER/ | pg_slow.raw and post.log, for PG against VOUT |
+| lake_ember/spec/model/CORNER_vdd_0.2/model/ | ring_points.csv, ring_law.csv and vout_periods.csv from the model bench |
+
+The model bench writes three tables at each corner. `ring_points.csv` holds the transistor
+ring_core runs (temp_c, vin, frequency_hz, current_a, with a frequency of 0 where the ring does
+not run), `ring_law.csv` the fitted model's frequency on a grid of VIN from 0.10 to 0.30 V at 0,
+27 and 70 C (temp_c, vin, frequency_hz), and `vout_periods.csv` VOUT against periods from 0.2 V
+(period, vout_transistors, vout_model). The layout picture is `doc/plots/ring_core_layout.png`
+from `make layout-plot`.
+
+The command stops with an error, and writes nothing, when a file it needs is missing, truncated
+or unreadable, when the run was partial, or when a tracked file that the run read differs from
+the checkout's (run sign-off again). The datasheet is committed with its generator after a
+sign-off run of the commit it describes.
 
 ## CI
 
