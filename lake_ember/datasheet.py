@@ -33,7 +33,6 @@ WHOLE_VIN = "0.2"
 WHOLE_PERIODS = 300
 PLOT_BYTES = 60_000
 LAYOUT_PLOT = "ring_core_layout.png"
-ESTIMATED_CELLS = ("pump", "pg")
 
 # cells that each bench simulates
 BENCH_CELLS = {
@@ -157,9 +156,8 @@ def number(text, path, what):
 def read_table(path, columns):
     """A numeric CSV table as {column: array}."""
     rows = read_csv(path, columns, ", and the model bench writes it")
-    table = {column: np.array([number(row[column], path, f"{column} on line {index + 2}") for index, row in enumerate(rows)])
-             for column in columns}
-    return table
+    return {column: np.array([number(row[column], path, f"{column} on line {index + 2}") for index, row in enumerate(rows)])
+            for column in columns}
 
 
 def read_ring_points(path):
@@ -207,12 +205,12 @@ def read_figures(path):
 
 def read_pending(path):
     pending = []
-    for number_, line in enumerate(read_text(path).splitlines(), start=1):
+    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         key, _, reason = line.strip().partition(" ")
         if not reason.strip():
-            raise DatasheetError(f"{path}: line {number_} ({key}) gives no reason")
+            raise DatasheetError(f"{path}: line {line_number} ({key}) gives no reason")
         pending.append((key, reason.strip()))
     return pending
 
@@ -410,6 +408,10 @@ def failed_items(run):
     return failed
 
 
+def cell(text):
+    return " ".join(text.split()).replace("|", "\\|")
+
+
 def misses_table(runs, pending):
     lines = ["| item | figure | reason |", "|---|---|---|"]
     used = set()
@@ -424,11 +426,11 @@ def misses_table(runs, pending):
     for run in runs:
         stretch = {f"{run.name}:spec:{row.name}" for row in run.rows if row.stretch}
         for key, figure in run.misses + failed_items(run):
-            lines.append(f"| {key} | {figure} | {reason_for(key, key in stretch)} |")
+            lines.append(f"| {key} | {cell(figure)} | {cell(reason_for(key, key in stretch))} |")
     for index, (key, reason) in enumerate(pending):
         if index not in used:
-            lines.append(f"| {key} | in the reason | {reason} |")
-    return [line.replace("\n", " ") for line in lines]
+            lines.append(f"| {key} | in the reason | {cell(reason)} |")
+    return lines
 
 
 # figures and plots from the run folders

@@ -225,3 +225,7 @@ def test_report_items_need_a_status(tmp_path, case):
     path.write_text(json.dumps(report))
     with pytest.raises(DatasheetError, match="lacks a name, status or text"):
         datasheet.read_report(path, "lake_ember")
+
+
+def test_table_cells_keep_to_one_line():
+    assert datasheet.cell("swings 0.772 | of VIN\nat ss") == r"swings 0.772 \| of VIN at ss"
