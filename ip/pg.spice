@@ -1,19 +1,15 @@
 * pg: self-powered power-good detector with hysteresis
 .subckt pg vout pg vss
 
-* sense pull-up, four stacked units
-* The stack runs in weak inversion at Vsg = VOUT and overtakes the leak bank near 0.5 V.
-* Its current and the bank's leakage move together with process and temperature, so the
-* trip stays within about 20 mV from ss at 0 C to ff at 70 C. The skewed corners sf and fs
-* move it by about 75 mV, because they shift the two device types apart.
+* sense pull-up, two stacked units
+* The stack runs in weak inversion at Vsg = VOUT and overtakes the leak bank near 0.47 V.
+* Two units rather than four set the slow-ramp trip about 25 mV lower, which is what the
+* detector lags behind VOUT at the real charging rate.
 xsense_p1 vout vss sense_s1 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_p2 sense_s1 vss sense_s2 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_p3 sense_s2 vss sense_s3 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_p4 sense_s3 vss sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p2 sense_s1 vss sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hysteresis, two stacked units triple the pull-up while PG is high
-xhyst_p1 vout sense_b hyst_s1 vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst_p2 hyst_s1 sense_b sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis, one unit triples the pull-up while PG is high
+xhyst_p1 vout sense_b sense vout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * leak bank, eleven off units whose count sets the trip
 xleak1 sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -154,6 +154,25 @@ def pg_edges(vout, pg):
     return int(np.count_nonzero(change > 0)), int(np.count_nonzero(change < 0))
 
 
+def first_pg_rise(vout, pg):
+    """VOUT at the first rising crossing of PG through VOUT/2, or None.
+
+    Only samples with VOUT above PG_VOUT_MIN count, as in pg_edges, and a PG
+    that is already above VOUT/2 there has not risen.
+    """
+    valid = np.nonzero(vout > PG_VOUT_MIN)[0]
+    if valid.size < 2:
+        return None
+    v = vout[valid[0]:]
+    distance = pg[valid[0]:] - v / 2
+    index = np.nonzero((distance[:-1] < 0) & (distance[1:] >= 0))[0]
+    if index.size == 0:
+        return None
+    i = index[0]
+    fraction = distance[i] / (distance[i] - distance[i + 1])
+    return float(v[i] + fraction * (v[i + 1] - v[i]))
+
+
 def measure_whole(plot):
     time, osc, vin, crossings = ring_crossings(plot)
     vout = plot.vector("vout")
@@ -182,6 +201,14 @@ def measure_whole(plot):
     figures["pg_fall_edges"] = falls
     if not np.any(vout > PG_VOUT_MIN):
         notes.append(f"vout never exceeds {PG_VOUT_MIN} V, so no PG edge is judged")
+
+    # VOUT where PG rises in this run
+    rise = first_pg_rise(vout, pg)
+    if rise is None:
+        figures["vout_pg_rise"] = 0.0
+        notes.append("vout_pg_rise = 0 because PG never rises through VOUT/2 in this run")
+    else:
+        figures["vout_pg_rise"] = rise
 
     if periods >= WHOLE_PERIODS:
         figures["period_us"] = (end - start) / WINDOW * 1e6

@@ -185,6 +185,35 @@ def test_pg_chatter_counts_with_hysteresis():
     assert (whole["pg_rise_edges"], whole["pg_fall_edges"]) == (3, 2)
 
 
+# VOUT where PG rises in the whole run
+
+def test_vout_at_pg_rise():
+    # PG steps from 0 to VOUT at 500 us, so PG crosses VOUT/2 halfway between the samples at 499.5 and 500 us
+    assert figures("whole", "whole_300.raw")["vout_pg_rise"] == pytest.approx(0.49975, abs=1e-5)
+
+
+def test_pg_rise_ignores_vout_below_0p1():
+    # PG toggles below 0.1 V and first rises through VOUT/2 near 150 us
+    assert figures("whole", "whole_chatter.raw")["vout_pg_rise"] == pytest.approx(0.15, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["whole_pg_never.raw", "whole_short.raw"])
+def test_pg_that_never_rises_reads_zero(name):
+    # whole_short.raw has PG high from the start, which is no rise
+    result = run_cli("whole", CASES / name)
+    assert result.returncode == 0, result.stderr
+    assert parse_stdout(result.stdout)["vout_pg_rise"] == 0
+    assert "PG never rises" in result.stderr
+
+
+@pytest.mark.parametrize("name, first", [("whole_pg_twice.raw", 0.44975), ("whole_pg_sag.raw", 0.54975)])
+def test_first_pg_rise_is_taken_in_either_order(name, first):
+    # twice: rises at 0.45 V, falls, rises at 0.55 V; sag: rises at 0.55 V, falls as VOUT sags, rises at 0.5 V
+    whole = figures("whole", name)
+    assert whole["vout_pg_rise"] == pytest.approx(first, abs=1e-5)
+    assert whole["pg_rise_edges"] == 2
+
+
 # pg bench
 
 def test_pg_hysteresis_is_signed():

@@ -68,8 +68,12 @@ def decaying_swing(n):
 
 # whole-bench traces
 
-def whole_trace(total, pg_ratio, vin=0.2):
-    """Triangle ring, linear VOUT of 1 V/ms and constant supply currents.
+def rising_vout(t):
+    return 1000.0 * t
+
+
+def whole_trace(total, pg_ratio, vin=0.2, vout_of=rising_vout):
+    """Triangle ring, VOUT of 1 V/ms unless vout_of says otherwise, and constant supply currents.
 
     Each period j has samples at 50+2j us (low), 50.5+2j (VIN/2, rising),
     51+2j (high) and 51.5+2j (VIN/2), so c_k = 50.5 + 2k us exactly. Periods
@@ -88,7 +92,7 @@ def whole_trace(total, pg_ratio, vin=0.2):
     osc.append(0.0)
 
     time = np.array(time)
-    vout = 1000.0 * time
+    vout = np.array([vout_of(t) for t in time])
     pg = vout * np.array([pg_ratio(t) for t in time])
     return [
         ("time", "time", time),
@@ -133,6 +137,29 @@ def pg_chatters(t):
         if t >= start:
             ratio = value
     return ratio
+
+
+def pg_never_rises(t):
+    return 0.2
+
+
+# PG rises at 450 us, falls at 500 us and rises again at 550 us
+def pg_rises_twice(t):
+    return 1.0 if 450e-6 <= t < 500e-6 or t >= 550e-6 else 0.0
+
+
+def sagging_vout(t):
+    """1 V/ms to 0.6 V at 600 us, down at 1 V/ms to 0.4 V at 800 us, then up again."""
+    if t < 600e-6:
+        return 1000.0 * t
+    if t < 800e-6:
+        return 0.6 - 1000.0 * (t - 600e-6)
+    return 0.4 + 1000.0 * (t - 800e-6)
+
+
+# on the sagging VOUT, PG rises at 0.55 V, falls at 0.45 V on the way down and rises again at 0.5 V
+def pg_rises_before_sag(t):
+    return 1.0 if 550e-6 <= t < 750e-6 or t >= 900e-6 else 0.0
 
 
 # power-good ramps
@@ -242,6 +269,9 @@ def cases():
     files["whole_cut_299.raw"] = raw_bytes(whole_trace(300, pg_rises_at_half))
     files["whole_cut_300.raw"] = raw_bytes(whole_trace(301, pg_rises_at_half))
     files["whole_chatter.raw"] = raw_bytes(whole_trace(310, pg_chatters))
+    files["whole_pg_never.raw"] = raw_bytes(whole_trace(310, pg_never_rises))
+    files["whole_pg_twice.raw"] = raw_bytes(whole_trace(310, pg_rises_twice))
+    files["whole_pg_sag.raw"] = raw_bytes(whole_trace(510, pg_rises_before_sag, vout_of=sagging_vout))
 
     # power-good bench
     files["pg_slow_a.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3))
