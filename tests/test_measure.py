@@ -214,6 +214,22 @@ def test_first_pg_rise_is_taken_in_either_order(name, first):
     assert whole["pg_rise_edges"] == 2
 
 
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("whole_truncated.raw", "truncated"),
+        ("whole_garbled_value.raw", "unreadable value"),
+        ("whole_no_pg.raw", "no vector 'pg'"),
+        ("whole_missing.raw", "no such file"),
+    ],
+)
+def test_broken_whole_file_prints_no_pg_rise(name, message):
+    result = run_cli("whole", CASES / name)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
 # pg bench
 
 def test_pg_hysteresis_is_signed():

@@ -273,6 +273,12 @@ def cases():
     files["whole_pg_twice.raw"] = raw_bytes(whole_trace(310, pg_rises_twice))
     files["whole_pg_sag.raw"] = raw_bytes(whole_trace(510, pg_rises_before_sag, vout_of=sagging_vout))
 
+    # broken whole files, from the run in which PG rises at 0.5 V
+    whole = whole_trace(310, pg_rises_at_half)
+    files["whole_truncated.raw"] = raw_bytes(whole)[:-100]
+    files["whole_garbled_value.raw"] = corrupt_value(raw_bytes(whole, binary=False))
+    files["whole_no_pg.raw"] = raw_bytes([vector for vector in whole if vector[0] != "v(pg)"])
+
     # power-good bench
     files["pg_slow_a.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3))
     files["pg_fast_a.raw"] = raw_bytes(pg_ramp(535, 495, 0.1e-3), binary=False)
