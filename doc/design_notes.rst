@@ -127,8 +127,8 @@ Crossings outside CI
 --------------------
 
 Each block's shortest bench was run once where the specification's ranges cross, on the
-schematic, by ``make crossings JOBS=2`` (``build/crossings.md``). The detector here is still the
-first cut's.
+schematic, by ``make crossings JOBS=2`` (``build/crossings.md``). The detector in this table is
+the first cut's. The present detector's crossings are under the power-good detector below.
 
 .. list-table::
    :header-rows: 1
@@ -238,10 +238,9 @@ first cut's.
 The ring does not start at 120 mV at sf or fs, at 0 or at 70 C. The skewed corners move the lvt P
 against the lvt N by about 0.15 V, against a stage that is balanced for the spread from ss at 0 C
 to ff at 70 C, and that shift is several times what a 120 mV stage can absorb. At ss and 70 C the
-ring swings 0.772 of VIN, short of 0.8. The detector's sf and fs thresholds (0.573 and 0.424 V)
-stay inside 0.42 to 0.58 V but with little margin, its thresholds at sf and 0 C differ by 2.57 mV
-between the two ramp rates, and its supply current at sf and 70 C is 53.5 pA. These cases are on
-the pending list. The output at 0.30 V at ff and 0 C is 1.21 V, inside the 1.5 V budget.
+ring swings 0.772 of VIN, short of 0.8. The first cut's detector stayed inside 0.42 to 0.58 V at
+sf and fs (0.573 and 0.424 V) with little margin. These cases are on the pending list. The output
+at 0.30 V at ff and 0 C is 1.21 V, inside the 1.5 V budget.
 
 Pump
 ----
@@ -280,6 +279,103 @@ of a bank of NMOS units, which move together with process and temperature.
 
 **Leakage does not scale with L.** nfet_01v8 at L 1 um leaks less than at L 4 um. The leak bank
 repeats identical W 1, L 4 um units, and their count (11) sets the trip.
+
+**PG rose late in the whole circuit.** The first cut's trip on the slow ramps was 0.490 to
+0.504 V, but in the whole circuit's own run from 200 mV (the clean-clone CI run of commit f456cf6)
+PG rose with VOUT at 0.572 V at tt, 0.529 V at ss_cold and 0.562 V at ff_hot, 8 mV inside the
+0.58 V bar at tt. Near the trip, sense is charged only by the small excess of the stack's current
+over the leak bank's, a fraction of a picoampere at tt, while VOUT rises at 1 V/s at ss_cold,
+about 70 V/s at tt and 650 V/s at ff_hot. The lag grows by about nφt for every factor e in rate
+over current, so it can only be bought back with current, and the 50 pA supply row and the load
+budget at ss_cold leave little. We tried a lighter first inverter, a leak bank of W 0.42 L 1
+units, a capacitor from VOUT to sense and one long device in place of the stack, on ramps at the
+whole run's rates in scratch decks. Only the leak bank of W 0.42 L 1 units, which doubles the
+current, moved the lag by more than a few millivolts, and in the pg bench it drew 74.6 pA at
+ff_hot and stepped the drop by 7.9 mV at ss_cold, so it was not kept. Instead the trip is set
+lower. The stack is now four W 1 L 1.5 units in place of four W 1 L 4, and the slow-ramp trip is
+0.453 to 0.461 V at the three corners, which leaves room below 0.58 V for the lag.
+
+**Hysteresis from a parallel pull-up.** The first cut made its hysteresis with two more stacked
+units beside the sense stack, switched on by sense_b. A hysteresis switch of W 1 L 0.5 now shorts
+the upper three of the four stack units while PG is high, so it moves the stack's tap and adds no
+path beside it. The hysteresis is 38 to 49 mV at the three corners. A first try with three units
+of L 2 and the upper two shorted only tripled the stack's current, and one ss_cold mismatch
+sample (sample 11) kept only 22.1 mV.
+
+**Crowbar in the first inverter.** With the stronger stack the first cut's inverter P (W 1 L 0.5)
+drew 79 pA at ff_hot while sense crossed the trip, over the 50 pA row. Both inverter devices are
+now W 1 L 2.4, and the peak supply current at ff_hot is 12.6 pA. The largest peak among the
+ff_hot mismatch samples is 56.5 pA (sample 5). It is read in the one time step in which PG
+switches, so it is the charge of the internal nodes rather than a standing current, and no row
+holds the samples' supply current.
+
+**The skewed corners still move the trip.** The trip compares a P stack with an N leak bank, so
+it follows |Vtp| minus Vtn. That cancels from ss_cold to ff_hot, but not at sf and fs. The pg
+bench at the crossings of ``make crossings``, run alone at commit 0adce3a by
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from lake_ember.run import crossings, run_crossings, crossing_table; \
+       runs = [c for c in crossings() if c.bench == 'pg']; print(crossing_table(runs, run_crossings(runs, 3)))"
+
+reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 12
+
+   * - process, temperature
+     - res/cap
+     - vth_rise (V)
+     - hyst_mv
+     - ipg_max_pa
+     - load_drop_mv
+   * - sf, 0 C
+     - nom/nom
+     - 0.5455
+     - 37.5
+     - 0.69
+     - 15.9
+   * - sf, 70 C
+     - nom/nom
+     - 0.5242
+     - 46.4
+     - 16.9
+     - 1.64
+   * - fs, 0 C
+     - nom/nom
+     - 0.3897
+     - 40.8
+     - 0.11
+     - 2.60
+   * - fs, 70 C
+     - nom/nom
+     - 0.3766
+     - 47.2
+     - 7.84
+     - 0.54
+   * - ss, 70 C
+     - high/high
+     - 0.4454
+     - 45.5
+     - 6.67
+     - 0.50
+   * - ff, 0 C
+     - low/low
+     - 0.4737
+     - 40.0
+     - 0.51
+     - 10.3
+
+The fs thresholds fall below 0.42 V. Setting the trip lower for the lag spent the margin that the
+first cut had there (0.424 and 0.428 V). A trip between like devices would cancel the skew, but
+in weak inversion two devices of one type compare only through nφt·ln K, which rises by 26% from
+0 to 70 C. Spread that way over the three corners, with the 30 to 80 mV lag of the whole run on
+top, it does not fit inside 0.42 to 0.58 V. A like-device trial of 170 devices (an N reference
+against an N stack driven through two level-shifting followers) met the slow-ramp rows at the
+three corners (0.452 to 0.503 V), but on ramps at the whole run's rates in scratch decks it
+tripped 60 to 80 mV late, and smaller capacitors on its follower nodes made the error swing early
+or late with the rate. It was not kept. The fs crossings are on the pending list.
 
 Model
 -----

@@ -12,7 +12,8 @@ xsense_p4 sense_s3 vss sense vout sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0
 
 * hysteresis, shorts the upper three units while PG is high
 * The switch moves the stack's tap instead of adding a pull-up beside it, so the stack's current
-* rises four times and the supply current barely steps. At W 1 L 0.5 it is six times a unit.
+* rises four times and the supply current barely steps. At W 1 L 0.5 it is nine times as strong
+* as the three units it shorts.
 xhyst_p vout sense_b sense_s3 vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * leak bank, eleven off units whose count sets the trip
