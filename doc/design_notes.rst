@@ -293,7 +293,9 @@ whole run's rates in scratch decks. Only the leak bank of W 0.42 L 1 units, whic
 current, moved the lag by more than a few millivolts, and in the pg bench it drew 74.6 pA at
 ff_hot and stepped the drop by 7.9 mV at ss_cold, so it was not kept. Instead the trip is set
 lower. The stack is now four W 1 L 1.5 units in place of four W 1 L 4, and the slow-ramp trip is
-0.453 to 0.461 V at the three corners, which leaves room below 0.58 V for the lag.
+0.453 to 0.461 V at the three corners, which leaves room below 0.58 V for the lag. In the whole
+run PG now rises once, and never falls, at 0.545 V at tt, 0.508 V at ss_cold and 0.527 V at ff_hot
+(``signoff sim signoff/lake_ember.toml whole --corner C``, commit 0adce3a).
 
 **Hysteresis from a parallel pull-up.** The first cut made its hysteresis with two more stacked
 units beside the sense stack, switched on by sense_b. A hysteresis switch of W 1 L 0.5 now shorts

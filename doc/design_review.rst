@@ -19,7 +19,7 @@ bench or run that now covers it. Where nothing covers a case yet, the row says s
        detector current of a fraction of a nanoampere stalls VOUT below 0.60 V.
      - high
      - The whole load on VOUT is budgeted as I_load times Rout of at most 50 mV at every corner.
-       The detector draws 0.04 pA at ss_cold and at most 45 pA at ff_hot.
+       The detector draws 0.04 pA at ss_cold and at most 12.6 pA at ff_hot.
      - whole_vout_300_every_corner at ss_cold. The pg bench prints the supply current at 0.50,
        0.60 and 0.75 V at every corner, and the row pg_supply_current holds its peak to 50 pA.
    * - R2
@@ -126,8 +126,14 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - PG rose at 0.588 V in the whole circuit at tt, because the detector lagged the real
        charging rate by 2.5 ms, while the slow-ramp bench read 0.496 V.
      - high
-     - Not done yet. The detector is still the first cut's.
-     - Nothing yet. The item is on the pending list.
+     - The whole bench prints VOUT where PG first rises through VOUT/2 (whole.vout_pg_rise), and
+       the row whole_pg_rise holds it to 0.42 to 0.58 V at every corner. The detector's slow-ramp
+       trip is set about 40 mV lower (0.453 to 0.461 V), with a sense stack of four W 1 L 1.5
+       units, so that its lag at the real charging rate stays inside the row.
+     - whole_pg_rise at every corner: 0.545 V at tt, 0.508 V at ss_cold and 0.527 V at ff_hot,
+       each with one PG rise and no fall (``signoff sim signoff/lake_ember.toml whole --corner
+       C``, commit 0adce3a). Measurement tests of the first rise, of a PG that never rises and of
+       broken raw files.
    * - R12
      - The model was judged at the input where its pump was fitted, so model_agreement read its
        own fit residue.
@@ -143,9 +149,15 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - The detector's threshold compared a P stack with an N leak bank, so the skewed corners
        pulled it to 0.424 and 0.570 V.
      - high
-     - Not done yet. The detector is still the first cut's.
-     - The sf and fs crossings in the design notes (0.573 V at sf and 0 C, 0.424 V at fs and
-       0 C). The like-device trip and the mismatch rows are on the pending list.
+     - Partly. The rows pg_threshold_rising_mismatch and pg_hysteresis_mismatch hold 20
+       fixed-seed samples at each of the three corners. The trip still compares a P stack with an
+       N leak bank, because a trip between like devices in weak inversion rises with absolute
+       temperature and, with the lag of R11, does not fit inside 0.42 to 0.58 V. The like-device
+       trip stays on the pending list.
+     - The mismatch rows (``signoff sim signoff/lake_ember.toml pg --corner C``, commit 1dc5827):
+       trip 0.449 to 0.470 V and hysteresis at least 32.8 mV over the 60 samples. The sf and fs
+       crossings in the design notes: 0.546 and 0.524 V at sf, 0.390 and 0.377 V at fs, below
+       0.42 V and on the pending list.
    * - R15
      - ``make test`` in a fresh clone stopped with "No module named pytest".
      - medium
@@ -177,9 +189,12 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - The load budget on VOUT was three to five times loose at ss_cold.
      - high
      - The pg bench takes Rout from the ring period of the whole run at each corner (61.7 Gohm
-       at ss_cold, 1.12 Gohm at tt, 0.075 Gohm at ff_hot). The hysteresis still adds a parallel
-       pull-up, which is on the pending list with the detector.
-     - pg_load_drop and pg_step_drop at every corner; whole_vout_300_every_corner.
+       at ss_cold, 1.12 Gohm at tt, 0.075 Gohm at ff_hot). The hysteresis switch shorts the upper
+       three of the four sense units while PG is high, so it moves a tap and adds no pull-up
+       beside the stack.
+     - pg_load_drop and pg_step_drop at every corner (drops of 1.0, 3.8 and 1.3 mV and steps of
+       0.08, 0.39 and 0.08 mV at tt, ss_cold and ff_hot, ``signoff sim signoff/lake_ember.toml pg
+       --corner C``, commit 1dc5827); whole_vout_300_every_corner.
    * - R20
      - A p-well tied to the stage input clamps the driving stage.
      - high

@@ -35,16 +35,23 @@ target. The limits are the specification's.
 | VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.841 V | 0.698 V | extracted core | signoff run |
 | VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.581 V | | | extracted core | signoff run |
 | input charge over the 200 mV bench | at most 180 pC | 220.9 pC (missed) | | | extracted core | signoff run |
-| PG rising threshold | 0.42 to 0.58 V | 0.496 V | 0.490 V | 0.504 V | schematic | signoff run |
-| PG hysteresis | at least 20 mV | 37.2 mV | 33.4 mV | 44.2 mV | schematic | signoff run |
-| PG low below threshold | at most 0.1 V | 0.5 mV | 0.4 mV | 2.2 mV | schematic | signoff run |
-| PG thresholds, two ramp rates | within 2 mV | 0.13 mV | 0.38 mV | 0.16 mV | schematic | signoff run |
-| detector drop across Rout | at most 50 mV | 2.2 mV | 9.3 mV | 3.5 mV | schematic | signoff run |
+| PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic | signoff sim, 1dc5827 |
+| PG rising threshold, 20 mismatch samples | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic | signoff sim, 1dc5827 |
+| PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic | signoff sim, 1dc5827 |
+| PG hysteresis, 20 mismatch samples | every sample at least 20 mV | least 36.2 mV | least 32.8 mV | least 42.4 mV | schematic | signoff sim, 1dc5827 |
+| PG low below threshold | at most 0.1 V | 2.7 mV | 2.1 mV | 4.4 mV | schematic | signoff sim, 1dc5827 |
+| PG thresholds, two ramp rates | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic | signoff sim, 1dc5827 |
+| detector supply current, peak | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic | signoff sim, 1dc5827 |
+| detector drop across Rout | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic | signoff sim, 1dc5827 |
+| VOUT where PG rises in the whole run | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core | signoff sim, 0adce3a |
 | model against transistors, VOUT after 300 periods | at most 40 mV | not finished (see below) | 1.5 mV | 1.9 mV | model and extracted core | signoff run |
 | ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic | `make vmin` |
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
-and Magic's full rules and an LVS match of 799 devices. The detector is still the first cut's.
+and Magic's full rules and an LVS match of 799 devices. The detector's rows were run after that
+CI run, by `signoff sim signoff/lake_ember.toml pg --corner C` at commit 1dc5827 and
+`signoff sim signoff/lake_ember.toml whole --corner C` at commit 0adce3a, whose detector has the
+same devices.
 In that run the model bench at tt was still in a near-threshold ring run of its start-up
 bisection after 50 minutes. The bench now bisects in two steps, not four, and bounds its
 second coarse pass by the period it has seen, and has not been run through CI since. The whole
@@ -124,7 +131,7 @@ that everything that failed is on the pending list.
 |---|---|---|
 | ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 20 s) |
 | ring_core | tb/ring_core.sp | the same on ring_core alone, its clocks loaded by the pump into the store (configuration ring_core) |
-| whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge and the PG edges |
+| whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | model | lake_ember/model_bench.py | block runs at the corner (tb/model_*.sp), the fit, the model's 300-period run and the transistors' |
