@@ -289,8 +289,9 @@ about 70 V/s at tt and 650 V/s at ff_hot. The lag grows by about nφt for every 
 over current, so it can only be bought back with current, and the 50 pA supply row and the load
 budget at ss_cold leave little. We tried a lighter first inverter, a leak bank of W 0.42 L 1
 units, a capacitor from VOUT to sense and one long device in place of the stack, on ramps at the
-whole run's rates in scratch decks. Only the leak bank of W 0.42 L 1 units, which doubles the
-current, moved the lag by more than a few millivolts, and in the pg bench it drew 74.6 pA at
+whole run's rates in scratch decks. The inverter and the long device changed the lag by a few
+millivolts, and the capacitor helped at tt but made ss_cold and ff_hot later. The leak bank of
+W 0.42 L 1 units doubles the current and cut the lag, but in the pg bench it drew 74.6 pA at
 ff_hot and stepped the drop by 7.9 mV at ss_cold, so it was not kept. Instead the trip is set
 lower. The stack is now four W 1 L 1.5 units in place of four W 1 L 4, and the slow-ramp trip is
 0.453 to 0.461 V at the three corners, which leaves room below 0.58 V for the lag. In the whole
@@ -304,8 +305,8 @@ path beside it. The hysteresis is 38 to 49 mV at the three corners. A first try 
 of L 2 and the upper two shorted only tripled the stack's current, and one ss_cold mismatch
 sample (sample 11) kept only 22.1 mV.
 
-**Crowbar in the first inverter.** With the stronger stack the first cut's inverter P (W 1 L 0.5)
-drew 79 pA at ff_hot while sense crossed the trip, over the 50 pA row. Both inverter devices are
+**Crowbar in the first inverter.** With a trial stack of three L 2 units, the first cut's inverter
+P (W 1 L 0.5) drew 79 pA at ff_hot while sense crossed the trip, over the 50 pA row. Both inverter devices are
 now W 1 L 2.4, and the peak supply current at ff_hot is 12.6 pA. The largest peak among the
 ff_hot mismatch samples is 56.5 pA (sample 5). It is read in the one time step in which PG
 switches, so it is the charge of the internal nodes rather than a standing current, and no row
