@@ -383,29 +383,78 @@ or late with the rate. It was not kept. The fs crossings are on the pending list
 Model
 -----
 
-**Ideal clocks overstate the pump.** A pump fitted from clean bench clocks read 100 to 150 mV above
-the whole circuit, because the real buffer's edges and swing cost output. The pump is now
-fitted from a run in which ring_core drives it.
+The model is fitted at 0 and 70 C of the corner's process, with the pump at 0.12 and 0.30 V, and
+judged at 0.20 V at every corner, at 0.15 V at tt, and at 27 C through the ring period at tt.
+Every fitted value is a straight line in temperature between the two fits, or a power of
+absolute temperature for the currents and the ring's scale. The notes below are the failures
+met on the way there.
 
-**A single exponential misses the charging curve.** The pump's current levels off well before
-VOUT nears V-infinity, and one time constant was 13 mV off at period 300. Each stage's current
-now saturates as deficit/(1 + |deficit|/v_sat), fitted first on the rate of rise against VOUT
-and then on the curve itself.
+**Ideal clocks overstate the pump.** A pump fitted from clean bench clocks read 100 to 150 mV above
+the whole circuit, because the real buffer's edges and swing cost output. The pump was then
+fitted from a 300-period run of ring_core driving it, which cost as much as a whole run. The
+pump is now driven alone by one period of clk and clkb taken from the ring run at the same input
+and temperature (in which the pump hangs on the clocks) and repeated, which takes seconds. At tt,
+27 C and 200 mV that pump alone reached 0.852 V after 300 periods against 0.841 V in the whole
+circuit (diagnostic run at commit b9c75b7), so the captured clocks still overstate it by about
+11 mV, because the real clocks sag a little more while the store charges.
+
+**A single exponential misses the ring between its fit points.** Fitted through 0.12 and 0.30 V,
+f = f_ref exp(VIN/(n phi_t)) read 16% low at 0.20 V at tt, because the ring leaves weak inversion
+above about 0.2 V. The law is now f = f_s ln(1 + exp((VIN - v_t)/(2 n phi_t)))^2, the EKV form,
+fitted through 0.12, 0.25 and 0.30 V. Checked on the ring runs of the clean-clone CI run of
+commit f456cf6, it falls within 1.3% at tt, 2.4% at ss_cold and 0.5% at ff_hot at 0.15 and
+0.20 V, which were not fitted.
+
+**The pump's gain is not a straight line in VIN.** With gain, cf_eff and v_sat each a straight
+line between 0.12 and 0.30 V, the model reached 0.554 V at tt and 200 mV against 0.839 V on the
+transistors. Pump runs at 27 C (diagnostic run at commit b9c75b7) fitted gains of 0.626, 0.740,
+0.818 and 0.842 at 0.12, 0.15, 0.20 and 0.30 V: the loss falls off exponentially as the
+switches' drive grows. The gain is now gain_max - gain_loss exp(-VIN/(n_switch phi_t)) through
+the two inputs. With the ring law's n in that place, ff_hot read 39.9 mV high at 200 mV and
+42.6 mV at 150 mV, because the ring's n comes out near 1.0 at ff, where the ring runs in moderate
+inversion. The switches' slope factor n_switch is now set to 1.5, a usual weak-inversion value
+for the kit's lvt devices, since two inputs can fit only two values. At tt it gives 0.744 and
+0.817 at 0.15 and 0.20 V, against the 0.740 and 0.818 fitted there.
+
+**The phase count started at 10^8 periods.** The phase node's operating point is the frequency
+over its 1 pS leak, and with the new law the frequency at VIN = 0 is no longer exactly zero, so
+the model run stopped on its period count at once. The model deck holds phase at 0 V for the
+operating point.
+
+**An aborted transient read as a stopped ring.** ngspice ends a transient with "Timestep too
+small" and still exits with 0, so a ring run that had aborted was read as a ring that does not
+start. Every run made through the project's runner now fails on that message.
 
 **The store is not 10 pF.** With the pump fitted into an ideal 10 pF, ff_hot read 12 mV off,
-because the MIM store is 8.9 pF at the low-cap corner. The model bench measures the store at its
-corner and fits into it.
+because the MIM store is 8.9 pF at the low-cap corner. The model bench measures the store at each
+fit temperature and fits into it.
 
-**The model bench outran CI.** With the rebalanced ring every transistor run takes minutes, and
-the model bench ran its block runs one after another. It now runs them three at a time, a dead
-ring ends after its first coarse pass, and the start-up bisection takes two steps instead of
-four. In the clean-clone CI run of commit f456cf6 the bench at tt was still in a near-threshold
-ring run of the four-step bisection after 50 minutes, while ss_cold and ff_hot gave model errors
-of 1.5 and 1.9 mV. The coarse and counted passes of that deck are now bounded by the periods they
-have seen. The change has not been through CI yet.
+**The model's input charge over temperature.** The ring's charge per period per volt is 3.9 to
+4.3 pF at 0 C and 8.7 to 9.7 pF at 70 C at tt, so a straight line between them gives about 5.9 pF
+at 27 C where the whole run shows about 3.5 pF. The model's input charge at tt therefore reads
+about 396 pC against 221 pC on the transistors. No row judges the model's input charge, and the
+law is left as it is.
+
+**The model bench outran CI.** In the clean-clone CI run of commit f456cf6 the bench at tt was
+still in a near-threshold ring run of its start-up bisection after 50 minutes. In the CI run of
+commit c400155, with a two-step bisection, model_agreement read 840.7 mV at tt, which is the
+model reading 0 V after fewer than 300 of its periods. That run's logs were not kept, so its
+cause was not read. The bisection is gone. The start-up input is now only bracketed, between a
+dead run at 0.06 V and the running one at 0.12 V at each fit temperature, which places it no
+closer than 30 mV. The start-up inputs measured on the transistors (``make vmin``) stand in the
+datasheet instead. A model bench now runs eight ring runs, four pump runs of seconds and the
+transistors' whole run beside them.
 
 Benches
 -------
+
+**Points a period against CI time.** The counted passes ran at 100 points a period in the ring
+benches and 50 in the 300-period runs. The ring bench at 50 points read a swing of 0.8492 at
+ff_hot and 0.9859 at ss_cold against 0.8493 and 0.9883 at 100 points, and the whole bench at 30
+points read 0.8391 V and 221.3 pC at tt against 0.8407 V and 220.9 pC at 50 points, in 252 s
+instead of 375 s (``signoff sim`` on copies of commit d2013be for the ring and c400155 for the
+whole bench, with only the step changed). The ring benches now take 50
+points a period and the whole bench 30.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

@@ -138,13 +138,15 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - The model was judged at the input where its pump was fitted, so model_agreement read its
        own fit residue.
      - high
-     - Belongs to the model. Not changed with the ring and buffer, and still open.
-     - Listed in the pending list until the model is fitted at 0.12 and 0.30 V.
+     - The pump is fitted at 0.12 and 0.30 V, with a gain law that falls off exponentially
+       towards low VIN, and judged at 0.20 and 0.15 V.
+     - model_agreement at every corner and model_agreement_150mv at tt, in every sign-off run.
    * - R13
      - The model's ring frequency had no temperature law.
      - medium
-     - Belongs to the model. Still open.
-     - Listed in the pending list.
+     - The ring law (EKV form in VIN) is fitted at 0 and 70 C, its scale as a power of absolute
+       temperature and its threshold and slope factor as straight lines.
+     - model_period_27c at tt, where 27 C was not fitted.
    * - R14
      - The detector's threshold compared a P stack with an N leak bank, so the skewed corners
        pulled it to 0.424 and 0.570 V.
@@ -204,5 +206,7 @@ the last column are schematic runs on sky130A unless the row says otherwise.
    * - R21
      - Fitting the model at the inputs it is judged at.
      - medium
-     - Belongs to the model. Still open.
-     - Listed in the pending list.
+     - Every block run of the model bench is at 0 or 70 C, the pump's at 0.12 and 0.30 V and the
+       ring's at 0.12, 0.25 and 0.30 V; no fit point is a judged point.
+     - The model rows above, and the planted circuit fault pump_input_switch_tenth_width, which
+       the model's own VOUT row (model_vout_300) must catch.

@@ -27,6 +27,10 @@ PUMP_INPUTS = {"low": 0.12, "high": 0.30}
 RING_INPUTS = (0.12, 0.25, 0.30)
 DEAD_INPUT = 0.06
 LEAK_INPUT = 0.30
+
+# weak-inversion slope factor of the pump's lvt switches, which sets how fast the pump's loss
+# falls with VIN; with two inputs the gain law can fit only its level and its loss
+N_SWITCH = 1.5
 CURRENT_PERIODS = (30, 50)
 CLOCK_POINTS = 100
 
@@ -285,7 +289,8 @@ def fit_model(setup, log, pool):
             jobs["pump", side, level] = pool.submit(pump_run, setup, temp, vin, clocks)
 
     params = {"t_cold": FIT_TEMPS["cold"] + 273.15, "t_hot": FIT_TEMPS["hot"] + 273.15,
-              "v_low": PUMP_INPUTS["low"], "v_high": PUMP_INPUTS["high"], "stages": fit.STAGES}
+              "v_low": PUMP_INPUTS["low"], "v_high": PUMP_INPUTS["high"], "stages": fit.STAGES,
+              "n_switch": N_SWITCH}
     points = []
     soft = []
     for side, temp in FIT_TEMPS.items():
@@ -321,7 +326,7 @@ def fit_model(setup, log, pool):
                 f"gain {pump['gain']:.4f}, rms {pump['rms'] * 1e3:.2f} mV, worst {pump['worst'] * 1e3:.2f} mV")
             gains[v_pump] = pump["gain"]
             params.update({f"cf_{level}_{side}": pump["cf_eff"], f"v_sat_{level}_{side}": pump["v_sat"]})
-        gain_max, gain_loss = fit.fit_gain(gains, n_ring * phi_t)
+        gain_max, gain_loss = fit.fit_gain(gains, N_SWITCH * phi_t)
         params.update({f"gain_max_{side}": gain_max, f"gain_loss_{side}": gain_loss})
     params["v_soft"] = min(soft)
     return params, points
@@ -358,7 +363,7 @@ def model_pump(params, vin, temp):
             low, high = params[f"{name}_low_{side}"], params[f"{name}_high_{side}"]
             ends[f"{name}_{side}"] = low + share * (high - low)
     values = {name: between({**params, **ends}, name, temp) for name in ("cf", "v_sat")}
-    slope = between(params, "n_ring", temp) * fit.thermal_voltage(temp)
+    slope = params["n_switch"] * fit.thermal_voltage(temp)
     loss = between(params, "gain_loss", temp) * np.exp(-vin / slope)
     values["gain"] = max(between(params, "gain_max", temp) - loss, 0.0)
     return values

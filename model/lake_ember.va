@@ -40,8 +40,9 @@ module lake_ember(vin, vout, phase, vss);
 
     // pump
     (* type="instance" *) parameter integer stages = 4 from [1:inf);
-    // gain = gain_max - gain_loss*exp(-VIN/(n_ring*phi_t)), the switches' loss falling with the
-    // slope of the ring's own devices
+    // gain = gain_max - gain_loss*exp(-VIN/(n_switch*phi_t)), the switches' loss falling with
+    // their weak-inversion slope; n_switch is set, not fitted, as two inputs fit only two values
+    (* type="instance" *) parameter real n_switch = 1.5 from (0:inf);
     (* type="instance" *) parameter real gain_max_cold = 0.85 from [0:inf);
     (* type="instance" *) parameter real gain_max_hot = 0.85 from [0:inf);
     (* type="instance" *) parameter real gain_loss_cold = 0;
@@ -123,7 +124,7 @@ module lake_ember(vin, vout, phase, vss);
         // The switches cannot move cf_eff*deficit in half a period once the deficit nears
         // v_sat, which bends the charging curve well before VOUT approaches v_source.
         gain = max(line(gain_max_cold, gain_max_hot, warm)
-                   - line(gain_loss_cold, gain_loss_hot, warm) * exp(-v_in / (n_ring * phi_t)), 0);
+                   - line(gain_loss_cold, gain_loss_hot, warm) * exp(-v_in / (n_switch * phi_t)), 0);
         cf_eff = max(line(line(cf_low_cold, cf_high_cold, across),
                           line(cf_low_hot, cf_high_hot, across), warm), 1e-16);
         v_sat = max(line(line(v_sat_low_cold, v_sat_high_cold, across),

@@ -40,7 +40,7 @@ set num_threads=1
 
 * coarse passes, only to size the time step
 * A ring run with steps near its own period comes out several times too slow, so the first
-* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass at about 100.
+* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass at about 50 as well.
 * A ring that never reaches six periods keeps the 5 ms step and reads as dead.
 set step_max = 5m
 stop when v(edges) > 12
@@ -62,7 +62,7 @@ let reached = v(edges)[length(v(edges)) - 1]
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/100
+  let dtmax = (tlate - tearly)/2/50
   if dtmax < 5m
     set step_max = $&dtmax
   end
@@ -71,7 +71,7 @@ destroy all
 reset
 save v(osc) v(vref) v(edges)
 
-* counted pass, about 100 points a period
+* counted pass, about 50 points a period
 stop when v(edges) > 104
 tran 1u 20 0 $step_max
 let osc = v(osc)
