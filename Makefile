@@ -31,8 +31,9 @@ vmin-bare: $(STAMP)
 crossings: $(STAMP)
 	$(PYTHON) -m lake_ember.run crossings -j $(JOBS)
 
-# input sweep and a 1 nF store on the model, fitted at tt
-model: $(STAMP)
+# input sweep and a 1 nF store on the model, fitted at tt from the core that sign-off extracts
+model: $(STAMP) layout
+	signoff extract signoff/lake_ember.toml ring_core
 	$(PYTHON) -m lake_ember.model_bench --sweep
 
 test: $(STAMP)

@@ -435,6 +435,17 @@ at 27 C where the whole run shows about 3.5 pF. The model's input charge at tt t
 about 396 pC against 221 pC on the transistors. No row judges the model's input charge, and the
 law is left as it is.
 
+**A planted pump fault that ngspice could not finish.** The first circuit fault for the model's
+own VOUT row drew every pump stage's input switches at a tenth of their width. Its pump alone
+reached 0.650 V at 0 C and 0.537 V at 70 C after 300 periods at tt and 200 mV, but in the model
+bench at ff_hot its ring_core run at 70 C and 0.25 V had not finished after 44 minutes. Faults
+with one stage's flying capacitors at a quarter of their size, or with its clkb pin on clk,
+ended in "Timestep too small" at that stage's well diode. A half-size flying capacitor in one
+stage ran, but lowered VOUT after 300 periods by only 29 mV at tt, which the 0.60 V row cannot
+see. The fault now enters the pump's clk wire load as 10 pF for 10 fF. Its ring runs take about
+a minute, and the pump alone on its clocks reached 0.396 V at ff, 70 C and 200 mV after 300
+periods (diagnostic runs on the ff_hot cells of commit 0a91abc).
+
 **The model bench outran CI.** In the clean-clone CI run of commit f456cf6 the bench at tt was
 still in a near-threshold ring run of its start-up bisection after 50 minutes. In the CI run of
 commit c400155, with a two-step bisection, model_agreement read 840.7 mV at tt, which is the

@@ -84,8 +84,11 @@ def without_includes(path):
     return [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
 
 
-def leaf_netlist(path):
-    """A file with every subcircuit that ip/lake_ember.spice includes, without .include lines."""
+def leaf_netlist(path, extracted=None):
+    """A file with every subcircuit that ip/lake_ember.spice includes, without .include lines.
+
+    With extracted, that file's ring_core stands in for the schematic one.
+    """
     seen = []
 
     def collect(source):
@@ -99,6 +102,8 @@ def leaf_netlist(path):
     collect(TOP)
     text = []
     for source in seen:
+        if extracted is not None and source.name == "ring_core.spice":
+            source = extracted
         text.extend(without_includes(source))
     path.write_text("\n".join(text) + "\n")
 
@@ -272,10 +277,12 @@ def whole_run(setup, vsupply):
 
 def fit_model(setup, log, pool):
     """Every model parameter at the setup's process, from its own block runs at 0 and 70 C."""
+    # the ring runs at high input and 0 C take the longest at ss, so they go first
     jobs = {}
     for side, temp in FIT_TEMPS.items():
-        for vin in RING_INPUTS + (DEAD_INPUT,):
+        for vin in sorted(RING_INPUTS + (DEAD_INPUT,), reverse=True):
             jobs["ring", side, vin] = pool.submit(ring_point, setup, temp, vin)
+    for side, temp in FIT_TEMPS.items():
         jobs["pg", side] = pool.submit(pg_run, setup, temp)
         jobs["store", side] = pool.submit(store_capacitance, setup, temp)
         jobs["leak", side] = pool.submit(leak_run, setup, temp)
@@ -491,8 +498,14 @@ def sweep(process, temp, vdd):
     header = folder / "header.spice"
     header.write_text(f"* {process}, {temp:g} C\n.lib {kit_library()} {process}\n.temp {temp:g}\n"
                       f".param vdd={vdd:g}\n")
+    # The extracted core, as sign-off simulates it. The schematic's five equal stages can sit at
+    # their equilibrium in the ring runs at 0.12 V, where the drawn core's wiring breaks the tie.
+    extracted = ROOT / "build" / "extracted" / "ring_core.spice"
+    if not extracted.is_file() or ".subckt ring_core " not in extracted.read_text():
+        raise BenchError(f"{extracted} is missing or holds no ring_core; "
+                         f"run signoff extract signoff/lake_ember.toml ring_core")
     netlist = folder / "cells.spice"
-    leaf_netlist(netlist)
+    leaf_netlist(netlist, extracted)
     setup = prepare(folder, header, netlist, vdd, temp)
 
     def log(text):

@@ -61,7 +61,7 @@ if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
   let dtmax = (tlate - tearly)/2/50
-  let tcap = tlate + 70*(tlate - tearly)/2
+  let tcap = tlate + 150*(tlate - tearly)/2
   if dtmax < 5m
     set step_max = $&dtmax
     set stop_time = $&tcap
@@ -71,9 +71,12 @@ destroy all
 reset
 save v(osc) v(vref) v(edges) i(vmeter) v(clk) v(clkb)
 
-* counted pass, 52 periods at about 50 points a period
-* A ring that decays after the coarse passes stops 70 of their periods on.
-stop when v(edges) > 104
+* counted pass, 56 periods at about 50 points a period
+* The counter also adds the small swings of start-up, so it asks for four periods more than the
+* 52 that the bench reads.
+* A ring that decays after the coarse passes stops 150 of their periods on, three times the count,
+* because a ring near its start-up input can still slow down after the coarse passes.
+stop when v(edges) > 112
 tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)

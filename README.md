@@ -82,8 +82,9 @@ The first target that runs Python builds a virtual environment in `.venv` from `
 and every later run reuses it. It is rebuilt when `requirements.txt` changes.
 
 `make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
-`make model` runs the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) fitted at tt
-over inputs from 0.12 to 0.30 V and into a 1 nF store. `make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
+`make model` fits the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) at tt from
+the schematic cells and prints its VOUT after 300 periods and the time to charge a 1 nF store to
+0.6 V, for inputs from 0.12 to 0.30 V at 0, 27 and 70 C. `make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
 eight steps from 30 to 300 mV, and `make vmin-bare` does the same for the ring alone. A ring has
 started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98.
 
@@ -135,12 +136,12 @@ that everything that failed is on the pending list.
 | whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
-| model | lake_ember/model_bench.py | block runs at the corner (tb/model_*.sp), the fit, the model's 300-period run and the transistors' |
+| model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there |
 
 Every transient stops on a count of osc periods from a bench-side edge counter. Two coarse
 passes size the time step, the first at 5 ms steps for the second and the second at about 50
-points a period for the counted pass, which then takes about 100 points a period (50 in the
-300-period runs of the whole circuit and the pump). The measurements are Python
+points a period for the counted pass, which then takes about 50 points a period (30 in the
+300-period run of the whole circuit). The measurements are Python
 (`lake_ember/measure.py`), reading the raw file that each deck writes.
 
 ## Layout
