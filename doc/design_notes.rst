@@ -444,7 +444,14 @@ ended in "Timestep too small" at that stage's well diode. A half-size flying cap
 stage ran, but lowered VOUT after 300 periods by only 29 mV at tt, which the 0.60 V row cannot
 see. The fault now enters the pump's clk wire load as 10 pF for 10 fF. Its ring runs take about
 a minute, and the pump alone on its clocks reached 0.396 V at ff, 70 C and 200 mV after 300
-periods (diagnostic runs on the ff_hot cells of commit 0a91abc).
+periods (diagnostic runs on the cells that sign-off extracted at ff_hot).
+
+**The model's sweep.** ``make model`` at commit 2f3 fits the model at tt from the extracted
+core and prints VOUT after 300 periods and the time to charge 1 nF to 0.6 V. At 27 C it reads
+0.406 V at 0.12 V, 0.828 V at 0.20 V and 1.273 V at 0.30 V, and 1 nF reaches 0.6 V in 2.15 s
+from 0.20 V. Below about 0.15 V at 27 C, and below about 0.17 V at 70 C, V-infinity lies under
+0.6 V and the store never gets there. The schematic core could not be used for the fit, because
+its five equal stages sat at their equilibrium in the ring run at 0.12 V and 70 C.
 
 **The model bench outran CI.** In the clean-clone CI run of commit f456cf6 the bench at tt was
 still in a near-threshold ring run of its start-up bisection after 50 minutes. In the CI run of

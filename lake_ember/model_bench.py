@@ -518,7 +518,7 @@ def sweep(process, temp, vdd):
     for key, value in params.items():
         print(f"{key} = {value:.6g}")
 
-    print(f"\\n{'VIN (V)':>8} {'T (C)':>6} {'VOUT at 300 (V)':>16} {'1 nF to 0.6 V (s)':>18}")
+    print(f"\n{'VIN (V)':>8} {'T (C)':>6} {'VOUT at 300 (V)':>16} {'1 nF to 0.6 V (s)':>18}")
     for point_temp in SWEEP_TEMPS:
         for vin in SWEEP_INPUTS:
             frequency = model_frequency(params, vin, point_temp)
