@@ -446,7 +446,7 @@ see. The fault now enters the pump's clk wire load as 10 pF for 10 fF. Its ring 
 a minute, and the pump alone on its clocks reached 0.396 V at ff, 70 C and 200 mV after 300
 periods (diagnostic runs on the cells that sign-off extracted at ff_hot).
 
-**The model's sweep.** ``make model`` at commit 2f3 fits the model at tt from the extracted
+**The model's sweep.** ``make model``, run on the tree that became commit f266c9b, fits the model at tt from the extracted
 core and prints VOUT after 300 periods and the time to charge 1 nF to 0.6 V. At 27 C it reads
 0.406 V at 0.12 V, 0.828 V at 0.20 V and 1.273 V at 0.30 V, and 1 nF reaches 0.6 V in 2.15 s
 from 0.20 V. Below about 0.15 V at 27 C, and below about 0.17 V at 70 C, V-infinity lies under
