@@ -471,8 +471,10 @@ benches and 50 in the 300-period runs. The ring bench at 50 points read a swing 
 ff_hot and 0.9859 at ss_cold against 0.8493 and 0.9883 at 100 points, and the whole bench at 30
 points read 0.8391 V and 221.3 pC at tt against 0.8407 V and 220.9 pC at 50 points, in 252 s
 instead of 375 s (``signoff sim`` on copies of commit d2013be for the ring and c400155 for the
-whole bench, with only the step changed). The ring benches now take 50
-points a period and the whole bench 30.
+whole bench, with only the step changed). At ss_cold, though, the whole bench at 30 points a
+period stopped after 272 periods, because its edge counter integrates the slope of a tanh and
+the coarser steps added to the count (model bench at ss_cold, commit f266c9b). The ring benches
+now take 50 points a period and the whole bench stays at 50.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

@@ -1,5 +1,6 @@
 * lake-ember ring start-up
-* VIN ramps through the generator's 5 ohm. The run stops 52 periods after the ramp, or at the cap.
+* VIN ramps through the generator's 5 ohm. The run stops 54 edge-counter periods after the ramp, or at the cap. The counter also adds the
+* small swings of start-up, so two periods are spare over the 52 that are read.
 
 * The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
 * well below the default 1 pS and 1 pA.
@@ -61,7 +62,7 @@ reset
 save v(osc) v(vref) v(edges)
 
 * counted pass, about 50 points a period
-stop when v(edges) > 104
+stop when v(edges) > 108
 tran 1u 20 0 $step_max
 let osc = v(osc)
 let vref = v(vref)

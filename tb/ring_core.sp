@@ -1,5 +1,6 @@
 * ring_core start-up, driving the pump into the store
-* VIN ramps through the generator's 5 ohm. The run stops 52 periods after the ramp, or at the cap.
+* VIN ramps through the generator's 5 ohm. The run stops 54 edge-counter periods after the ramp, or at the cap. The counter also adds the
+* small swings of start-up, so two periods are spare over the 52 that are read.
 * Sign-off puts the extracted ring_core in place of the schematic included here.
 
 * The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
@@ -72,7 +73,7 @@ reset
 save v(osc) v(vref) v(edges)
 
 * counted pass, about 50 points a period
-stop when v(edges) > 104
+stop when v(edges) > 108
 tran 1u 20 0 $step_max
 let osc = v(osc)
 let vref = v(vref)

@@ -1,5 +1,6 @@
 * lake-ember whole cold starter from the generator
-* VIN ramps through the generator's 5 ohm. The run stops 303 periods after the ramp, or at the cap.
+* VIN ramps through the generator's 5 ohm. The run stops 307 edge-counter periods after the ramp, or at the cap. The counter also adds the
+* small swings of start-up, so a few periods are spare over the 301 that are read.
 
 * VOUT sits behind gigaohms at ss_cold, where the default gmin of 1 pS on each junction would
 * load it by picoamperes, as much as the detector itself.
@@ -29,9 +30,8 @@ set num_threads=1
 
 * coarse passes, only to size the time step
 * A ring run with steps near its own period comes out several times too slow, so the first
-* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass.
-* The counted pass takes about 30 points a period, which moves VOUT after 300 periods at tt by
-* 1.6 mV from 50 points and runs a third faster.
+* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass at about 50 as well.
+* At 30 points a period the edge counter reached its count at ss_cold after only 272 periods.
 * A ring that never reaches six periods keeps the 5 ms step and reads as dead.
 set step_max = 5m
 stop when v(edges) > 12
@@ -53,7 +53,7 @@ let reached = v(edges)[length(v(edges)) - 1]
 if reached > 12
   meas tran tlate when v(edges)=12
   meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/30
+  let dtmax = (tlate - tearly)/2/50
   if dtmax < 5m
     set step_max = $&dtmax
   end
@@ -62,8 +62,8 @@ destroy all
 reset
 save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
 
-* counted pass, about 30 points a period
-stop when v(edges) > 606
+* counted pass, about 50 points a period
+stop when v(edges) > 614
 tran 1u 50 0 $step_max
 let osc = v(osc)
 let vref = v(vref)

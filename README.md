@@ -140,8 +140,7 @@ that everything that failed is on the pending list.
 
 Every transient stops on a count of osc periods from a bench-side edge counter. Two coarse
 passes size the time step, the first at 5 ms steps for the second and the second at about 50
-points a period for the counted pass, which then takes about 50 points a period (30 in the
-300-period run of the whole circuit). The measurements are Python
+points a period for the counted pass, which then takes about 50 points a period as well. The measurements are Python
 (`lake_ember/measure.py`), reading the raw file that each deck writes.
 
 ## Layout
