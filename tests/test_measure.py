@@ -214,22 +214,6 @@ def test_first_pg_rise_is_taken_in_either_order(name, first):
     assert whole["pg_rise_edges"] == 2
 
 
-@pytest.mark.parametrize(
-    "name, message",
-    [
-        ("whole_truncated.raw", "truncated"),
-        ("whole_garbled_value.raw", "unreadable value"),
-        ("whole_no_pg.raw", "no vector 'pg'"),
-        ("whole_missing.raw", "no such file"),
-    ],
-)
-def test_broken_whole_file_prints_no_pg_rise(name, message):
-    result = run_cli("whole", CASES / name)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
-
-
 # pg bench
 
 def test_pg_hysteresis_is_signed():
@@ -306,19 +290,23 @@ def test_short_ring_reads_fine():
 
 
 @pytest.mark.parametrize(
-    "name, message",
+    "bench, name, message",
     [
-        ("ring_truncated_binary.raw", "truncated"),
-        ("ring_truncated_ascii.raw", "truncated"),
-        ("ring_garbled_value.raw", "unreadable value"),
-        ("ring_garbled_header.raw", "No. Points"),
-        ("ring_no_osc.raw", "no vector 'osc'"),
-        ("ring_nan.raw", "nan"),
-        ("does_not_exist.raw", "no such file"),
+        ("ring", "ring_truncated_binary.raw", "truncated"),
+        ("ring", "ring_truncated_ascii.raw", "truncated"),
+        ("ring", "ring_garbled_value.raw", "unreadable value"),
+        ("ring", "ring_garbled_header.raw", "No. Points"),
+        ("ring", "ring_no_osc.raw", "no vector 'osc'"),
+        ("ring", "ring_nan.raw", "nan"),
+        ("ring", "does_not_exist.raw", "no such file"),
+        ("whole", "whole_truncated.raw", "truncated"),
+        ("whole", "whole_garbled_value.raw", "unreadable value"),
+        ("whole", "whole_no_pg.raw", "no vector 'pg'"),
+        ("whole", "whole_missing.raw", "no such file"),
     ],
 )
-def test_broken_raw_file_fails(name, message):
-    result = run_cli("ring", CASES / name)
+def test_broken_raw_file_fails(bench, name, message):
+    result = run_cli(bench, CASES / name)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
