@@ -20,54 +20,47 @@ can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
 
 ngspice runs on sky130A with junction areas. ring_core is drawn and simulated from its extracted
 netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
-schematic with estimated wire loads. Each figure is from the `.ci/run` of commit f456cf6 in a
+schematic with estimated wire loads. Each figure is from the `.ci/run` of commit e6a2410 in a
 clean clone (`signoff run` of both configurations), except where the run column names a `make`
-target. The limits are the specification's.
+target. The limits are the specification's, or the project's own where the figure says so.
 
-| figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source | run |
-|---|---|---|---|---|---|---|
-| ring swing over VIN at 120 mV | at least 0.8 | 1.002 | 0.988 | 0.849 | extracted | signoff run |
-| ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted | signoff run |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.831 | least 0.849 | extracted | signoff run |
-| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted | signoff run |
-| ring_core alone, swing at 120 mV | at least 0.8 | 1.002 | 0.988 | 0.849 | extracted | signoff run (ring_core) |
-| ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted | signoff run |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.841 V | 0.698 V | extracted core | signoff run |
-| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.581 V | | | extracted core | signoff run |
-| input charge over the 200 mV bench | at most 180 pC | 220.9 pC (missed) | | | extracted core | signoff run |
-| PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic | signoff sim, 1dc5827 |
-| PG rising threshold, 20 mismatch samples | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic | signoff sim, 1dc5827 |
-| PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic | signoff sim, 1dc5827 |
-| PG hysteresis, 20 mismatch samples | every sample at least 20 mV | least 36.2 mV | least 32.8 mV | least 42.4 mV | schematic | signoff sim, 1dc5827 |
-| PG low below threshold | at most 0.1 V | 2.7 mV | 2.1 mV | 4.4 mV | schematic | signoff sim, 1dc5827 |
-| PG thresholds, two ramp rates | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic | signoff sim, 1dc5827 |
-| detector supply current, peak | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic | signoff sim, 1dc5827 |
-| detector drop across Rout | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic | signoff sim, 1dc5827 |
-| VOUT where PG rises in the whole run | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core | signoff sim, 0adce3a |
-| model against transistors, VOUT after 300 periods | at most 40 mV | not finished (see below) | 1.5 mV | 1.9 mV | model and extracted core | signoff run |
-| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic | `make vmin` |
+| figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source |
+|---|---|---|---|---|---|
+| ring swing over VIN at 120 mV | at least 0.8 | 1.001 | 0.986 | 0.849 | extracted |
+| ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.995 | least 0.827 | least 0.848 | extracted |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 0.998 | least 1.000 | extracted |
+| ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.841 V | 0.699 V | extracted core |
+| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.582 V (missed) | | | extracted core |
+| input charge over the 200 mV bench | at most 180 pC | 220.8 pC (missed) | | | extracted core |
+| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core |
+| PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic |
+| PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic |
+| PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic |
+| PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 36.2 mV | least 32.8 mV | least 42.4 mV | schematic |
+| PG low below threshold | at most 0.1 V | 2.7 mV | 2.1 mV | 4.4 mV | schematic |
+| PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
+| detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
+| detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 13.4 mV | SSMODEL | 4.2 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 5.2 mV | | | model and extracted core |
+| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.2% | | | model and extracted core |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | SSVOUT | 0.703 V | model |
+| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin` |
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
-and Magic's full rules and an LVS match of 799 devices. The detector's rows were run after that
-CI run, by `signoff sim signoff/lake_ember.toml pg --corner C` at commit 1dc5827 and
-`signoff sim signoff/lake_ember.toml whole --corner C` at commit 0adce3a, whose detector has the
-same devices.
-In that run the model bench at tt was still in a near-threshold ring run of its start-up
-bisection after 50 minutes. The bench now bisects in two steps, not four, and bounds its
-second coarse pass by the period it has seen, and has not been run through CI since. The whole
-bench's ring period at 200 mV is 167.6 us at tt and 11.2 us at ff_hot, and the pg
-bench takes the pump's output resistance from these periods.
+and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
+corner's process, with the pump at 0.12 and 0.30 V, so 0.20 V, 0.15 V and 27 C are inputs it was
+not fitted at. The datasheet (`doc/datasheet.md`, written by `make datasheet` from that run) has
+every row at every corner and the plots.
 
 The crossings of the specification's ranges outside CI (`make crossings`) are in the design
 notes. There the output from 300 mV at ff and 0 C is 1.21 V, inside the devices' 1.8 V rating,
-and the ring does not start at the skewed corners sf and fs. The rows that are not met yet, and
-the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
-The design notes in `doc/design_notes.rst` give the causes and the attempts made.
-
-The datasheet in `doc/datasheet.md` and the model's input sweep (`make model`) were last made
-from the first cut (commit 9f9d515) and have not been made again for the rebalanced ring. Their
-figures describe that earlier design until `make datasheet` is run after the next sign-off run
-(see Datasheet below).
+the ring does not start at the skewed corners sf and fs, and the detector trips below 0.42 V at
+fs. The rows that are not met yet, and the parts not built yet, are listed with their figures in
+`signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
+and the attempts made.
 
 ## Using it
 
