@@ -453,6 +453,12 @@ from 0.20 V. Below about 0.15 V at 27 C, and below about 0.17 V at 70 C, V-infin
 0.6 V and the store never gets there. The schematic core could not be used for the fit, because
 its five equal stages sat at their equilibrium in the ring run at 0.12 V and 70 C.
 
+**The 10 pF clk load cannot be simulated at ss_cold.** In the clean-clone CI run of commit
+e6a2410 the fault pump_clock_load_10p brought the model's own VOUT after 300 periods to 0.520 V
+at tt and 0.435 V at ff_hot, but the faulty copy's ring_core run at ss, 70 C and 0.30 V ended in
+"Timestep too small" at the buffer node a2, so sign-off counted the fault as not caught. It stays
+listed until a slip is found that ngspice finishes at every corner.
+
 **The model bench outran CI.** In the clean-clone CI run of commit f456cf6 the bench at tt was
 still in a near-threshold ring run of its start-up bisection after 50 minutes. In the CI run of
 commit c400155, with a two-step bisection, model_agreement read 840.7 mV at tt, which is the

@@ -43,10 +43,10 @@ target. The limits are the specification's, or the project's own where the figur
 | PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
 | detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
 | detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 13.4 mV | SSMODEL | 4.2 mV | model and extracted core |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 13.4 mV | 3.0 mV | 4.2 mV | model and extracted core |
 | the same from 150 mV (own row, tt only) | at most 40 mV | 5.2 mV | | | model and extracted core |
 | model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.2% | | | model and extracted core |
-| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | SSVOUT | 0.703 V | model |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | 0.844 V | 0.703 V | model |
 | ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin` |
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
