@@ -49,6 +49,10 @@ target. The limits are the specification's, or the project's own where the figur
 | model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | 0.844 V | 0.703 V | model |
 | ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin` |
 
+That run ended in SIGNOFF FAIL for lake_ember, only because the planted fault
+pump_clock_load_10p could not be simulated at ss_cold (see `signoff/pending`), and SIGNOFF PASS
+for ring_core. It took 76 minutes on 8 cores.
+
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
 corner's process, with the pump at 0.12 and 0.30 V, so 0.20 V, 0.15 V and 27 C are inputs it was
