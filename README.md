@@ -21,8 +21,8 @@ can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
 ngspice runs on sky130A with junction areas. ring_core is drawn and simulated from its extracted
 netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
 schematic with estimated wire loads. Each figure is from the `.ci/run` of commit e6a2410 in a
-clean clone (`signoff run` of both configurations), except where the run column names a `make`
-target. The limits are the specification's, or the project's own where the figure says so.
+clean clone (`signoff run` of both configurations), except where the source column names a
+`make` target. The limits are the specification's, or the project's own where the figure says so.
 
 | figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ target. The limits are the specification's, or the project's own where the figur
 | the same from 150 mV (own row, tt only) | at most 40 mV | 5.2 mV | | | model and extracted core |
 | model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.2% | | | model and extracted core |
 | model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | 0.844 V | 0.703 V | model |
-| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin` |
+| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin`, before this run (design notes) |
 
 That run ended in SIGNOFF FAIL for lake_ember, only because the planted fault
 pump_clock_load_10p could not be simulated at ss_cold (see `signoff/pending`), and SIGNOFF PASS
