@@ -469,6 +469,37 @@ closer than 30 mV. The start-up inputs measured on the transistors (``make vmin`
 datasheet instead. A model bench now runs eight ring runs, four pump runs of seconds and the
 transistors' whole run beside them.
 
+**Coarse passes cost more than fine ones.** In the clean-clone CI run of commit e6a2410 the model
+bench's ring run at ss, 0 C and 0.30 V took 1756 s, and set the sign-off's length twice, in the
+rows and in the fault reruns. Run alone, its first coarse pass (5 ms step limit against a 1.06 ms
+period) took 2471 time points and 67012 Newton iterations, 27 a point, and neither gmin, abstol,
+vntol, rshunt nor itl4 changed that count much; at steps far above the ring's edges each point
+needs many iterations. At tt and 0 C the ring run at 0.12 V took 267 s in a pass at 2.7 points a
+period and 33 s in the pass after it at 50 (``signoff sim ... model`` on a copy of the working
+tree after commit 3c4f5a7, three benches at once). A ring run now starts at 1/50 of the period
+that ring had at its process, temperature and input in the run of commit e6a2410, for 20 such
+periods, and reads 16 periods after the ramp; a pass with fewer than 40 points a period or fewer
+than 16 periods is run again from the period it found. The period is steady from the first
+period at every fit point of that run (ss, 0 C, 0.30 V: 1064 us in the first period, 1061 us in
+the last), so 16 periods read it as well as 50. The ring run at ss, 0 C and 0.30 V then took
+227 s, every fit run at tt, ss and ff ended in its first pass, and model_agreement read 9.6 mV
+at tt and 5.4 mV at ff_hot, against 13.4 and 4.2 mV before (same copies). The dead point at
+0.06 V has no period to start from; its coarse pass takes 1000 steps over 20 s. A bench whose
+fit or whole run fails now ends its other runs at once: the faulty copy of pump_clock_load_10p
+stopped at ss_cold after 126 s instead of running its whole run on.
+
+**The 10 pF clk load still cannot be simulated at ss_cold.** With the ring runs above, the faulty
+copy's ring_core run at ss, 70 C and 0.30 V ends in "Timestep too small" 13 us after the ramp,
+now at the well diode of the pump's first stage (``signoff sim ... model --corner ss_cold`` on a
+patched copy of the working tree after commit 3c4f5a7). The fault stays in, listed.
+
+**A second circuit fault for the model's own VOUT.** pump_flying_caps_half draws every pump
+stage's flying capacitors with the side of half their area, 8.56 um for 12.1 um, which lightens
+the clocks' load instead of adding to it. On patched copies of the same tree the model's own VOUT
+after 300 periods read 0.716 V at tt and 0.566 V at ff_hot, under the 0.60 V row, against 0.697
+and 0.529 V on the transistors, so the model follows the slip (``signoff sim ... model --corner
+C``, tt in 314 s and ff_hot in 262 s with two benches at once). ss_cold was not run before CI.
+
 Benches
 -------
 
@@ -481,6 +512,13 @@ whole bench, with only the step changed). At ss_cold, though, the whole bench at
 period stopped after 272 periods, because its edge counter integrates the slope of a tanh and
 the coarser steps added to the count (model bench at ss_cold, commit f266c9b). The ring benches
 now take 50 points a period and the whole bench stays at 50.
+
+**Fewer points a period are not faster at ss_cold.** The whole bench with its counted pass stopped
+by time at 30 points a period had run for more than 25 CPU minutes at ss_cold when it was
+stopped, against 456 s at 50 points and 524 s at 80 (75589 and 96837 Newton iterations); at tt
+50 and 80 points took 327 and 423 s (the CI run's decks of commit e6a2410 run alone, two to four
+at once). Larger steps cost more iterations a point than they save in points, so the whole bench
+stays at 50 points a period.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

@@ -14,9 +14,9 @@ import numpy as np
 from lake_ember import fit
 from lake_ember.fit import FitError
 from lake_ember.measure import (RAMP_END, WHOLE_PERIODS, MeasureError, format_number, integrate,
-                                measure, measure_ring, ring_crossings, window_mean)
+                                measure, peak_to_peak, ring_crossings, window_mean)
 from lake_ember.rawfile import RawFileError, read_raw
-from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, started
+from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, stop_runs
 
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
@@ -31,8 +31,38 @@ LEAK_INPUT = 0.30
 # weak-inversion slope factor of the pump's lvt switches, which sets how fast the pump's loss
 # falls with VIN; with two inputs the gain law can fit only its level and its loss
 N_SWITCH = 1.5
-CURRENT_PERIODS = (30, 50)
 CLOCK_POINTS = 100
+
+# ring runs: 16 periods after the ramp, the period and current read over the last ten and the
+# swing over the last eight against the eight before; a pass runs for 20 periods of the period
+# it expects, as the ring's first crossing comes up to a few periods after the ramp
+FIT_PERIODS = 16
+RUN_PERIODS = 20
+FIT_WINDOW = 10
+FIT_SWING = 8
+# a pass is kept when its step limit gives at least 40 points a period, and the next pass takes 50
+POINTS_KEPT = 40
+POINTS_NEXT = 50
+MAX_PASSES = 4
+# The coarse pass that finds a dead ring: 1000 steps over 20 s. A ring that runs there gets a
+# fine pass from the period found; one that sits still needs no finer step, and a pass of large
+# steps that still follow the ring's edges costs several times a fine one in Newton iterations.
+COARSE_STEP = 20e-3
+COARSE_CAP = 20.0
+# The first pass takes 1/50 of the period that the ring had at this process, temperature and
+# input in the model bench of the clean-clone sign-off run of commit e6a2410, and runs for 20 of
+# them; a process not listed takes the ss figures, the slowest. A ring more than a
+# quarter faster than that has too few points a period there, and its next pass takes 1/50 of its
+# own period. A pass at a step far above the ring's edges costs several times a fine one in
+# Newton iterations, which is why the first step is not simply coarse.
+GUESS_FREQUENCIES = {
+    "tt": {(0.0, 0.12): 310.2, (0.0, 0.25): 4772.0, (0.0, 0.30): 11028.0,
+           (70.0, 0.12): 7766.0, (70.0, 0.25): 45609.0, (70.0, 0.30): 77629.0},
+    "ss": {(0.0, 0.12): 16.84, (0.0, 0.25): 332.3, (0.0, 0.30): 949.6,
+           (70.0, 0.12): 1187.0, (70.0, 0.25): 9201.0, (70.0, 0.30): 18848.0},
+    "ff": {(0.0, 0.12): 2458.0, (0.0, 0.25): 34953.0, (0.0, 0.30): 66023.0,
+           (70.0, 0.12): 33773.0, (70.0, 0.25): 139954.0, (70.0, 0.30): 203336.0},
+}
 
 # tb/model_store.sp ramps the store at 1 V/ms
 STORE_RAMP = 1e3
@@ -76,6 +106,7 @@ class Setup:
     osdi: Path
     vdd: float
     temp: float
+    process: str = ""
 
 
 # decks and runs
@@ -119,14 +150,14 @@ def compile_model(folder):
     return osdi
 
 
-def prepare(folder, header, netlist, vdd, temp):
+def prepare(folder, header, netlist, vdd, temp, process=""):
     folder.mkdir(parents=True, exist_ok=True)
     for path, name in ((header, "header"), (netlist, "netlist")):
         if not path.is_file() or path.stat().st_size == 0:
             raise BenchError(f"the {name} file {path} is missing or empty")
     top = folder / "lake_ember_top.spice"
     top.write_text("\n".join(without_includes(TOP)) + "\n")
-    return Setup(folder, header.resolve(), netlist.resolve(), top, compile_model(folder), vdd, temp)
+    return Setup(folder, header.resolve(), netlist.resolve(), top, compile_model(folder), vdd, temp, process)
 
 
 def header_at(setup, temp):
@@ -142,10 +173,18 @@ def header_at(setup, temp):
     return path
 
 
-def write_deck(setup, bench, name, vsupply=None, params=None, temp=None):
-    """Run folder with the deck tb/BENCH.sp behind the corner's header and the cells."""
+def write_deck(setup, bench, name, vsupply=None, params=None, temp=None, controls=None):
+    """Run folder with the deck tb/BENCH.sp behind the corner's header and the cells.
+
+    controls sets the deck's 'set NAME = ' lines of the control block.
+    """
     lines = (ROOT / "tb" / f"{bench}.sp").read_text().splitlines()
     title, body = lines[0], lines[1:]
+    for key, value in (controls or {}).items():
+        marks = [index for index, line in enumerate(body) if line.strip().startswith(f"set {key} = ")]
+        if len(marks) != 1:
+            raise BenchError(f"tb/{bench}.sp needs exactly one 'set {key} = ' line")
+        body[marks[0]] = f"set {key} = {value:.6g}"
 
     if vsupply is not None:
         marks = [index for index, line in enumerate(body) if line.startswith(".param vsupply=")]
@@ -177,21 +216,63 @@ def simulate(folder, raw_name):
 
 # block runs
 
+def ring_pass(setup, temp, vin, name, step, stop):
+    folder = write_deck(setup, "model_ring", name, vsupply=vin, temp=temp,
+                        controls={"step_max": step, "stop_time": stop})
+    plot = simulate(folder, "model_ring.raw")
+    time, osc, vref, crossings = ring_crossings(plot)
+    return plot, time, osc, vref, crossings
+
+
 def ring_point(setup, temp, vin):
-    """Frequency, supply current and one period of the clocks of ring_core; frequency 0 where it stops."""
+    """Frequency, supply current and one period of the clocks of ring_core; frequency 0 where it stops.
+
+    Each pass runs from zero for 20 periods of the period it expects. A pass with fewer than 40
+    points a period, or fewer than 16 periods after the ramp, is run again from the period it found.
+    """
     name = f"ring_{temp:g}C_{vin:.3f}V"
-    plot = simulate(write_deck(setup, "model_ring", name, vsupply=vin, temp=temp), "model_ring.raw")
-    figures, _ = measure_ring(plot)
-    time = plot.vector("time")
+    guess = GUESS_FREQUENCIES.get(setup.process, GUESS_FREQUENCIES["ss"]).get((temp, round(vin, 3)))
+    if guess:
+        step, stop = 1 / (guess * POINTS_NEXT), RAMP_END + RUN_PERIODS / guess
+    else:
+        step, stop = COARSE_STEP, COARSE_CAP
+
+    def dead(time, current):
+        return {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None,
+                "current": window_mean(time, current, time[-1] / 2, time[-1])}
+
+    for attempt in range(1, MAX_PASSES + 1):
+        plot, time, osc, vref, crossings = ring_pass(setup, temp, vin, f"{name}/pass{attempt}", step, stop)
+        periods = len(crossings) - 1
+        if periods < 2:
+            if step >= COARSE_STEP or attempt > 1:
+                # dead at the coarse step, or after a pass that found a period
+                return dead(time, plot.vector("iring"))
+            # nothing within the first pass's time: the coarse pass decides
+            step, stop = COARSE_STEP, COARSE_CAP
+            continue
+        period = (crossings[-1] - crossings[0]) / periods
+        fine = step <= period / POINTS_KEPT
+        if fine and periods >= FIT_PERIODS:
+            break
+        if fine and (stop - RAMP_END) / period >= FIT_PERIODS + 2:
+            # fine steps and time enough for the periods it had: the ring slows or stops
+            return dead(time, plot.vector("iring"))
+        step, stop = period / POINTS_NEXT, RAMP_END + RUN_PERIODS * period
+    else:
+        raise BenchError(f"the ring run at {vin:g} V and {temp:g} C had fewer than {POINTS_KEPT} points a "
+                         f"period or {FIT_PERIODS} periods after {MAX_PASSES} passes")
+
     current = plot.vector("iring")
+    last, first = FIT_PERIODS, FIT_PERIODS - FIT_WINDOW
+    swing = peak_to_peak(time, osc, crossings[last - FIT_SWING], crossings[last])
+    swing_before = peak_to_peak(time, osc, crossings[last - 2 * FIT_SWING], crossings[last - FIT_SWING])
     point = {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None}
-    if not started(figures):
+    if swing < 0.8 * vref or swing < 0.98 * swing_before:
         point["current"] = window_mean(time, current, time[-1] / 2, time[-1])
         return point
 
-    crossings = ring_crossings(plot)[3]
-    first, last = CURRENT_PERIODS
-    point["frequency"] = 1e6 / figures["period_us"]
+    point["frequency"] = FIT_WINDOW / (crossings[last] - crossings[first])
     point["current"] = window_mean(time, current, crossings[first], crossings[last])
 
     # the last whole period, from a rising crossing of osc
@@ -439,15 +520,23 @@ def signoff_corner():
         raise BenchError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number ({error})") from None
 
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "model"
-    setup = prepare(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), vdd, temp)
+    setup = prepare(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), vdd, temp,
+                    os.environ.get("SIGNOFF_PROCESS", ""))
 
     def log(text):
         print(f"model: {text}", file=sys.stderr)
 
     with ThreadPoolExecutor(1) as single, ThreadPoolExecutor(WORKERS) as pool:
-        whole_job = single.submit(whole_run, setup, vdd)
-        params, points = fit_model(setup, log, pool)
-        transistors, notes = whole_job.result()
+        try:
+            whole_job = single.submit(whole_run, setup, vdd)
+            params, points = fit_model(setup, log, pool)
+            transistors, notes = whole_job.result()
+        except BaseException:
+            # a failed fit or whole run ends the other runs, which would only delay the error
+            for executor in (single, pool):
+                executor.shutdown(wait=False, cancel_futures=True)
+            stop_runs()
+            raise
     write_fit(folder / "model_fit.spice", params)
     write_ring_tables(folder, params, points)
     for key, value in params.items():
@@ -506,7 +595,7 @@ def sweep(process, temp, vdd):
                          f"run signoff extract signoff/lake_ember.toml ring_core")
     netlist = folder / "cells.spice"
     leaf_netlist(netlist, extracted)
-    setup = prepare(folder, header, netlist, vdd, temp)
+    setup = prepare(folder, header, netlist, vdd, temp, process)
 
     def log(text):
         print(text, file=sys.stderr)

@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -126,16 +127,42 @@ def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="no
     (folder / "run.sp").write_text("\n".join(deck[:1] + header + deck[1:]) + "\n")
 
 
+# ngspice runs under way, so that a bench that has already failed can end the others
+_RUNS = set()
+_RUNS_LOCK = threading.Lock()
+_STOPPED = threading.Event()
+
+
 def run_ngspice(folder):
     """Run run.sp in folder. A non-zero exit and any error line in the log both fail the run."""
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    with _RUNS_LOCK:
+        if _STOPPED.is_set():
+            raise RunError(f"not run in {folder}: the bench has already failed")
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+        _RUNS.add(process)
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        with _RUNS_LOCK:
+            _RUNS.discard(process)
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
+    if _STOPPED.is_set():
+        raise RunError(f"ended in {folder}: the bench has already failed")
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
               or any(mark in line.lower() for mark in ABORTED)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
+    if process.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {process.returncode}"
         raise RunError(f"ngspice failed in {folder}: {first}")
+
+
+def stop_runs():
+    """End every ngspice run under way and refuse new ones."""
+    with _RUNS_LOCK:
+        _STOPPED.set()
+        for process in _RUNS:
+            process.kill()
 
 
 def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):

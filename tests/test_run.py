@@ -1,4 +1,3 @@
-import subprocess
 import threading
 import time
 
@@ -203,9 +202,62 @@ def test_aborted_transient_fails_the_run(monkeypatch, tmp_path):
     log = ('doAnalyses: TRAN:  Timestep too small; time = 0.000327559, timestep = 6.25e-15: '
            'trouble with node "clkb"\n\ntran simulation(s) aborted\n')
 
-    def finished(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+    class Finished:
+        """ngspice that exits 0 after an aborted transient"""
+        returncode = 0
 
-    monkeypatch.setattr(run.subprocess, "run", finished)
+        def __init__(self, *args, **kwargs):
+            pass
+
+        def communicate(self):
+            return log, ""
+
+        def kill(self):
+            pass
+
+    monkeypatch.setattr(run.subprocess, "Popen", Finished)
     with pytest.raises(run.RunError, match="Timestep too small"):
+        run.run_ngspice(tmp_path)
+
+
+def test_a_failed_bench_ends_its_other_runs(monkeypatch, tmp_path):
+    killed = []
+
+    class Running:
+        """ngspice that runs until it is killed"""
+        returncode = 0
+
+        def __init__(self, *args, **kwargs):
+            self.done = threading.Event()
+
+        def communicate(self):
+            self.done.wait(5)
+            return "", ""
+
+        def kill(self):
+            killed.append(self)
+            self.returncode = -9
+            self.done.set()
+
+    monkeypatch.setattr(run.subprocess, "Popen", Running)
+    monkeypatch.setattr(run, "_STOPPED", threading.Event())
+    errors = []
+
+    def one_run():
+        try:
+            run.run_ngspice(tmp_path)
+        except run.RunError as error:
+            errors.append(str(error))
+
+    worker = threading.Thread(target=one_run)
+    worker.start()
+    deadline = time.monotonic() + 5
+    while not run._RUNS and time.monotonic() < deadline:
+        time.sleep(0.01)
+    assert run._RUNS, "the run never started"
+    run.stop_runs()
+    worker.join(5)
+    assert len(killed) == 1
+    assert errors and "already failed" in errors[0]
+    with pytest.raises(run.RunError, match="already failed"):
         run.run_ngspice(tmp_path)

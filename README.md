@@ -135,9 +135,12 @@ that everything that failed is on the pending list.
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there |
 
-Every transient stops on a count of osc periods from a bench-side edge counter. Two coarse
-passes size the time step, the first at 5 ms steps for the second and the second at about 50
-points a period for the counted pass, which then takes about 50 points a period as well. The measurements are Python
+The ring and whole benches stop on a count of osc periods from a bench-side edge counter. Two
+coarse passes size the time step, the first at 5 ms steps for the second and the second at about
+50 points a period for the counted pass, which then takes about 50 points a period as well. The
+model bench's ring runs have no counter: each pass runs for 20 periods of the period it expects,
+the first from that ring's period in an earlier sign-off run and the next from the period it
+found, until a pass has 16 periods at 40 points a period or more. The measurements are Python
 (`lake_ember/measure.py`), reading the raw file that each deck writes.
 
 ## Layout
@@ -194,5 +197,5 @@ sign-off run of the commit it describes.
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
-and prints `signoff/pending`. Recorded wall time on 8 cores: 246 s for the whole of `.ci/run` (sign-off rows 98 s, the reruns
-of the three planted faults 121 s), from a clean clone with an empty HOME.
+with `signoff run signoff/ring_core.toml` beside it, and prints `signoff/pending` and its own
+wall time.
