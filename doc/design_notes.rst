@@ -520,6 +520,26 @@ stopped, against 456 s at 50 points and 524 s at 80 (75589 and 96837 Newton iter
 at once). Larger steps cost more iterations a point than they save in points, so the whole bench
 stays at 50 points a period.
 
+**A tighter truncation error is faster in the ring bench.** With trtol 1 for ngspice's default 7,
+the ring bench at 120 mV took 70 s instead of 104 s at ss_cold and 59 s instead of 72 s at tt,
+and 49.5 s against 48.7 s at ff_hot, with the swing at 0.98716, 1.00069 and 0.84919 against
+0.98586, 1.00053 and 0.84920 and the period within 0.01% (the decks of the CI run of commit
+b697cda, run alone, six at once). The steps that error control picks at trtol 7 need many
+Newton iterations each. The ring and ring_core benches now set trtol 1. The whole bench does
+not: with trtol 1 its runs at tt and ss_cold had not ended after 14 minutes, against 327 s and
+456 s, and the model bench's ring run at ss, 0 C and 0.30 V, whose steps its step limit sets,
+took 187 s against 193 s.
+
+**Sign-off length.** The clean-clone CI run of commit b697cda took 2738 s against 4585 s for
+e6a2410: the rows 1402 s, the fault reruns 1292 s. Sign-off started its runs in the order of the
+rows: the 64 ring runs filled the first 600 s, and the held-out model bench at 0.15 V, whose row
+came after the detector's mismatch rows, ran alone from 1128 to 1400 s. Each fault reruns its row
+one corner after another (``-j 1``), so the half-size capacitor fault ran three model benches,
+each with its 300-period transistor run, for 1287 s. The row on the model's own VOUT now reads a
+second bench, fit, which runs the same block runs, fit and model run without the transistors'
+whole run, and the two model rows of the project's own stand first among its rows. The dead point
+of the model bench's ring runs now ends at 2 s.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

@@ -44,11 +44,12 @@ FIT_SWING = 8
 POINTS_KEPT = 40
 POINTS_NEXT = 50
 MAX_PASSES = 4
-# The coarse pass that finds a dead ring: 1000 steps over 20 s. A ring that runs there gets a
-# fine pass from the period found; one that sits still needs no finer step, and a pass of large
-# steps that still follow the ring's edges costs several times a fine one in Newton iterations.
+# The coarse pass that finds a dead ring: 100 steps over 2 s, so a ring slower than about 1 Hz
+# reads as dead. A ring that runs there gets a fine pass from the period found; one that sits
+# still needs no finer step. At tt, 0 C and 0.06 V a pass of 20 s took 295 s, because the ring
+# creeps there and the large steps that follow it cost many Newton iterations each.
 COARSE_STEP = 20e-3
-COARSE_CAP = 20.0
+COARSE_CAP = 2.0
 # The first pass takes 1/50 of the period that the ring had at this process, temperature and
 # input in the model bench of the clean-clone sign-off run of commit e6a2410, and runs for 20 of
 # them; a process not listed takes the ss figures, the slowest. A ring more than a
@@ -508,7 +509,9 @@ def write_ring_tables(folder, params, points):
 
 # sign-off corner
 
-def signoff_corner():
+def signoff_corner(alone=False):
+    """The model fitted at the sign-off corner and run from SIGNOFF_VDD, against the transistors'
+    whole run there, or alone, without that run."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -528,9 +531,9 @@ def signoff_corner():
 
     with ThreadPoolExecutor(1) as single, ThreadPoolExecutor(WORKERS) as pool:
         try:
-            whole_job = single.submit(whole_run, setup, vdd)
+            whole_job = None if alone else single.submit(whole_run, setup, vdd)
             params, points = fit_model(setup, log, pool)
-            transistors, notes = whole_job.result()
+            transistors, notes = (None, []) if alone else whole_job.result()
         except BaseException:
             # a failed fit or whole run ends the other runs, which would only delay the error
             for executor in (single, pool):
@@ -550,29 +553,32 @@ def signoff_corner():
     phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
     plot = run_model(setup, params, "model", vdd, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
     vout_model, charge_model = model_periods(plot)
-    vout_transistors = transistors["vout_periods"]
-    count = min(len(vout_model), len(vout_transistors))
-    write_table(folder / "vout_periods.csv", ("period", "vout_transistors", "vout_model"),
-                [(k, vout_transistors[k], vout_model[k]) for k in range(count)])
     vout_300_model = float(vout_model[-1]) if len(vout_model) > WHOLE_PERIODS else 0.0
     if vout_300_model == 0.0:
         log(f"the model's run holds {len(vout_model) - 1} periods, fewer than {WHOLE_PERIODS}")
-
     pump = model_pump(params, vdd, temp)
     period_model = 1e6 / frequency
-    period_transistors = transistors["period_us"]
     results = {
-        "vout_error_mv": abs(vout_300_model - transistors["vout_300"]) * 1e3,
         "vout_300_model": vout_300_model,
-        "vout_300_transistors": transistors["vout_300"],
-        "period_error_pct": abs(period_model - period_transistors) / period_transistors * 100,
         "period_us_model": period_model,
-        "period_us_transistors": period_transistors,
         "pump_vinf": vdd * (1 + params["stages"] * pump["gain"]),
         "pump_rout_gohm": params["stages"] / (2 * frequency * pump["cf"]) / 1e9,
         "qin_pc_model": charge_model * 1e12,
-        "qin_pc_transistors": transistors["qin_pc"],
     }
+
+    if not alone:
+        vout_transistors = transistors["vout_periods"]
+        count = min(len(vout_model), len(vout_transistors))
+        write_table(folder / "vout_periods.csv", ("period", "vout_transistors", "vout_model"),
+                    [(k, vout_transistors[k], vout_model[k]) for k in range(count)])
+        period_transistors = transistors["period_us"]
+        results.update({
+            "vout_error_mv": abs(vout_300_model - transistors["vout_300"]) * 1e3,
+            "vout_300_transistors": transistors["vout_300"],
+            "period_error_pct": abs(period_model - period_transistors) / period_transistors * 100,
+            "period_us_transistors": period_transistors,
+            "qin_pc_transistors": transistors["qin_pc"],
+        })
     for name, value in results.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} came out as {value}")
@@ -634,12 +640,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lake_ember.model_bench", epilog=USAGE_NOTE)
     parser.add_argument("--sweep", action="store_true", help="model sweeps for the datasheet")
     parser.add_argument("--corner", default="tt", help="kit corner of the sweep")
+    parser.add_argument("--alone", action="store_true",
+                        help="at a sign-off corner, the model alone, without the transistors' whole run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.sweep:
             sweep(arguments.corner, 27.0, 0.2)
         else:
-            signoff_corner()
+            signoff_corner(alone=arguments.alone)
     except (BenchError, FitError, MeasureError, RawFileError, RunError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1

@@ -134,6 +134,7 @@ that everything that failed is on the pending list.
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there |
+| fit | lake_ember/model_bench.py --alone | the same block runs, fit and model run, without the transistors' whole run, for the row on the model's own VOUT |
 
 The ring and whole benches stop on a count of osc periods from a bench-side edge counter. Two
 coarse passes size the time step, the first at 5 ms steps for the second and the second at about
