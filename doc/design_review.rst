@@ -208,5 +208,7 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - medium
      - Every block run of the model bench is at 0 or 70 C, the pump's at 0.12 and 0.30 V and the
        ring's at 0.12, 0.25 and 0.30 V; no fit point is a judged point.
-     - The model rows above, and the planted circuit fault pump_clock_load_10p, which
-       the model's own VOUT row (model_vout_300) must catch.
+     - The model rows above, and the planted circuit faults pump_clock_load_10p and
+       pump_flying_caps_half, which the model's own VOUT row (model_vout_300) must catch.
+       pump_clock_load_10p is not caught, because its faulty copy cannot be simulated at
+       ss_cold, and stays listed in the pending list.

@@ -39,6 +39,7 @@ BENCH_CELLS = {
     "ring": ("ring_core", "pump", "pg"),
     "whole": ("ring_core", "pump", "pg"),
     "model": ("ring_core", "pump", "pg"),
+    "fit": ("ring_core", "pump", "pg"),
     "pg": ("pg",),
     "ring_core": ("ring_core", "pump"),
 }
@@ -276,7 +277,11 @@ def bench_kind(run, bench):
         kind = "extracted core"
     else:
         kind = "schematic"
-    return f"model against {kind}" if bench == "model" else kind
+    if bench == "model":
+        return f"model against {kind}"
+    if bench == "fit":
+        return f"model fitted to {kind}"
+    return kind
 
 
 # the checkout and the run
