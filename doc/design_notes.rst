@@ -520,15 +520,16 @@ stopped, against 456 s at 50 points and 524 s at 80 (75589 and 96837 Newton iter
 at once). Larger steps cost more iterations a point than they save in points, so the whole bench
 stays at 50 points a period.
 
-**A tighter truncation error is faster in the ring bench.** With trtol 1 for ngspice's default 7,
+**A tighter truncation error is not faster in sign-off.** With trtol 1 for ngspice's default 7,
 the ring bench at 120 mV took 70 s instead of 104 s at ss_cold and 59 s instead of 72 s at tt,
 and 49.5 s against 48.7 s at ff_hot, with the swing at 0.98716, 1.00069 and 0.84919 against
-0.98586, 1.00053 and 0.84920 and the period within 0.01% (the decks of the CI run of commit
-b697cda, run alone, six at once). The steps that error control picks at trtol 7 need many
-Newton iterations each. The ring and ring_core benches now set trtol 1. The whole bench does
-not: with trtol 1 its runs at tt and ss_cold had not ended after 14 minutes, against 327 s and
-456 s, and the model bench's ring run at ss, 0 C and 0.30 V, whose steps its step limit sets,
-took 187 s against 193 s.
+0.98586, 1.00053 and 0.84920 (the decks of the CI run of commit b697cda, nominal runs only, six at
+once). In the clean-clone CI run of commit 5731d50, though, the 19 ss_cold runs that had ended
+when it was stopped took 1578 s together against 1275 s for the same runs at trtol 7 in the run of
+b697cda, and the 20 tt runs 1854 s against 1768 s; the mismatch samples lose what the nominal run
+gains. The whole bench with trtol 1 had not ended at tt and ss_cold after 14 minutes, against
+327 s and 456 s, and the model bench's ring run at ss, 0 C and 0.30 V took 187 s against 193 s.
+Every bench keeps the default.
 
 **Sign-off length.** The clean-clone CI run of commit b697cda took 2738 s against 4585 s for
 e6a2410: the rows 1402 s, the fault reruns 1292 s. Sign-off started its runs in the order of the

@@ -3,10 +3,8 @@
 * small swings of start-up, so two periods are spare over the 52 that are read.
 
 * The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
-* well below the default 1 pS and 1 pA. trtol 1 for the default 7 holds the truncation error
-* tighter: the steps that error control picks then need fewer Newton iterations each, and the run
-* at ss_cold took 70 s instead of 104 s with the swing changed by 0.13%.
-.option gmin=1e-16 abstol=1e-17 trtol=1
+* well below the default 1 pS and 1 pA.
+.option gmin=1e-16 abstol=1e-17
 
 vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5
