@@ -541,6 +541,14 @@ second bench, fit, which runs the same block runs, fit and model run without the
 whole run, and the two model rows of the project's own stand first among its rows. The dead point
 of the model bench's ring runs now ends at 2 s.
 
+The clean-clone CI run of commit 9b3a7d5, with these changes, took 2003 s: the rows 1538 s, the
+fault reruns 424 s. The fit benches added about 130 s to the rows, after the whole and model
+benches, and took each model-row fault's three corners from 1287 s to about 400 s. Every figure
+of the rows is the same as in the run of b697cda. The aim of 30 minutes is still missed; what
+is left is mostly the 64 ring runs (about 700 s) and the eight 300-period transistor runs of the
+whole and model benches, each 330 to 460 s alone, all set by the 1108 devices of the extracted
+ring_core.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

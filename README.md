@@ -20,7 +20,7 @@ can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
 
 ngspice runs on sky130A with junction areas. ring_core is drawn and simulated from its extracted
 netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
-schematic with estimated wire loads. Each figure is from the `.ci/run` of commit e6a2410 in a
+schematic with estimated wire loads. Each figure is from the `.ci/run` of commit 9b3a7d5 in a
 clean clone (`signoff run` of both configurations), except where the source column names a
 `make` target. The limits are the specification's, or the project's own where the figure says so.
 
@@ -43,15 +43,16 @@ clean clone (`signoff run` of both configurations), except where the source colu
 | PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
 | detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
 | detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 13.4 mV | 3.0 mV | 4.2 mV | model and extracted core |
-| the same from 150 mV (own row, tt only) | at most 40 mV | 5.2 mV | | | model and extracted core |
-| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.2% | | | model and extracted core |
-| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.828 V | 0.844 V | 0.703 V | model |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 11.4 mV | 0.56 mV | 4.1 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 6.6 mV | | | model and extracted core |
+| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.0% | | | model and extracted core |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.830 V | 0.841 V | 0.703 V | model fitted to extracted core |
 | ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin`, before this run (design notes) |
 
-That run ended in SIGNOFF FAIL for lake_ember, only because the planted fault
-pump_clock_load_10p could not be simulated at ss_cold (see `signoff/pending`), and SIGNOFF PASS
-for ring_core. It took 76 minutes on 8 cores.
+That run ended in SIGNOFF OPEN for lake_ember, whose failing items are all on the pending list
+(the input charge, and the planted fault pump_clock_load_10p, whose faulty copy cannot be
+simulated at ss_cold; see `signoff/pending`), and SIGNOFF PASS for ring_core. It took 2003 s
+(33 minutes) on 8 cores: the rows 1538 s and the fault reruns 424 s.
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
