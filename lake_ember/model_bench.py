@@ -16,7 +16,7 @@ from lake_ember.fit import FitError
 from lake_ember.measure import (RAMP_END, WHOLE_PERIODS, MeasureError, format_number, integrate,
                                 measure, peak_to_peak, ring_crossings, window_mean)
 from lake_ember.rawfile import RawFileError, read_raw
-from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, stop_runs
+from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, started, stop_runs
 
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
@@ -268,11 +268,12 @@ def ring_point(setup, temp, vin):
     last, first = FIT_PERIODS, FIT_PERIODS - FIT_WINDOW
     swing = peak_to_peak(time, osc, crossings[last - FIT_SWING], crossings[last])
     swing_before = peak_to_peak(time, osc, crossings[last - 2 * FIT_SWING], crossings[last - FIT_SWING])
-    point = {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None}
-    if swing < 0.8 * vref or swing < 0.98 * swing_before:
-        point["current"] = window_mean(time, current, time[-1] / 2, time[-1])
-        return point
+    # a ring still growing from a flat start runs
+    sustain = swing / swing_before if swing_before > 0 else np.inf
+    if not started({"swing_ratio": swing / vref, "sustain_ratio": sustain}):
+        return dead(time, current)
 
+    point = {"temp": temp, "vin": vin, "clocks": None}
     point["frequency"] = FIT_WINDOW / (crossings[last] - crossings[first])
     point["current"] = window_mean(time, current, crossings[first], crossings[last])
 
