@@ -31,16 +31,16 @@ vmin-bare: $(STAMP)
 crossings: $(STAMP)
 	$(PYTHON) -m lake_ember.run crossings -j $(JOBS)
 
-# input sweep and a 1 nF store on the model, fitted at tt from the core that sign-off extracts
-model: $(STAMP) layout
-	signoff extract signoff/lake_ember.toml ring_core
+# input sweep and a 1 nF store on the model, fitted at tt from the core that lake_ember's sign-off
+# simulates
+model: joined
 	$(PYTHON) -m lake_ember.model_bench --sweep
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # the post commands call python3 from PATH, so the environment goes first on it
-signoff: $(STAMP)
+signoff: joined
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lake_ember.toml
 
 # reads the latest sign-off runs of lake_ember and ring_core and simulates nothing
@@ -54,7 +54,7 @@ clean:
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout lvs pex layout-plot
+.PHONY: layout lvs pex joined layout-plot
 
 layout:
 	mkdir -p build && rm -f build/layout/ring_core.gds
@@ -86,3 +86,12 @@ pex: layout
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/ring_core.gds doc/plots/ring_core_layout.png
+
+# The core as lake_ember's sign-off simulates it: sign-off's own extraction of the drawn ring_core,
+# taken through ring_core's configuration (which simulates it device by device), with the copies
+# of each device that the schematic writes with m joined back into one device with m and mult.
+# The ring's devices, which the schematic writes one by one, stay one by one.
+joined: $(STAMP) layout
+	signoff extract signoff/ring_core.toml ring_core
+	$(PYTHON) -m lake_ember.join_parallel build/extracted/ring_core.spice ip/ring_core.spice ring_core \
+		build/joined/ring_core.spice

@@ -594,12 +594,12 @@ def sweep(process, temp, vdd):
     header = folder / "header.spice"
     header.write_text(f"* {process}, {temp:g} C\n.lib {kit_library()} {process}\n.temp {temp:g}\n"
                       f".param vdd={vdd:g}\n")
-    # The extracted core, as sign-off simulates it. The schematic's five equal stages can sit at
-    # their equilibrium in the ring runs at 0.12 V, where the drawn core's wiring breaks the tie.
-    extracted = ROOT / "build" / "extracted" / "ring_core.spice"
+    # The extracted core, as lake_ember's sign-off simulates it. The schematic's five equal stages
+    # can sit at their equilibrium in the ring runs at 0.12 V, where the drawn core's wiring breaks
+    # the tie.
+    extracted = ROOT / "build" / "joined" / "ring_core.spice"
     if not extracted.is_file() or ".subckt ring_core " not in extracted.read_text():
-        raise BenchError(f"{extracted} is missing or holds no ring_core; "
-                         f"run signoff extract signoff/lake_ember.toml ring_core")
+        raise BenchError(f"{extracted} is missing or holds no ring_core; run make joined")
     netlist = folder / "cells.spice"
     leaf_netlist(netlist, extracted)
     setup = prepare(folder, header, netlist, vdd, temp, process)
