@@ -493,6 +493,15 @@ copy's ring_core run at ss, 70 C and 0.30 V ends in "Timestep too small" 13 us a
 now at the well diode of the pump's first stage (``signoff sim ... model --corner ss_cold`` on a
 patched copy of the working tree after commit 3c4f5a7). The fault stays in, listed.
 
+In the clean-clone CI run of commit a238672 the same run ended the same way, 13.2 us after the
+ramp, with the internal node of the first stage's p-well diode. The faulty clk hardly moves
+there, clkb has just fallen, and out1 sits at 0.069 V under VIN at 0.30 V, so the p-well to deep
+n-well junction is forward biased by 0.23 V. That pass failed again at the same point with Gear
+integration, with a step limit four times smaller, with gmin and abstol at 1e-15, and with the
+diode entered at 1e-12 or 1e-6 um² of area for the 1e-9 it has; it ran through with both well
+diodes left out (the run's deck on a patched copy of commit a238672, one change at a time). The
+well diodes belong to the design, so the fault stays listed.
+
 **A second circuit fault for the model's own VOUT.** pump_flying_caps_half draws every pump
 stage's flying capacitors with the side of half their area, 8.56 um for 12.1 um, which lightens
 the clocks' load instead of adding to it. On patched copies of the same tree the model's own VOUT
@@ -548,6 +557,31 @@ of the rows is the same as in the run of b697cda. The aim of 30 minutes is still
 is left is mostly the 64 ring runs (about 700 s) and the eight 300-period transistor runs of the
 whole and model benches, each 330 to 460 s alone, all set by the 1108 devices of the extracted
 ring_core.
+
+**The buffer's parallel copies were simulated one by one.** The layout draws each buffer N that
+the schematic writes with m (m=8 to 96, 288 devices in all) as separate gates, and the
+extraction gave 1108 devices, each with five internal nodes in the kit's model (5986 equations
+in the ring bench). In a ring run at tt and 120 mV, 22 of its 34 s of analysis went to loading
+the devices, and the matrix solver was not the limit: KLU and Sparse took 70 and 72 s for the
+whole run (the CI run's deck of commit 9b3a7d5, alone). lake_ember's sign-off now simulates
+sign-off's extraction with each such group joined back into the schematic's device, with m and
+mult and the group's junction areas summed on each net (``make joined``, 827 devices). The
+ring's devices, which the schematic writes one by one so that each takes its own mismatch, stay
+one by one, and ring_core's own sign-off keeps the extraction device by device. On the CI run's
+decks the nominal ring runs at 120 mV read 1.00067, 0.98656 and 0.849194 against 1.00053,
+0.98586 and 0.849196, in 57 s against 91 s at tt with six runs at once. In a run of ring_core's
+configuration with the joined netlist as its extracted netlist (``signoff run
+signoff/ring_core.toml --only pex,lvs,drc`` at commit a238672 with that key added, not kept),
+LVS matched 799 devices and pex read the same 642.9 fF of wiring; CI does not repeat that run.
+The join script stops on any group whose count differs from the schematic's m.
+
+The clean-clone CI run of commit a238672 took 1571 s (26 minutes): the rows 1209 s, the fault
+reruns 317 s, and the 64 ring runs 538 s against about 685 s. The mismatch samples draw from
+the same seeds, but with fewer devices each sample is a different set of draws: the least ring
+swing at ss_cold is now 0.830 (sample 1) against 0.827 (sample 8) before. Every verdict is the
+same as in the run of 9b3a7d5. The 30 points a period tried again on the joined netlist saved
+nothing at ss_cold (73 s against 70 s) and moved the tt swing by 0.002, so the ring benches
+stay at 50.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

@@ -20,21 +20,24 @@ can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
 
 ngspice runs on sky130A with junction areas. ring_core is drawn and simulated from its extracted
 netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
-schematic with estimated wire loads. Each figure is from the `.ci/run` of commit 9b3a7d5 in a
+schematic with estimated wire loads. In lake_ember's sign-off that netlist is sign-off's
+extraction with the buffer's parallel copies joined back into the schematic's devices with m and
+mult (`make joined`, 827 devices for 1108); every ring device stays its own, and ring_core's own
+sign-off simulates the extraction device by device. Each figure is from the `.ci/run` of commit a238672 in a
 clean clone (`signoff run` of both configurations), except where the source column names a
 `make` target. The limits are the specification's, or the project's own where the figure says so.
 
 | figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source |
 |---|---|---|---|---|---|
-| ring swing over VIN at 120 mV | at least 0.8 | 1.001 | 0.986 | 0.849 | extracted |
+| ring swing over VIN at 120 mV | at least 0.8 | 1.001 | 0.987 | 0.849 | extracted |
 | ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.995 | least 0.827 | least 0.848 | extracted |
-| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 0.998 | least 1.000 | extracted |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.830 | least 0.850 | extracted |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 1.000 | least 1.000 | extracted |
 | ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.841 V | 0.699 V | extracted core |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.842 V | 0.699 V | extracted core |
 | VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.582 V (missed) | | | extracted core |
 | input charge over the 200 mV bench | at most 180 pC | 220.8 pC (missed) | | | extracted core |
-| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core |
+| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.509 V | 0.527 V | extracted core |
 | PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic |
 | PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic |
 | PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic |
@@ -43,16 +46,17 @@ clean clone (`signoff run` of both configurations), except where the source colu
 | PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
 | detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
 | detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 11.4 mV | 0.56 mV | 4.1 mV | model and extracted core |
-| the same from 150 mV (own row, tt only) | at most 40 mV | 6.6 mV | | | model and extracted core |
-| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.0% | | | model and extracted core |
-| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.830 V | 0.841 V | 0.703 V | model fitted to extracted core |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 10.8 mV | 3.8 mV | 4.1 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 6.4 mV | | | model and extracted core |
+| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.1% | | | model and extracted core |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.830 V | 0.838 V | 0.703 V | model fitted to extracted core |
 | ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin`, before this run (design notes) |
 
 That run ended in SIGNOFF OPEN for lake_ember, whose failing items are all on the pending list
 (the input charge, and the planted fault pump_clock_load_10p, whose faulty copy cannot be
-simulated at ss_cold; see `signoff/pending`), and SIGNOFF PASS for ring_core. It took 2003 s
-(33 minutes) on 8 cores: the rows 1538 s and the fault reruns 424 s.
+simulated at ss_cold; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own row
+(the swing of ring_core alone at 120 mV, Magic's netlist device by device) read 0.849 at ff_hot.
+It took 1571 s (26 minutes) on 8 cores: the rows 1209 s and the fault reruns 317 s.
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
