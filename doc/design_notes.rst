@@ -583,6 +583,23 @@ same as in the run of 9b3a7d5. The 30 points a period tried again on the joined 
 nothing at ss_cold (73 s against 70 s) and moved the tt swing by 0.002, so the ring benches
 stay at 50.
 
+**The sizing passes cost about 40% of a ring run.** The clean-clone CI run of commit 22e9ce4,
+on a machine slower under full load, took 1941 s, over the 30 minutes: the rows 1558 s against
+1209 s for a238672, the fault reruns 338 s, with the same figures. Each ring, ring_core and whole
+run loaded its circuit three times (a run and two resets) and simulated the first six periods
+three times: a coarse pass at 5 ms steps, a pass at 1/50 of the period found there, and the
+counted pass again from zero. At ss_cold the coarse pass alone took 30 s. The benches now guess
+the first step from the temperature, from the ring's periods at each corner, and a sizing pass
+whose periods five and six already hold 40 to 80 points each (45 to 80 in the whole bench) goes
+on as the counted pass with ngspice's resume; any other pass runs again from zero at 1/50 of the
+period it found, as before. On the decks of sign-off's ring run at tt, eight at once, mismatch
+samples 3, 7, 11 and 15 took 101 to 138 s against 146 to 157 s for the three passes, with the
+compatibility mode that sign-off sets (95 to 97 s against 160 to 170 s without it). The nominal
+ring runs at 120 mV read 755.27 us and 1.000572 at tt (755.11 us and 1.00077 before), 59385 us
+and 0.98693 at ss_cold (59367 us and 0.98667) and 29.611 us and 0.849171 at ff_hot (29.610 us and
+0.849196); the whole run at tt reads 0.84114 V and 220.81 pC (0.84114 V and 220.83 pC). The new
+and the old whole deck, run alike at ff_hot, read 0.70951 and 0.70944 V.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

@@ -27,44 +27,79 @@ redge edges 0 1e12
 
 .control
 set num_threads=1
-
-* coarse passes, only to size the time step
-* A ring run with steps near its own period comes out several times too slow, so the first
-* pass sizes the second, and the second, at about 50 points a period, sizes the counted pass at about 50 as well.
-* At 30 points a period the edge counter reached its count at ss_cold after only 272 periods.
-* A ring that never reaches six periods keeps the 5 ms step and reads as dead.
-set step_max = 5m
-stop when v(edges) > 12
-tran 1u 50 0 $step_max
-let reached = v(edges)[length(v(edges)) - 1]
-if reached > 12
-  meas tran tlate when v(edges)=12
-  meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/50
-  if dtmax < 5m
-    set step_max = $&dtmax
-  end
-end
-destroy all
-reset
-stop when v(edges) > 12
-tran 1u 50 0 $step_max
-let reached = v(edges)[length(v(edges)) - 1]
-if reached > 12
-  meas tran tlate when v(edges)=12
-  meas tran tearly when v(edges)=8
-  let dtmax = (tlate - tearly)/2/50
-  if dtmax < 5m
-    set step_max = $&dtmax
-  end
-end
-destroy all
-reset
 save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
 
-* counted pass, about 50 points a period
-stop when v(edges) > 614
-tran 1u 50 0 $step_max
+* sizing passes, each from zero to six periods
+* A ring run with steps near its own period comes out several times too slow, so the step is
+* held to about 1/50 of the period; at 30 points a period the edge counter reached its count at
+* ss_cold after only 272 periods. The first pass guesses that step from the temperature, as the
+* ring's periods at 200 mV give it (9.2 ms at ss_cold, 168 us at tt, 11.2 us at ff_hot). A pass
+* whose periods 5 and 6 hold 45 to 80 points each goes on as the counted pass; any other is run
+* again from zero at 1/50 of the period it found, up to three passes. A first pass that finds no
+* six periods by 2000 of its steps runs again at 5 ms to 49 s, and a ring still dead there reads
+* as dead.
+let cap = 0.215u
+if $temp < 48.5
+  let cap = 3.2u
+end
+if $temp < 13.5
+  let cap = 178u
+end
+let first = cap
+let counted = 0
+let pass = 0
+while pass < 3
+  let pass = pass + 1
+  set step_max = "$&cap"
+  let stop_at = 50u + 2000*first
+  if cap > first
+    let stop_at = 49
+  end
+  set stop_at = "$&stop_at"
+  stop when v(edges) > 12
+  stop when time > $stop_at
+  tran 1u 50 0 $step_max
+  let reached = v(edges)[length(v(edges)) - 1]
+  let dead = 1
+  if reached > 12
+    let dead = 0
+    meas tran tlate when v(edges)=12
+    meas tran tearly when v(edges)=8
+    let points = (tlate - tearly)/2/cap
+    if points >= 45 & points <= 80
+      let counted = 1
+    end
+  end
+  if (dead = 1) & (cap >= 5m)
+    let counted = 1
+  end
+  if counted = 1
+    * counted pass, on from where the sizing pass stopped
+    delete all
+    stop when v(edges) > 614
+    resume
+    break
+  end
+  if dead = 1
+    let cap = 5m
+  else
+    let cap = (tlate - tearly)/2/50
+    if cap > 5m
+      let cap = 5m
+    end
+  end
+  destroy all
+  reset
+end
+if counted = 0
+  * counted pass from zero, at the step the last sizing pass found
+  destroy all
+  reset
+  set step_max = "$&cap"
+  stop when v(edges) > 614
+  tran 1u 50 0 $step_max
+end
+echo "whole bench: $&pass sizing passes, counted pass resumed: $&counted, step limit $&cap s"
 let osc = v(osc)
 let vref = v(vref)
 let vout = v(vout)
