@@ -600,6 +600,22 @@ and 0.98693 at ss_cold (59367 us and 0.98667) and 29.611 us and 0.849171 at ff_h
 0.849196); the whole run at tt reads 0.84114 V and 220.81 pC (0.84114 V and 220.83 pC). The new
 and the old whole deck, run alike at ff_hot, read 0.70951 and 0.70944 V.
 
+**CI time depends on the machine it lands on.** Two clean-clone CI runs of commit c4e00ad, with
+the same decks and the same figures, took 3359 s and 1316 s. The first ran on 8 vCPUs of an AMD
+EPYC at 2.0 GHz with an 8 MB L3 shared by all of them: the rows 2384 s, the fault reruns 904 s,
+the 64 ring runs 69 to 233 s each, and each fault's reruns 650 to 900 s; there, one ngspice run
+went about 2.3 times slower with eight at once, and the load average reached 16, since each of
+the four model benches runs three ngspice runs beside sign-off's own. The second ran on 8 vCPUs
+at 2.4 GHz with a 32 MB L3: the rows 976 s, the fault reruns 299 s, 22 minutes in all. On the
+first machine, with every other job stopped, three levers were measured and not taken up: KLU
+(``.option klu``) ran the whole run at tt in 414 s against 484 s with the figures the same to six
+digits (qin 220.8143 against 220.8137 pC); abstol at 1e-15 or 1e-14 left the Newton iterations
+of the ring run at tt unchanged (about 9036 for 2590 points); and the model bench's ring run at
+ss, 0 C and 0.30 V took 167 s alone, at 16 iterations a point with 258 of 1827 points rejected.
+The model and fit benches also repeat work: the fit does not depend on VIN, yet seven fits run
+where three would do, and the model benches' four transistor whole runs repeat the whole bench's
+four. Sharing them across benches would need a cache outside each run's folder, and is not built.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

@@ -23,7 +23,7 @@ netlist (capacitance only), and the pump, the detector and the wiring between th
 schematic with estimated wire loads. In lake_ember's sign-off that netlist is sign-off's
 extraction with the buffer's parallel copies joined back into the schematic's devices with m and
 mult (`make joined`, 827 devices for 1108); every ring device stays its own, and ring_core's own
-sign-off simulates the extraction device by device. Each figure is from the `.ci/run` of commit a238672 in a
+sign-off simulates the extraction device by device. Each figure is from the `.ci/run` of commit c4e00ad in a
 clean clone (`signoff run` of both configurations), except where the source column names a
 `make` target. The limits are the specification's, or the project's own where the figure says so.
 
@@ -31,13 +31,13 @@ clean clone (`signoff run` of both configurations), except where the source colu
 |---|---|---|---|---|---|
 | ring swing over VIN at 120 mV | at least 0.8 | 1.001 | 0.987 | 0.849 | extracted |
 | ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.830 | least 0.850 | extracted |
-| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 1.000 | least 1.000 | extracted |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.833 | least 0.850 | extracted |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 0.999 | least 1.000 | extracted |
 | ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.842 V | 0.699 V | extracted core |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.840 V | 0.699 V | extracted core |
 | VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.582 V (missed) | | | extracted core |
 | input charge over the 200 mV bench | at most 180 pC | 220.8 pC (missed) | | | extracted core |
-| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.509 V | 0.527 V | extracted core |
+| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core |
 | PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic |
 | PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic |
 | PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic |
@@ -46,7 +46,7 @@ clean clone (`signoff run` of both configurations), except where the source colu
 | PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
 | detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
 | detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 10.8 mV | 3.8 mV | 4.1 mV | model and extracted core |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 11.0 mV | 2.0 mV | 4.0 mV | model and extracted core |
 | the same from 150 mV (own row, tt only) | at most 40 mV | 6.4 mV | | | model and extracted core |
 | model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.1% | | | model and extracted core |
 | model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.830 V | 0.838 V | 0.703 V | model fitted to extracted core |
@@ -56,7 +56,7 @@ That run ended in SIGNOFF OPEN for lake_ember, whose failing items are all on th
 (the input charge, and the planted fault pump_clock_load_10p, whose faulty copy cannot be
 simulated at ss_cold; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own row
 (the swing of ring_core alone at 120 mV, Magic's netlist device by device) read 0.849 at ff_hot.
-It took 1571 s (26 minutes) on 8 cores: the rows 1209 s and the fault reruns 317 s.
+It took 1316 s (22 minutes) on 8 cores: the rows 976 s and the fault reruns 299 s.
 
 ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
@@ -141,13 +141,16 @@ that everything that failed is on the pending list.
 | model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there |
 | fit | lake_ember/model_bench.py --alone | the same block runs, fit and model run, without the transistors' whole run, for the row on the model's own VOUT |
 
-The ring and whole benches stop on a count of osc periods from a bench-side edge counter. Two
-coarse passes size the time step, the first at 5 ms steps for the second and the second at about
-50 points a period for the counted pass, which then takes about 50 points a period as well. The
-model bench's ring runs have no counter: each pass runs for 20 periods of the period it expects,
-the first from that ring's period in an earlier sign-off run and the next from the period it
-found, until a pass has 16 periods at 40 points a period or more. The measurements are Python
-(`lake_ember/measure.py`), reading the raw file that each deck writes.
+The ring and whole benches stop on a count of osc periods from a bench-side edge counter. A
+sizing pass to six periods guesses the time step from the temperature, as the ring's periods at
+each corner give it. When its fifth and sixth periods hold 40 to 80 points each (45 to 80 in the
+whole bench), it goes on as the counted pass with ngspice's resume; otherwise it runs again from
+zero at 1/50 of the period it found, up to three passes, and a ring that shows no six periods at
+5 ms steps reads as dead. The model bench's ring runs have no counter: each pass runs for 20
+periods of the period it expects, the first from that ring's period in an earlier sign-off run
+and the next from the period it found, until a pass has 16 periods at 40 points a period or
+more. The measurements are Python (`lake_ember/measure.py`), reading the raw file that each deck
+writes.
 
 ## Layout
 
