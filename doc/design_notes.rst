@@ -590,7 +590,7 @@ run loaded its circuit three times (a run and two resets) and simulated the firs
 three times: a coarse pass at 5 ms steps, a pass at 1/50 of the period found there, and the
 counted pass again from zero. At ss_cold the coarse pass alone took 30 s. The benches now guess
 the first step from the temperature, from the ring's periods at each corner, and a sizing pass
-whose periods five and six already hold 40 to 80 points each (45 to 80 in the whole bench) goes
+whose periods five and six already last 40 to 80 step limits each (45 to 80 in the whole bench) goes
 on as the counted pass with ngspice's resume; any other pass runs again from zero at 1/50 of the
 period it found, as before. On the decks of sign-off's ring run at tt, eight at once, mismatch
 samples 3, 7, 11 and 15 took 101 to 138 s against 146 to 157 s for the three passes, with the

@@ -143,7 +143,7 @@ that everything that failed is on the pending list.
 
 The ring and whole benches stop on a count of osc periods from a bench-side edge counter. A
 sizing pass to six periods guesses the time step from the temperature, as the ring's periods at
-each corner give it. When its fifth and sixth periods hold 40 to 80 points each (45 to 80 in the
+each corner give it. When its fifth and sixth periods last 40 to 80 step limits each (45 to 80 in the
 whole bench), it goes on as the counted pass with ngspice's resume; otherwise it runs again from
 zero at 1/50 of the period it found, up to three passes, and a ring that shows no six periods at
 5 ms steps reads as dead. The model bench's ring runs have no counter: each pass runs for 20
