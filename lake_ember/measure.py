@@ -21,6 +21,7 @@ PG_VOUT_MIN = 0.1
 LOW_PEAK_MARGIN = 0.01
 STEP_SHARE = 0.02
 IPG_LEVELS = (0.50, 0.60, 0.75)
+SPLIT_TOLERANCE = 1e-3
 
 
 USAGE = """usage: python3 -m lake_ember.measure BENCH [RAWFILE ...]
@@ -189,6 +190,13 @@ def measure_whole(plot):
         figures["qin_pc"] = integrate(time, currents["igen"], end) * 1e12
         figures["q_ring_pc"] = integrate(time, currents["iring"], end) * 1e12
         figures["q_pump_pc"] = integrate(time, currents["ipump"], end) * 1e12
+
+        # ngspice drops saved resistor currents at a reset and then writes them as a single value
+        split = figures["q_ring_pc"] + figures["q_pump_pc"]
+        if abs(split - figures["qin_pc"]) > SPLIT_TOLERANCE * abs(figures["qin_pc"]):
+            raise MeasureError(f"{plot.path}: ring_core's {figures['q_ring_pc']:.4g} pC and the pump's "
+                               f"{figures['q_pump_pc']:.4g} pC do not add up to the input's "
+                               f"{figures['qin_pc']:.4g} pC")
     else:
         # A short run's charge would read low and could pass its row, so it is left out and the row fails.
         figures["vout_300"] = 0.0

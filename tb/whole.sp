@@ -27,7 +27,6 @@ redge edges 0 1e12
 
 .control
 set num_threads=1
-save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
 
 * sizing passes, each from zero to six periods
 * A ring run with steps near its own period comes out several times too slow, so the step is
@@ -58,6 +57,8 @@ while pass < 3
   set stop_at = "$&stop_at"
   stop when v(edges) > 12
   stop when time > $stop_at
+  * reset drops the saved resistor currents, so the list is given again before every run from zero
+  save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
   tran 1u 50 0 $step_max
   let reached = v(edges)[length(v(edges)) - 1]
   let dead = 1
@@ -97,6 +98,7 @@ if counted = 0
   reset
   set step_max = "$&cap"
   stop when v(edges) > 614
+  save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
   tran 1u 50 0 $step_max
 end
 echo "whole bench: $&pass sizing passes, counted pass resumed: $&counted, step limit $&cap s"

@@ -141,7 +141,7 @@ def test_whole_after_300_periods():
     # c_300 is 650.5 us, where VOUT is 1 V/ms * t
     assert whole["vout_300"] == pytest.approx(0.6505, rel=1e-4)
     assert whole["qin_pc"] == pytest.approx(200e-9 * 650.5e-6 * 1e12, rel=1e-4)
-    assert whole["q_ring_pc"] == pytest.approx(50e-9 * 650.5e-6 * 1e12, rel=1e-4)
+    assert whole["q_ring_pc"] == pytest.approx(80e-9 * 650.5e-6 * 1e12, rel=1e-4)
     assert whole["q_pump_pc"] == pytest.approx(120e-9 * 650.5e-6 * 1e12, rel=1e-4)
     assert whole["period_us"] == pytest.approx(2, rel=1e-4)
     assert whole["swing_ratio_300"] == pytest.approx(0.9, rel=1e-4)
@@ -302,6 +302,7 @@ def test_short_ring_reads_fine():
         ("whole", "whole_truncated.raw", "truncated"),
         ("whole", "whole_garbled_value.raw", "unreadable value"),
         ("whole", "whole_no_pg.raw", "no vector 'pg'"),
+        ("whole", "whole_split_lost.raw", "do not add up"),
         ("whole", "whole_missing.raw", "no such file"),
     ],
 )

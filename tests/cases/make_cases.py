@@ -109,7 +109,7 @@ def whole_trace(total, pg_ratio, vin=0.2, vout_of=rising_vout):
         ("v(vout)", "voltage", vout),
         ("v(pg)", "voltage", pg),
         ("i(igen)", "current", np.full_like(time, 200e-9)),
-        ("i(iring)", "current", np.full_like(time, 50e-9)),
+        ("i(iring)", "current", np.full_like(time, 80e-9)),
         ("i(ipump)", "current", np.full_like(time, 120e-9)),
     ]
 
@@ -286,6 +286,15 @@ def cases():
     files["whole_truncated.raw"] = raw_bytes(whole)[:-100]
     files["whole_garbled_value.raw"] = corrupt_value(raw_bytes(whole, binary=False))
     files["whole_no_pg.raw"] = raw_bytes([vector for vector in whole if vector[0] != "v(pg)"])
+
+    # block currents that hold their last value at the first point and zero after it, as ngspice
+    # writes a saved resistor current that a reset has dropped
+    lost = []
+    for name, kind, values in whole:
+        if name in ("i(iring)", "i(ipump)"):
+            values = np.concatenate([values[:1], np.zeros(values.size - 1)])
+        lost.append((name, kind, values))
+    files["whole_split_lost.raw"] = raw_bytes(lost)
 
     # power-good bench
     files["pg_slow_a.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3))
