@@ -3,6 +3,11 @@ CORNER ?= tt
 TEMP ?= 27
 VIN ?= 0.2
 JOBS ?= 3
+NETLIST ?= schematic
+
+JOINED = build/joined/ring_core.spice
+JOINED_SOURCES = layout/ring_core.tcl ip/ring_core.spice ip/st_stage.spice ip/ring.spice ip/buffer.spice \
+	lake_ember/join_parallel.py signoff/ring_core.toml signoff/ring_core.limits.toml
 
 VENV = .venv
 PYTHON = $(VENV)/bin/python
@@ -18,18 +23,21 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: $(STAMP)
-	$(PYTHON) -m lake_ember.run sim --corner $(CORNER) --temp $(TEMP) --vin $(VIN)
+# ring_core schematic, or NETLIST=extracted for the core that lake_ember's sign-off simulates
+CORE = $(if $(filter extracted,$(NETLIST)),$(JOINED))
 
-vmin: $(STAMP)
-	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP)
+sim: $(STAMP) $(CORE)
+	$(PYTHON) -m lake_ember.run sim --corner $(CORNER) --temp $(TEMP) --vin $(VIN) --netlist $(NETLIST)
+
+vmin: $(STAMP) $(CORE)
+	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP) --netlist $(NETLIST)
 
 vmin-bare: $(STAMP)
-	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP) --bare
+	$(PYTHON) -m lake_ember.run vmin --corner $(CORNER) --temp $(TEMP) --bare --netlist $(NETLIST)
 
 # shortest benches at the crossings of the specification's ranges
-crossings: $(STAMP)
-	$(PYTHON) -m lake_ember.run crossings -j $(JOBS)
+crossings: $(STAMP) $(CORE)
+	$(PYTHON) -m lake_ember.run crossings -j $(JOBS) --netlist $(NETLIST)
 
 # input sweep and a 1 nF store on the model, fitted at tt from the core that lake_ember's sign-off
 # simulates
@@ -94,4 +102,8 @@ layout-plot: layout
 joined: $(STAMP) layout
 	signoff extract signoff/ring_core.toml ring_core
 	$(PYTHON) -m lake_ember.join_parallel build/extracted/ring_core.spice ip/ring_core.spice ring_core \
-		build/joined/ring_core.spice
+		$(JOINED)
+
+# the same, only when the file is missing or older than what it is made from
+$(JOINED): $(JOINED_SOURCES) | $(STAMP)
+	@$(MAKE) --no-print-directory joined || { echo "make: could not build $(JOINED), see the lines above"; exit 1; }

@@ -15,6 +15,9 @@ from lake_ember.rawfile import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parents[1]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nom", "low", "high")
+NETLISTS = ("schematic", "extracted")
+SCHEMATIC_CORE = ROOT / "ip" / "ring_core.spice"
+JOINED_CORE = ROOT / "build" / "joined" / "ring_core.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice goes on after these and exits 0, with the analysis cut short
@@ -44,9 +47,43 @@ def raw_files(bench):
     return ["pg_slow.raw", "pg_fast.raw"] if bench == "pg" else [f"{bench}.raw"]
 
 
-def run_folder(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+def run_folder(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
     passives = "" if res == cap == "nom" else f"_res_{res}_cap_{cap}"
-    return ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V{passives}"
+    core = "" if netlist == "schematic" else f"_{netlist}"
+    return ROOT / "build" / "run" / f"{bench}{'_bare' if bare else ''}_{process}_{temp}C_{vin}V{passives}{core}"
+
+
+def core_netlist(netlist):
+    """The file that defines ring_core in a run: the schematic, or the drawn core as lake_ember's sign-off simulates it."""
+    if netlist not in NETLISTS:
+        raise RunError(f"unknown netlist '{netlist}' ({', '.join(NETLISTS)})")
+    if netlist == "schematic":
+        return SCHEMATIC_CORE
+    if not JOINED_CORE.is_file() or ".subckt ring_core " not in JOINED_CORE.read_text():
+        raise RunError(f"{JOINED_CORE} is missing or holds no ring_core; make joined writes it")
+    return JOINED_CORE
+
+
+def describe_netlist(netlist):
+    core = core_netlist(netlist)
+    where = core.relative_to(ROOT) if core.is_relative_to(ROOT) else core
+    return f"ring_core {netlist} ({where}), pump and pg schematic"
+
+
+def expanded(path, core):
+    """path with every include written out in its place, and core for ip/ring_core.spice."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".include":
+            lines.append(line)
+            continue
+        child = (path.parent / words[1]).resolve()
+        if child == SCHEMATIC_CORE:
+            child = core
+        lines.append(f"* from {child}")
+        lines.extend(expanded(child, core))
+    return lines
 
 
 def kit_library():
@@ -114,8 +151,11 @@ def bare_ring(deck):
     return swapped
 
 
-def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="nom"):
-    deck = (ROOT / "tb" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
+    if bare and netlist != "schematic":
+        raise RunError("the bare ring is schematic only, because the extracted netlist holds ring_core as one cell")
+    core = core_netlist(netlist)
+    deck = (ROOT / "tb" / f"{bench}.sp").read_text().splitlines()
     if bare:
         deck = bare_ring(deck)
     header = kit_header(process, res, cap) + [
@@ -123,8 +163,22 @@ def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="no
         f".param vdd={vin}",
     ]
     folder.mkdir(parents=True, exist_ok=True)
+
+    # cell files written out into the run folder, with the chosen ring_core
+    uses_core = False
+    for index, line in enumerate(deck):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/ip/"):
+            cells = expanded(ROOT / words[1].removeprefix("$ROOT/"), core)
+            uses_core = uses_core or f"* from {core}" in cells
+            copy = folder / Path(words[1]).name
+            copy.write_text("\n".join(cells) + "\n")
+            deck[index] = f".include {copy}"
+    deck = [line.replace("$ROOT", str(ROOT)) for line in deck]
+    note = describe_netlist(netlist) if uses_core else "no ring_core in this bench"
+
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text("\n".join(deck[:1] + header + deck[1:]) + "\n")
+    (folder / "run.sp").write_text("\n".join(deck[:1] + [f"* {note}"] + header + deck[1:]) + "\n")
 
 
 # ngspice runs under way, so that a bench that has already failed can end the others
@@ -165,12 +219,12 @@ def stop_runs():
             process.kill()
 
 
-def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
     """Run one bench and return its figures; raises RunError when ngspice or the measurement fails."""
     if process not in PROCESSES:
         raise RunError(f"unknown process corner '{process}' ({', '.join(PROCESSES)})")
-    folder = run_folder(bench, process, temp, vin, bare, res, cap)
-    write_deck(bench, folder, process, temp, vin, bare, res, cap)
+    folder = run_folder(bench, process, temp, vin, bare, res, cap, netlist)
+    write_deck(bench, folder, process, temp, vin, bare, res, cap, netlist)
     run_ngspice(folder)
     try:
         paths = [folder / name for name in raw_files(bench)]
@@ -188,14 +242,14 @@ def started(figures):
     return figures["swing_ratio"] >= 0.8 and figures["sustain_ratio"] >= 0.98
 
 
-def vmin(process, temp, bare):
+def vmin(process, temp, bare, netlist="schematic"):
     """Bisect the lowest VIN at which the ring starts, in a fixed number of steps."""
     low, high = VMIN_LOW, VMIN_HIGH
-    if not started(simulate("ring", process, temp, high, bare)):
+    if not started(simulate("ring", process, temp, high, bare, netlist=netlist)):
         raise RunError(f"the ring does not start even at {high} V")
     for _ in range(VMIN_STEPS):
         middle = round((low + high) / 2, 5)
-        figures = simulate("ring", process, temp, middle, bare)
+        figures = simulate("ring", process, temp, middle, bare, netlist=netlist)
         print(f"vin = {middle:.4f} V: swing_ratio {figures['swing_ratio']:.3f}, "
               f"sustain_ratio {figures['sustain_ratio']:.3f}")
         if started(figures):
@@ -213,9 +267,10 @@ class Crossing:
     vin: float
     res: str = "nom"
     cap: str = "nom"
+    netlist: str = "schematic"
 
 
-def crossings():
+def crossings(netlist="schematic"):
     """Each block's shortest bench where the specification's ranges cross.
 
     ss and ff keep the passives of their sign-off corners (high and low) when only the
@@ -234,13 +289,13 @@ def crossings():
     ]
     runs = []
     for process, temp, passives in points:
-        runs.append(Crossing("ring", process, temp, 0.12, passives, passives))
-        runs.append(Crossing("pg", process, temp, 0.2, passives, passives))
+        runs.append(Crossing("ring", process, temp, 0.12, passives, passives, netlist))
+        runs.append(Crossing("pg", process, temp, 0.2, passives, passives, netlist))
 
     # the pump and the store move with the passives, and 0.30 V fast and cold is the output's highest
-    runs.append(Crossing("whole", "ss", "0", 0.2, "low", "low"))
-    runs.append(Crossing("whole", "ff", "70", 0.2, "high", "high"))
-    runs.append(Crossing("whole", "ff", "0", 0.3, "low", "low"))
+    runs.append(Crossing("whole", "ss", "0", 0.2, "low", "low", netlist))
+    runs.append(Crossing("whole", "ff", "70", 0.2, "high", "high", netlist))
+    runs.append(Crossing("whole", "ff", "0", 0.3, "low", "low", netlist))
     return runs
 
 
@@ -248,7 +303,7 @@ def run_crossing(crossing):
     """(figures, problem) of one crossing; problem is None when the run is good."""
     try:
         figures = simulate(crossing.bench, crossing.process, crossing.temp, crossing.vin,
-                           res=crossing.res, cap=crossing.cap)
+                           res=crossing.res, cap=crossing.cap, netlist=crossing.netlist)
     except (RunError, OSError) as error:
         return None, f"run failed: {error}"
     if crossing.bench == "whole" and not figures["vout_peak"] < VOUT_CEILING:
@@ -286,16 +341,19 @@ def crossing_table(runs, results):
     return "\n".join(lines) + "\n"
 
 
-def crossings_job(jobs):
+def crossings_job(jobs, netlist="schematic"):
     """Run every crossing, print and write the table; True when every run is good."""
     if jobs < 1:
         raise RunError(f"-j must be at least 1, not {jobs}")
-    runs = crossings()
+    described = describe_netlist(netlist)
+    print(f"crossings on {described}", file=sys.stderr)
+    runs = crossings(netlist)
     results = run_crossings(runs, jobs)
     table = crossing_table(runs, results)
     print(table, end="")
-    CROSSINGS_TABLE.parent.mkdir(parents=True, exist_ok=True)
-    CROSSINGS_TABLE.write_text("# Crossings\n\n" + table)
+    path = CROSSINGS_TABLE if netlist == "schematic" else CROSSINGS_TABLE.with_stem(f"{CROSSINGS_TABLE.stem}_{netlist}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"# Crossings\n\nSimulated on {described}.\n\n" + table)
     failed = sum(problem is not None for _, problem in results)
     if failed:
         print(f"run: {failed} of {len(runs)} crossings failed", file=sys.stderr)
@@ -310,12 +368,14 @@ def main(argv=None):
     parser.add_argument("--vin", type=float, default=0.2)
     parser.add_argument("--bare", action="store_true", help="vmin of the ring alone, without buffer and pump")
     parser.add_argument("-j", "--jobs", type=int, default=CROSSINGS_JOBS, help="crossings run at once, one thread each")
+    parser.add_argument("--netlist", default="schematic", help="ring_core as schematic or extracted (build/joined)")
     arguments = parser.parse_args(argv)
     temp = f"{arguments.temp:g}"
     try:
         if arguments.job == "sim":
-            figures = simulate("whole", arguments.corner, temp, arguments.vin)
+            figures = simulate("whole", arguments.corner, temp, arguments.vin, netlist=arguments.netlist)
             print(f"{arguments.corner}, {temp} C, VIN {arguments.vin} V")
+            print(f"netlist       {describe_netlist(arguments.netlist)}")
             print(f"ring period   {figures['period_us']:.4g} us")
             print(f"ring swing    {figures['swing_ratio_300']:.3f} of VIN")
             print(f"VOUT at 300   {figures['vout_300']:.4f} V")
@@ -326,12 +386,12 @@ def main(argv=None):
                 print("input charge  not measured, fewer than 300 periods")
             print(f"PG edges      {figures['pg_rise_edges']} rising, {figures['pg_fall_edges']} falling")
         elif arguments.job == "crossings":
-            if not crossings_job(arguments.jobs):
+            if not crossings_job(arguments.jobs, arguments.netlist):
                 return 1
         else:
-            level = vmin(arguments.corner, temp, arguments.bare)
-            print(f"vmin = {level:.4f} V ({arguments.corner}, {temp} C, "
-                  f"{'bare ring' if arguments.bare else 'ring in lake_ember'}, "
+            level = vmin(arguments.corner, temp, arguments.bare, arguments.netlist)
+            where = "bare ring" if arguments.bare else f"ring in lake_ember, {describe_netlist(arguments.netlist)}"
+            print(f"vmin = {level:.4f} V ({arguments.corner}, {temp} C, {where}, "
                   f"{VMIN_STEPS} bisection steps from {VMIN_LOW} to {VMIN_HIGH} V)")
     except RunError as error:
         print(f"run: error: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import threading
 import time
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +10,7 @@ THRESHOLD = 0.1234
 
 
 def fake_simulate(calls):
-    def simulate(bench, process, temp, vin, bare=False):
+    def simulate(bench, process, temp, vin, bare=False, netlist="schematic"):
         calls.append(vin)
         started = vin >= THRESHOLD
         return {"swing_ratio": 0.9 if started else 0.3, "sustain_ratio": 1.0 if started else 0.5}
@@ -93,7 +94,7 @@ def test_crossings_run_in_folders_of_their_own():
 def test_crossing_table(monkeypatch, table_file, capsys):
     calls = []
 
-    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
         calls.append((bench, process, temp, vin, res, cap))
         return fake_crossing_figures(bench, vin)
 
@@ -112,7 +113,7 @@ def test_crossing_table(monkeypatch, table_file, capsys):
 
 
 def test_failed_crossing_fails_the_command_after_the_others(monkeypatch, table_file, capsys):
-    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
         if (bench, process, temp) == ("pg", "fs", "70"):
             raise run.RunError("ngspice failed in pg_fs_70C: error on line 12")
         if (bench, process, temp) == ("ring", "sf", "0"):
@@ -133,7 +134,7 @@ def test_failed_crossing_fails_the_command_after_the_others(monkeypatch, table_f
 
 
 def test_output_over_the_ceiling_fails(monkeypatch, table_file, capsys):
-    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
         figures = fake_crossing_figures(bench, vin)
         if bench == "whole" and vin == 0.3:
             figures["vout_peak"] = 1.52
@@ -149,7 +150,7 @@ def test_crossings_keep_to_the_job_limit(monkeypatch, table_file):
     lock = threading.Lock()
     running = [0, 0]
 
-    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom"):
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
         with lock:
             running[0] += 1
             running[1] = max(running)
@@ -162,6 +163,125 @@ def test_crossings_keep_to_the_job_limit(monkeypatch, table_file):
     assert run.main(["crossings", "-j", "2"]) == 0
     assert running[1] == 2
     assert run.main(["crossings", "-j", "0"]) == 1
+
+
+# ring_core netlist
+
+DRAWN_CORE = """* drawn ring_core
+.subckt ring_core vin osc clk clkb vss
+X1 vss osc drawn_node vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+.ends
+"""
+
+
+@pytest.fixture
+def drawn_core(tmp_path, monkeypatch):
+    path = tmp_path / "joined" / "ring_core.spice"
+    path.parent.mkdir()
+    path.write_text(DRAWN_CORE)
+    monkeypatch.setattr(run, "JOINED_CORE", path)
+    return path
+
+
+def deck_files(folder):
+    deck = (folder / "run.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    return deck, "".join(Path(include).read_text() for include in includes)
+
+
+def test_schematic_deck_holds_the_schematic_core(tmp_path):
+    folder = tmp_path / "run"
+    run.write_deck("whole", folder, "tt", "27", 0.2)
+    deck, cells = deck_files(folder)
+    assert deck.splitlines()[1] == "* ring_core schematic (ip/ring_core.spice), pump and pg schematic"
+    assert f".include {folder / 'lake_ember.spice'}" in deck
+    assert "xring osc vin vss ring" in cells
+    assert ".subckt lake_ember " in cells and ".subckt pump " in cells
+    assert ".include" not in cells and "$ROOT" not in deck
+
+
+def test_extracted_deck_holds_the_drawn_core(tmp_path, drawn_core):
+    folder = tmp_path / "run"
+    run.write_deck("whole", folder, "tt", "27", 0.2, netlist="extracted")
+    deck, cells = deck_files(folder)
+    assert deck.splitlines()[1] == f"* ring_core extracted ({drawn_core}), pump and pg schematic"
+    assert "X1 vss osc drawn_node vin" in cells
+    assert "xring osc vin vss ring" not in cells and ".subckt ring " not in cells
+    assert cells.count(".subckt ring_core ") == 1
+    assert ".subckt lake_ember " in cells and ".subckt pump " in cells
+
+
+def test_bench_without_ring_core_says_so(tmp_path, drawn_core):
+    run.write_deck("pg", tmp_path, "tt", "27", 0.2, netlist="extracted")
+    deck, cells = deck_files(tmp_path)
+    assert deck.splitlines()[1] == "* no ring_core in this bench"
+    assert ".subckt pg " in cells and "ring_core" not in cells
+
+
+def test_netlists_run_in_folders_of_their_own():
+    schematic = run.run_folder("whole", "tt", "27", 0.2)
+    extracted = run.run_folder("whole", "tt", "27", 0.2, netlist="extracted")
+    assert schematic.name == "whole_tt_27C_0.2V"
+    assert extracted.name == "whole_tt_27C_0.2V_extracted"
+
+
+def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "JOINED_CORE", tmp_path / "ring_core.spice")
+    with pytest.raises(run.RunError, match="make joined"):
+        run.write_deck("whole", tmp_path / "run", "tt", "27", 0.2, netlist="extracted")
+    (tmp_path / "ring_core.spice").write_text("* no cell here\n")
+    with pytest.raises(run.RunError, match="holds no ring_core"):
+        run.write_deck("whole", tmp_path / "run", "tt", "27", 0.2, netlist="extracted")
+
+
+def test_unknown_netlist_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    def no_run(folder):
+        raise AssertionError("ngspice must not run")
+
+    monkeypatch.setattr(run, "run_ngspice", no_run)
+    with pytest.raises(run.RunError, match="unknown netlist 'drawn'"):
+        run.write_deck("whole", tmp_path, "tt", "27", 0.2, netlist="drawn")
+    for job in (["sim"], ["vmin"], ["crossings"]):
+        assert run.main(job + ["--netlist", "drawn"]) == 1
+        assert "unknown netlist 'drawn' (schematic, extracted)" in capsys.readouterr().err
+
+
+def test_bare_ring_is_schematic_only(tmp_path, drawn_core):
+    with pytest.raises(run.RunError, match="schematic only"):
+        run.write_deck("ring", tmp_path, "tt", "27", 0.12, bare=True, netlist="extracted")
+
+
+def test_sim_prints_its_netlist(monkeypatch, drawn_core, capsys):
+    chosen = []
+
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
+        chosen.append(netlist)
+        return {"period_us": 167.6, "swing_ratio_300": 1.055, "vout_300": 0.8411, "qin_pc": 220.8,
+                "q_ring_pc": 211.1, "q_pump_pc": 9.7, "pg_rise_edges": 1, "pg_fall_edges": 0}
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["sim"]) == 0
+    assert run.main(["sim", "--netlist", "extracted"]) == 0
+    assert chosen == ["schematic", "extracted"]
+    lines = capsys.readouterr().out.splitlines()
+    assert "netlist       ring_core schematic (ip/ring_core.spice), pump and pg schematic" in lines
+    assert f"netlist       ring_core extracted ({drawn_core}), pump and pg schematic" in lines
+    assert "input charge  220.8 pC (ring_core 211.1, pump 9.7)" in lines
+
+
+def test_crossings_on_the_extracted_core(monkeypatch, table_file, drawn_core, capsys):
+    chosen = set()
+
+    def simulate(bench, process, temp, vin, bare=False, res="nom", cap="nom", netlist="schematic"):
+        chosen.add(netlist)
+        return fake_crossing_figures(bench, vin)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    assert run.main(["crossings", "--netlist", "extracted"]) == 0
+    assert chosen == {"extracted"}
+    written = table_file.with_name("crossings_extracted.md")
+    assert f"Simulated on ring_core extracted ({drawn_core})" in written.read_text()
+    assert not table_file.exists()
 
 
 # kit headers
