@@ -76,25 +76,54 @@ and the attempts made.
 Two commands set up and run everything on a fresh machine with the tools below:
 
 ```
-make sim          # whole circuit at tt, 27 C, 200 mV: ring period, swing, VOUT after 300 periods
+make sim          # whole circuit at tt, 27 C, 200 mV on the schematic core
 make test         # the measurements' and the datasheet's tests (pytest)
 ```
 
 The first target that runs Python builds a virtual environment in `.venv` from `requirements.txt`
 and every later run reuses it. It is rebuilt when `requirements.txt` changes.
 
+`make sim` runs the whole bench (`tb/whole.sp`) and prints the netlist it simulated, the ring's
+period and swing over periods 291 to 300, VOUT after 300 periods, the input charge over those
+periods with the parts drawn by ring_core and the pump, and the PG edges. The two parts are the
+currents of the top level's supply feeds, so they add up to the input charge, and the measurement
+stops with an error when they do not. At commit ff63922 it printed:
+
+```
+tt, 27 C, VIN 0.2 V
+netlist       ring_core schematic (ip/ring_core.spice), pump and pg schematic
+ring period   121.6 us
+ring swing    1.043 of VIN
+VOUT at 300   0.8302 V
+input charge  174.7 pC (ring_core 165.2, pump 9.5)
+PG edges      1 rising, 0 falling
+```
+
+By default ring_core is its schematic. `make sim NETLIST=extracted` simulates the drawn core as
+lake_ember's sign-off does, from `build/joined/ring_core.spice`. The target runs `make joined`
+first when that file is missing or older than the layout script, the core's cells or the join,
+and stops when it cannot build it. The pump and the detector are schematic in both cases. At the
+same commit and corner the drawn core gave a ring period of 167.6 us, VOUT after 300 periods of
+0.8411 V and an input charge of 220.8 pC (ring_core 211.2, pump 9.7), as in the sign-off run of
+commit c4e00ad. The two runs took 171 s and 201 s side by side, each on one ngspice thread. Every run
+writes its deck and the cells it included into its own folder under `build/run/`, whose name
+ends in `_extracted` for the drawn core.
+
 `make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
 `make model` fits the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) at tt from
 the schematic cells and prints its VOUT after 300 periods and the time to charge a 1 nF store to
 0.6 V, for inputs from 0.12 to 0.30 V at 0, 27 and 70 C. `make vmin CORNER=tt` bisects the lowest input at which the ring starts inside lake_ember, in
 eight steps from 30 to 300 mV, and `make vmin-bare` does the same for the ring alone. A ring has
-started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98.
+started when its swing ratio is at least 0.8 and its sustained ratio at least 0.98. `make vmin`
+takes NETLIST=extracted as `make sim` does. `make vmin-bare` is schematic only, because the
+extracted netlist holds ring_core as one cell.
 
 `make crossings` runs each block's shortest bench once where the specification's ranges cross,
 outside CI, and prints a table of the figures that it also writes to `build/crossings.md`. Up to
 three runs go at once (`make crossings JOBS=2` changes that), each on one ngspice thread in its
 own folder under `build/run/`. The command fails when a run fails or VOUT reaches 1.5 V, after
-printing every other row.
+printing every other row. With NETLIST=extracted the ring and whole runs use the drawn core and
+the table goes to `build/crossings_extracted.md`.
 
 | bench | process and temperature | VIN | res/cap |
 |---|---|---|---|
@@ -206,5 +235,6 @@ sign-off run of the commit it describes.
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/lake_ember.toml`
-with `signoff run signoff/ring_core.toml` beside it, and prints `signoff/pending` and its own
-wall time.
+with `signoff run signoff/ring_core.toml` beside it, and prints `signoff/pending`. Its last line
+gives its wall time and its CPU time, user and system, of the script and every process it waited
+for, the background ring_core sign-off included. That line is printed also when a step fails.
