@@ -12,14 +12,15 @@ cbottoma clk vss 3.9f
 cbottomb clkb vss 3.9f
 
 * input switches, p-well in deep n-well, body at in
-* nfet_01v8_lvt is the weaker switch at tt and ff_hot
-xna flya flyb in in sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnb flyb flya in in sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each switch's gate hangs on the opposite flying node, so its width is charge that the clocks
+* spend every period. W 5 still settles the node at ss_cold and halves that load against W 10.
+xna flya flyb in in sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb flyb flya in in sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output switches, n-well at out
-* L 0.7 trades Vsg = 0 leakage at ff_hot against drive at ss_cold
-xpa flya flyb out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpb flyb flya out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* L 1.4 trades Vsg = 0 leakage at ff_hot, which pulls the store back, against drive at ss_cold
+xpa flya flyb out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb flyb flya out out sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * well junctions
 * p-well about 11.5 x 4.5 um, deep n-well with its n-well ring about 15 x 9 um
