@@ -13,6 +13,9 @@ CHARGE_RMS_LIMIT = 5e-3
 # and the ring law its points, in log f
 FREQUENCY_LOG_LIMIT = 0.05
 
+# and the core's current law its points, relative
+CURRENT_LIMIT = 0.10
+
 # 1/v_sat below this reads as switches that never limit the pump
 SATURATION_FLOOR = 1e-3
 V_SAT_NONE = 1e3
@@ -107,15 +110,85 @@ def fit_start(vin, running):
     return (lowest + highest) / 2, (lowest - highest) / 8
 
 
-def fit_ring_current(vin, frequency, current):
-    """c_ring and g_ring of I = f*c_ring*VIN + g_ring*VIN, both at least zero."""
-    vin, frequency, current = samples("ring current", vin, frequency, current)
-    columns = np.column_stack([frequency * vin, vin])
+def idle_charge(core, pump, most):
+    """The core's charge per period with the pump passing nothing, and the slope that takes it out.
+
+    core and pump are the charges of ring_core and of the pump's input in the same periods. The
+    core's charge is read as idle + slope*pump, with the slope held to 0..most.
+    """
+    core, pump = samples("idle charge", core, pump, minimum=3)
+    spread = pump - pump.mean()
+    slope = float(np.dot(spread, core - core.mean()) / np.dot(spread, spread)) if np.any(spread) else 0.0
+    slope = min(max(slope, 0.0), most)
+    idle = float(core.mean() - slope * pump.mean())
+    if idle <= 0:
+        raise FitError(f"idle charge: {idle:.4g} C a period once the pump's share is taken out")
+    return idle, slope
+
+
+def core_columns(vin, frequency, phi_t, n_ring, n_body):
+    """The four terms of the core's supply current law, each at unit value."""
+    return np.column_stack([frequency * vin,
+                            frequency * vin * np.exp(-vin / (2 * n_ring * phi_t)),
+                            1 - np.exp(-vin / phi_t),
+                            np.expm1(vin / (n_body * phi_t))])
+
+
+def fit_core_current(vin, frequency, current, phi_t, n_ring, n_body):
+    """c_ring, c_cross, i_off and i_body of the core's supply current at one temperature.
+
+    I = f*VIN*(c_ring + c_cross*exp(-VIN/(2*n_ring*phi_t))) + i_off*(1 - exp(-VIN/phi_t))
+        + i_body*(exp(VIN/(n_body*phi_t)) - 1)
+
+    through running points (f > 0) and stopped ones, every value at least zero and every point
+    counted by its relative error.
+    """
+    vin, frequency, current = samples("core current", vin, frequency, current, minimum=4)
+    if np.any(frequency < 0) or np.any(current <= 0) or np.any(vin <= 0):
+        raise FitError("core current: inputs and currents must be positive and frequencies at least zero")
+    if min(phi_t, n_ring, n_body) <= 0:
+        raise FitError("core current: phi_t, n_ring and n_body must be positive")
+    running = np.count_nonzero(frequency > 0)
+    if running < 3 or running == len(frequency):
+        raise FitError(f"core current: {running} running and {len(frequency) - running} stopped points, "
+                       f"the law needs three running and one stopped")
+
+    columns = core_columns(vin, frequency, phi_t, n_ring, n_body) / current[:, None]
     scale = np.abs(columns).max(axis=0)
-    scale[scale == 0] = 1
-    solution, _ = nnls(columns / scale, current)
-    c_ring, g_ring = solution / scale
-    return float(c_ring), float(g_ring)
+    solution, _ = nnls(columns / scale, np.ones(len(current)))
+    values = solution / scale
+    worst = float(np.abs(columns @ values - 1).max())
+    if worst > CURRENT_LIMIT:
+        raise FitError(f"core current: the law misses a point by {100 * worst:.1f}%")
+    return dict(zip(("c_ring", "c_cross", "i_off", "i_body"), (float(value) for value in values)))
+
+
+def junction_share(temp_k, t_hot, n_body, v_gap):
+    """A junction's saturation current at temp_k over its value at t_hot."""
+    phi_t = BOLTZMANN_OVER_CHARGE * temp_k
+    phi_hot = BOLTZMANN_OVER_CHARGE * t_hot
+    return (temp_k / t_hot) ** (3 / n_body) * np.exp(v_gap / n_body * (1 / phi_hot - 1 / phi_t))
+
+
+def split_body(i_cold, i_hot, t_cold, t_hot, n_body, v_gap):
+    """i_body_flat and i_body_junction of i_body = flat + junction*share(T) through the two fits.
+
+    The junction part carries the bandgap's activation and is given at t_hot. A hot fit that
+    rises faster than that leaves no flat part.
+    """
+    if not (np.isfinite(i_cold) and np.isfinite(i_hot)) or i_cold < 0 or i_hot < 0:
+        raise FitError(f"body current: fits of {i_cold:g} and {i_hot:g} A")
+    if not 0 < t_cold < t_hot:
+        raise FitError(f"body current: fit temperatures {t_cold:g} and {t_hot:g} K")
+    if i_hot < i_cold:
+        raise FitError(f"body current: falls from {i_cold:.4g} A cold to {i_hot:.4g} A hot, "
+                       f"which a flat part and a junction cannot follow")
+    cold_share = junction_share(t_cold, t_hot, n_body, v_gap)
+    junction = (i_hot - i_cold) / (1 - cold_share)
+    flat = i_cold - cold_share * junction
+    if flat < 0:
+        flat, junction = 0.0, i_hot
+    return float(flat), float(junction)
 
 
 # pump

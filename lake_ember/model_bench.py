@@ -33,6 +33,12 @@ LEAK_INPUT = 0.30
 N_SWITCH = 1.5
 CLOCK_POINTS = 100
 
+# Every N in ring_core sits in a p-well tied to VIN, so its junctions are forward biased by VIN.
+# Their current rises e-fold every 1.3 phi_t at 0, 27 and 70 C (design notes), a slope that the
+# ring runs cannot pin down, so it is set, and so is the silicon bandgap of its junction part.
+N_BODY = 1.3
+V_GAP = 1.12
+
 # ring runs: 16 periods after the ramp, the period and current read over the last ten and the
 # swing over the last eight against the eight before; a pass runs for 20 periods of the period
 # it expects, as the ring's first crossing comes up to a few periods after the ramp
@@ -217,6 +223,12 @@ def simulate(folder, raw_name):
 
 # block runs
 
+def period_charges(time, current, edges):
+    """The charge of current in each interval between successive edges."""
+    running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return np.diff(np.interp(edges, time, running))
+
+
 def ring_pass(setup, temp, vin, name, step, stop):
     folder = write_deck(setup, "model_ring", name, vsupply=vin, temp=temp,
                         controls={"step_max": step, "stop_time": stop})
@@ -239,8 +251,8 @@ def ring_point(setup, temp, vin):
         step, stop = COARSE_STEP, COARSE_CAP
 
     def dead(time, current):
-        return {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None,
-                "current": window_mean(time, current, time[-1] / 2, time[-1])}
+        mean = window_mean(time, current, time[-1] / 2, time[-1])
+        return {"temp": temp, "vin": vin, "frequency": 0.0, "clocks": None, "current": mean, "current_read": mean}
 
     for attempt in range(1, MAX_PASSES + 1):
         plot, time, osc, vref, crossings = ring_pass(setup, temp, vin, f"{name}/pass{attempt}", step, stop)
@@ -273,9 +285,15 @@ def ring_point(setup, temp, vin):
     if not started({"swing_ratio": swing / vref, "sustain_ratio": sustain}):
         return dead(time, current)
 
+    # The pump is still charging its own output over these periods, and its clocks draw that
+    # charge from the core; the model adds the pump's share through its output current instead.
+    edges = crossings[first:last + 1]
+    idle, _ = fit.idle_charge(period_charges(time, current, edges),
+                              period_charges(time, plot.vector("ipump"), edges), fit.STAGES)
     point = {"temp": temp, "vin": vin, "clocks": None}
     point["frequency"] = FIT_WINDOW / (crossings[last] - crossings[first])
-    point["current"] = window_mean(time, current, crossings[first], crossings[last])
+    point["current_read"] = window_mean(time, current, crossings[first], crossings[last])
+    point["current"] = idle * point["frequency"]
 
     # the last whole period, from a rising crossing of osc
     start, end = crossings[-2], crossings[-1]
@@ -380,30 +398,32 @@ def fit_model(setup, log, pool):
 
     params = {"t_cold": FIT_TEMPS["cold"] + 273.15, "t_hot": FIT_TEMPS["hot"] + 273.15,
               "v_low": PUMP_INPUTS["low"], "v_high": PUMP_INPUTS["high"], "stages": fit.STAGES,
-              "n_switch": N_SWITCH}
+              "n_switch": N_SWITCH, "n_body": N_BODY, "v_gap": V_GAP}
     points = []
     soft = []
+    body = {}
     for side, temp in FIT_TEMPS.items():
         phi_t = fit.thermal_voltage(temp)
         ring = [jobs["ring", side, vin].result() for vin in RING_INPUTS + (DEAD_INPUT,)]
         points += ring
         for point in ring:
-            log(f"ring at {temp:g} C, {point['vin']:.3f} V: {point['frequency']:.6g} Hz, {point['current']:.4g} A")
+            log(f"ring at {temp:g} C, {point['vin']:.3f} V: {point['frequency']:.6g} Hz, {point['current_read']:.4g} A, "
+                f"{point['current']:.4g} A without the pump's charging")
         vin = np.array([point["vin"] for point in ring])
         frequency = np.array([point["frequency"] for point in ring])
         current = np.array([point["current"] for point in ring])
 
         f_s, v_t, n_ring = fit.fit_frequency(vin, frequency, phi_t)
         v_start, v_soft = fit.fit_start(vin, frequency > 0)
-        running = frequency > 0
-        c_ring, g_ring = fit.fit_ring_current(vin[running], frequency[running], current[running])
+        core = fit.fit_core_current(vin, frequency, current, phi_t, n_ring, N_BODY)
+        body[side] = core.pop("i_body")
         g_shunt, i_shunt = fit.fit_shunt(*jobs["leak", side].result(), phi_t)
         shunt = fit.shunt_current(g_shunt, i_shunt, phi_t)
         pg = fit.fit_pg(*jobs["pg", side].result(), phi_t)
         store = jobs["store", side].result()
         params.update({f"f_s_{side}": f_s, f"v_t_{side}": v_t, f"n_ring_{side}": n_ring,
-                       f"v_start_{side}": v_start, f"c_ring_{side}": c_ring, f"g_ring_{side}": g_ring,
-                       f"g_shunt_{side}": g_shunt, f"i_shunt_{side}": i_shunt})
+                       f"v_start_{side}": v_start, f"g_shunt_{side}": g_shunt, f"i_shunt_{side}": i_shunt})
+        params.update({f"{key}_{side}": value for key, value in core.items()})
         params.update({f"{key}_{side}": value for key, value in pg.items() if key != "v_pg_soft"})
         params["v_pg_soft"] = pg["v_pg_soft"]
         soft.append(v_soft)
@@ -419,6 +439,8 @@ def fit_model(setup, log, pool):
         gain_max, gain_loss = fit.fit_gain(gains, N_SWITCH * phi_t)
         params.update({f"gain_max_{side}": gain_max, f"gain_loss_{side}": gain_loss})
     params["v_soft"] = min(soft)
+    params["i_body_flat"], params["i_body_junction"] = fit.split_body(
+        body["cold"], body["hot"], params["t_cold"], params["t_hot"], N_BODY, V_GAP)
     return params, points
 
 
@@ -579,6 +601,7 @@ def signoff_corner(alone=False):
             "period_error_pct": abs(period_model - period_transistors) / period_transistors * 100,
             "period_us_transistors": period_transistors,
             "qin_pc_transistors": transistors["qin_pc"],
+            "qin_error_pct": abs(charge_model * 1e12 - transistors["qin_pc"]) / transistors["qin_pc"] * 100,
         })
     for name, value in results.items():
         if not np.isfinite(value):

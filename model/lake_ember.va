@@ -6,7 +6,8 @@
 // each, so that a bench can stop on a period count. Every part is fitted at two temperatures,
 // cold and hot, and the pump also at two inputs, low and high. Between them the pump's cf_eff
 // and v_sat are straight lines in VIN, and every fitted value is a straight line in T or,
-// for currents and the ring's scale, a power of T.
+// for currents and the ring's scale, a power of T. The body current of the core's N devices
+// is the one exception, with a junction part that follows the bandgap's activation.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -32,11 +33,20 @@ module lake_ember(vin, vout, phase, vss);
     (* type="instance" *) parameter real v_start_hot = 0.1 from [0:inf);
     (* type="instance" *) parameter real v_soft = 2e-3 from (0:inf);
 
-    // ring supply current, I = f*c_ring*VIN + g_ring*VIN
+    // ring_core supply current, switching, crowbar, leakage and the N bodies' junctions,
+    // I = f*VIN*(c_ring + c_cross*exp(-VIN/(2*n_ring*phi_t))) + i_off*(1 - exp(-VIN/phi_t))
+    //     + i_body*(exp(VIN/(n_body*phi_t)) - 1)
     (* type="instance" *) parameter real c_ring_cold = 1e-12 from [0:inf);
     (* type="instance" *) parameter real c_ring_hot = 1e-12 from [0:inf);
-    (* type="instance" *) parameter real g_ring_cold = 0 from [0:inf);
-    (* type="instance" *) parameter real g_ring_hot = 0 from [0:inf);
+    (* type="instance" *) parameter real c_cross_cold = 0 from [0:inf);
+    (* type="instance" *) parameter real c_cross_hot = 0 from [0:inf);
+    (* type="instance" *) parameter real i_off_cold = 0 from [0:inf);
+    (* type="instance" *) parameter real i_off_hot = 0 from [0:inf);
+    // i_body = i_body_flat + i_body_junction*(T/t_hot)^(3/n_body)*exp(v_gap/n_body*(1/phi_hot - 1/phi_t))
+    (* type="instance" *) parameter real i_body_flat = 0 from [0:inf);
+    (* type="instance" *) parameter real i_body_junction = 0 from [0:inf);
+    (* type="instance" *) parameter real n_body = 1.3 from (0:inf);
+    (* type="instance" *) parameter real v_gap = 1.12 from (0:inf);
 
     // pump
     (* type="instance" *) parameter integer stages = 4 from [1:inf);
@@ -97,6 +107,7 @@ module lake_ember(vin, vout, phase, vss);
     real f_s, v_t, n_ring, v_start, running, frequency;
     real gain, cf_eff, v_sat, v_source, deficit, i_out;
     real turn_on, i_leak, pg_high, i_pg;
+    real phi_hot, i_body, i_core;
 
     analog begin
         phi_t = $vt;
@@ -145,9 +156,15 @@ module lake_ember(vin, vout, phase, vss);
         I(vout, vss) <+ i_leak + i_pg - i_out;
 
         // input current
-        // Every stage's clock and the pump's own input carry i_out, and the buffer also
-        // charges the ring's and the clocks' capacitance once a period.
-        I(vin, vss) <+ frequency * line(c_ring_cold, c_ring_hot, warm) * v_in
-                       + power(g_ring_cold, g_ring_hot, ratio, span, warm) * v_in + (stages + 1) * i_out;
+        // ring_core draws its own current with the pump idle on its clocks, and every stage's
+        // clock and the pump's own input carry i_out on top.
+        phi_hot = phi_t * t_hot / $temperature;
+        i_body = i_body_flat + i_body_junction * pow($temperature / t_hot, 3 / n_body)
+                 * exp(v_gap / n_body * (1 / phi_hot - 1 / phi_t));
+        i_core = frequency * v_in * (line(c_ring_cold, c_ring_hot, warm)
+                                     + line(c_cross_cold, c_cross_hot, warm) * exp(-v_in / (2 * n_ring * phi_t)))
+                 + power(i_off_cold, i_off_hot, ratio, span, warm) * (1 - exp(-v_in / phi_t))
+                 + i_body * (exp(v_in / (n_body * phi_t)) - 1);
+        I(vin, vss) <+ i_core + (stages + 1) * i_out;
     end
 endmodule

@@ -1,5 +1,6 @@
 * lake-ember model fit: ring_core frequency and supply current at one input
 * The pump hangs on clk and clkb as their load, with its output on its own node capacitance.
+* Its input has a meter of its own, so that the bench can take its charging out of the core's.
 
 * same gmin and abstol as the whole bench
 .option gmin=1e-16 abstol=1e-17
@@ -8,8 +9,9 @@
 vsupply vsupply 0 pwl(0 0 50u {vsupply})
 vref vref 0 {vsupply}
 vmeter vsupply vin_ring 0
+vpump vsupply vin_pump 0
 xcore vin_ring osc clk clkb 0 ring_core
-xpump vsupply clk clkb vout 0 pump
+xpump vin_pump clk clkb vout 0 pump
 
 * wire loads of the top level
 cwosc osc 0 5f
@@ -28,14 +30,15 @@ set num_threads=1
 * period or too few periods
 set step_max = 5m
 set stop_time = 20
-save v(osc) v(vref) i(vmeter) v(clk) v(clkb)
+save v(osc) v(vref) i(vmeter) i(vpump) v(clk) v(clkb)
 tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
+let ipump = i(vpump)
 let clk = v(clk)
 let clkb = v(clkb)
-settype notype iring
-write model_ring.raw osc vref iring clk clkb
+settype notype iring ipump
+write model_ring.raw osc vref iring ipump clk clkb
 .endc
 .end

@@ -15,7 +15,8 @@ vmeter vin vin_model 0
 nstarter vin_model vout phase 0 lake_ember_model
 + t_cold={t_cold} t_hot={t_hot} v_low={v_low} v_high={v_high} stages={stages} v_soft={v_soft} v_pg_soft={v_pg_soft}
 + f_s_cold={f_s_cold} f_s_hot={f_s_hot} v_t_cold={v_t_cold} v_t_hot={v_t_hot} n_ring_cold={n_ring_cold} n_ring_hot={n_ring_hot} v_start_cold={v_start_cold} v_start_hot={v_start_hot}
-+ c_ring_cold={c_ring_cold} c_ring_hot={c_ring_hot} g_ring_cold={g_ring_cold} g_ring_hot={g_ring_hot}
++ c_ring_cold={c_ring_cold} c_ring_hot={c_ring_hot} c_cross_cold={c_cross_cold} c_cross_hot={c_cross_hot} i_off_cold={i_off_cold} i_off_hot={i_off_hot}
++ i_body_flat={i_body_flat} i_body_junction={i_body_junction} n_body={n_body} v_gap={v_gap}
 + n_switch={n_switch} gain_max_cold={gain_max_cold} gain_max_hot={gain_max_hot} gain_loss_cold={gain_loss_cold} gain_loss_hot={gain_loss_hot}
 + cf_low_cold={cf_low_cold} cf_high_cold={cf_high_cold} cf_low_hot={cf_low_hot} cf_high_hot={cf_high_hot}
 + v_sat_low_cold={v_sat_low_cold} v_sat_high_cold={v_sat_high_cold} v_sat_low_hot={v_sat_low_hot} v_sat_high_hot={v_sat_high_hot}

@@ -78,13 +78,119 @@ def test_ring_stopping_above_a_running_point_is_refused():
         fit.fit_start([0.1, 0.15, 0.2], [0, 1, 0])
 
 
-def test_ring_current_splits_into_charge_and_leakage():
-    vin = np.array([0.1, 0.15, 0.2, 0.3])
-    frequency = frequency_law(vin)
-    current = frequency * 4.5e-12 * vin + 2e-8 * vin
-    c_ring, g_ring = fit.fit_ring_current(vin, frequency, current)
-    assert c_ring == pytest.approx(4.5e-12, rel=1e-6, abs=0)
-    assert g_ring == pytest.approx(2e-8, rel=1e-6, abs=0)
+# ring_core supply current
+
+CORE = {"c_ring": 2.1e-12, "c_cross": 1.5e-12, "i_off": 5.5e-11, "i_body": 2.8e-13}
+CORE_INPUTS = np.array([0.06, 0.12, 0.2, 0.25, 0.3])
+
+
+def core_points(values=CORE):
+    frequency = frequency_law(CORE_INPUTS)
+    frequency[0] = 0
+    columns = fit.core_columns(CORE_INPUTS, frequency, PHI_T, 1.6, 1.3)
+    current = columns @ [values[name] for name in ("c_ring", "c_cross", "i_off", "i_body")]
+    return CORE_INPUTS.copy(), frequency, current
+
+
+def test_core_current_law_is_recovered():
+    core = fit.fit_core_current(*core_points(), PHI_T, 1.6, 1.3)
+    for name, value in CORE.items():
+        assert core[name] == pytest.approx(value, rel=1e-6, abs=0)
+
+
+def test_core_current_terms_by_hand():
+    # at 0.2 V and 1 kHz each term at unit value, against the law written out
+    columns = fit.core_columns(np.array([0.2]), np.array([1e3]), PHI_T, 1.6, 1.3)[0]
+    assert columns[0] == pytest.approx(200.0)
+    assert columns[1] == pytest.approx(200.0 * np.exp(-0.2 / (3.2 * PHI_T)))
+    assert columns[2] == pytest.approx(1 - np.exp(-0.2 / PHI_T))
+    assert columns[3] == pytest.approx(np.exp(0.2 / (1.3 * PHI_T)) - 1)
+
+
+def test_switching_and_leakage_alone_give_no_crowbar_or_body():
+    # the law must not invent the terms that the points do not hold
+    alone = dict.fromkeys(CORE, 0.0) | {"c_ring": 3e-12}
+    core = fit.fit_core_current(*core_points(alone | {"i_off": 1e-11}), PHI_T, 1.6, 1.3)
+    assert core["c_ring"] == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert core["c_cross"] == pytest.approx(0, abs=1e-18)
+    assert core["i_body"] == pytest.approx(0, abs=1e-20)
+
+
+def test_core_current_off_the_law_fails():
+    vin, frequency, current = core_points()
+    current[2] *= 2
+    with pytest.raises(FitError, match="misses"):
+        fit.fit_core_current(vin, frequency, current, PHI_T, 1.6, 1.3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "unequal", "no_stopped", "two_running", "zero_current", "negative"])
+def test_garbled_core_current_fails(damage):
+    vin, frequency, current = core_points()
+    if damage == "nan":
+        current[3] = np.nan
+    elif damage == "unequal":
+        current = current[:-1]
+    elif damage == "no_stopped":
+        vin, frequency, current = vin[1:], frequency[1:], current[1:]
+    elif damage == "two_running":
+        frequency[1:3] = 0
+    elif damage == "zero_current":
+        current[4] = 0
+    else:
+        frequency[2] = -frequency[2]
+    with pytest.raises(FitError):
+        fit.fit_core_current(vin, frequency, current, PHI_T, 1.6, 1.3)
+
+
+def test_idle_charge_takes_the_pump_out():
+    pump = np.linspace(0.07e-12, 0.03e-12, 10)
+    idle, slope = fit.idle_charge(0.61e-12 + 2.5 * pump, pump, fit.STAGES)
+    assert idle == pytest.approx(0.61e-12, rel=1e-9, abs=0)
+    assert slope == pytest.approx(2.5)
+
+
+def test_idle_charge_holds_the_slope():
+    pump = np.linspace(0.07e-12, 0.03e-12, 10)
+    assert fit.idle_charge(0.6e-12 + 9 * pump, pump, fit.STAGES)[1] == fit.STAGES
+    assert fit.idle_charge(0.6e-12 - 1 * pump, pump, fit.STAGES)[1] == 0
+    # a pump that passes the same charge every period gives no slope to read
+    assert fit.idle_charge(np.full(10, 0.6e-12), np.full(10, 0.02e-12), fit.STAGES) == (pytest.approx(0.6e-12), 0.0)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "unequal", "all_pump"])
+def test_garbled_idle_charge_fails(damage):
+    pump = np.linspace(0.07e-12, 0.03e-12, 10)
+    core = 0.6e-12 + 2 * pump
+    if damage == "nan":
+        core[4] = np.nan
+    elif damage == "short":
+        core, pump = core[:2], pump[:2]
+    elif damage == "unequal":
+        pump = pump[:-1]
+    else:
+        core = 3 * pump
+    with pytest.raises(FitError):
+        fit.idle_charge(core, pump, fit.STAGES)
+
+
+def test_body_current_splits_into_flat_and_junction():
+    t_cold, t_hot = 273.15, 343.15
+    share = fit.junction_share(t_cold, t_hot, 1.3, 1.12)
+    # a silicon junction loses about three decades from 70 to 0 C at this ideality
+    assert 1e-4 < share < 1e-3
+    flat, junction = fit.split_body(2e-13 + share * 6e-11, 2e-13 + 6e-11, t_cold, t_hot, 1.3, 1.12)
+    assert flat == pytest.approx(2e-13, rel=1e-9, abs=0)
+    assert junction == pytest.approx(6e-11, rel=1e-9, abs=0)
+    assert fit.junction_share(t_hot, t_hot, 1.3, 1.12) == pytest.approx(1.0)
+
+
+def test_body_current_falling_with_temperature_fails():
+    with pytest.raises(FitError, match="falls"):
+        fit.split_body(6e-11, 2e-13, 273.15, 343.15, 1.3, 1.12)
+    with pytest.raises(FitError):
+        fit.split_body(np.nan, 2e-13, 273.15, 343.15, 1.3, 1.12)
+    with pytest.raises(FitError):
+        fit.split_body(1e-13, 2e-13, 343.15, 273.15, 1.3, 1.12)
 
 
 # pump charging curve

@@ -138,7 +138,7 @@ that everything that failed is on the pending list.
 | whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
-| model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there |
+| model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there, with the model's VOUT, period and input charge against the transistors' |
 | fit | lake_ember/model_bench.py --alone | the same block runs, fit and model run, without the transistors' whole run, for the row on the model's own VOUT |
 
 The ring and whole benches stop on a count of osc periods from a bench-side edge counter. A
@@ -193,7 +193,7 @@ pump and the detector.
 
 The model bench writes three tables at each corner. `ring_points.csv` holds the transistor
 ring_core runs (temp_c, vin, frequency_hz, current_a, with a frequency of 0 where the ring does
-not run), `ring_law.csv` the fitted model's frequency on a grid of VIN from 0.10 to 0.30 V at 0,
+not run and the current without the pump's charging of its own output), `ring_law.csv` the fitted model's frequency on a grid of VIN from 0.10 to 0.30 V at 0,
 27 and 70 C (temp_c, vin, frequency_hz), and `vout_periods.csv` VOUT against periods from 0.2 V
 (period, vout_transistors, vout_model). The layout picture is `doc/plots/ring_core_layout.png`
 from `make layout-plot`.
