@@ -1,6 +1,7 @@
 * lake-ember model fit: ring_core frequency and supply current at one input
 * The pump hangs on clk and clkb as their load, with its output on its own node capacitance.
-* Its input has a meter of its own, so that the bench can take its charging out of the core's.
+* The pump's input current is read as what vsupply delivers beyond the core's. A meter of its
+* own moved the time steps, and with them the clock period that the pump fit captures.
 
 * same gmin and abstol as the whole bench
 .option gmin=1e-16 abstol=1e-17
@@ -9,9 +10,8 @@
 vsupply vsupply 0 pwl(0 0 50u {vsupply})
 vref vref 0 {vsupply}
 vmeter vsupply vin_ring 0
-vpump vsupply vin_pump 0
 xcore vin_ring osc clk clkb 0 ring_core
-xpump vin_pump clk clkb vout 0 pump
+xpump vsupply clk clkb vout 0 pump
 
 * wire loads of the top level
 cwosc osc 0 5f
@@ -30,12 +30,12 @@ set num_threads=1
 * period or too few periods
 set step_max = 5m
 set stop_time = 20
-save v(osc) v(vref) i(vmeter) i(vpump) v(clk) v(clkb)
+save v(osc) v(vref) i(vmeter) i(vsupply) v(clk) v(clkb)
 tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
-let ipump = i(vpump)
+let ipump = -i(vsupply) - i(vmeter)
 let clk = v(clk)
 let clkb = v(clkb)
 settype notype iring ipump
