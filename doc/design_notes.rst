@@ -429,11 +429,131 @@ start. Every run made through the project's runner now fails on that message.
 because the MIM store is 8.9 pF at the low-cap corner. The model bench measures the store at each
 fit temperature and fits into it.
 
-**The model's input charge over temperature.** The ring's charge per period per volt is 3.9 to
-4.3 pF at 0 C and 8.7 to 9.7 pF at 70 C at tt, so a straight line between them gives about 5.9 pF
-at 27 C where the whole run shows about 3.5 pF. The model's input charge at tt therefore reads
-about 396 pC against 221 pC on the transistors. No row judges the model's input charge, and the
-law is left as it is.
+**The model's input charge.** The model used to draw f c_ring VIN + g_ring VIN for ring_core,
+with c_ring fitted through the ring runs at 0.12, 0.25 and 0.30 V. Their charge a period per
+volt is far from constant. At tt it is 4.5, 3.5 and 4.3 pF at 0 C and 8.7, 7.2 and 10.0 pF at
+70 C, and the fit, which weighs the points by their current, took 4.2 and 9.5 pF from the 0.30 V
+points. A straight line between those gives about 5.9 pF at 27 C, where the core draws 3.05 pF a
+volt at 0.2 V once the store is full. The model therefore read 416.3 pC against 220.8 pC at tt,
+and 1206.4 pC against 709.9 pC at ss_cold, whose temperature is a fit temperature.
+
+We looked for the parts of that charge in copies of tb/model_ring.sp on the extracted core, with
+the core's supply split into the ring, the buffer and the rest, and the bodies of all N devices
+on a meter of their own. They ran at tt at 0, 27 and 70 C from 0.12 to 0.30 V, at ss and 0 C and
+at ff and 70 C, on the netlists of the model benches of commit cbe4961. Besides the switched
+capacitance, four parts showed:
+
+- Forward-biased body junctions. Every N sits in a p-well tied to VIN, so its junctions to the
+  nodes at vss are forward biased by VIN. Their current rises e-fold every 1.3 phi_t at 0, 27
+  and 70 C, and much of it flows in the N dummies. At tt and 0.2 V it is 0.17 nA at 0 C,
+  0.31 nA at 27 C and 11.2 nA at 70 C, and at ss_cold, where a period lasts 9.2 ms, it carries
+  1.6 of the core's 2.3 pC a period. From 27 to 70 C it rises with a junction's bandgap
+  activation, but from 0 to 27 C it hardly moves. One lvt N with its body 0.2 V above the
+  rest carries 14, 7.9 and 3.7 pA at 0, 27 and 70 C even with no junction area entered (DC runs
+  of one device at tt). A power of T between the fits reads the body current three times too
+  high at 27 C.
+- Crowbar in weak inversion. Against the switched charge it falls as exp(-VIN/(2 n phi_t)), so
+  it grows with temperature and shrinks with VIN.
+- Leakage over the long periods at low input. With the crowbar it adds about 2.3 pF a volt at
+  0.12 V to the charge at 0.30 V, at tt and 27 C and without the body current.
+- The pump's own charging. In the periods that a ring run reads, the pump is still charging its
+  output and its own nodes, and its clocks draw that charge from the core, up to 15% of the
+  core's charge (at ff, 0 C and 0.30 V). The model then added the pump's share a second
+  time through (stages + 1) i_out.
+
+The core's current is now
+
+.. code-block:: text
+
+   I = f VIN (c_ring + c_cross exp(-VIN/(2 n_ring phi_t))) + i_off (1 - exp(-VIN/phi_t))
+       + i_body (exp(VIN/(n_body phi_t)) - 1)
+
+with n_ring from the ring law and n_body set to 1.3, since the ring runs cannot pin it down. At
+each fit temperature the four values go through the three running ring points and the stopped
+one at 0.06 V, each point counted by its relative error and no value below zero. c_ring and
+c_cross are straight lines in T and i_off is a power of T. The body current is
+i_body_flat + i_body_junction (T/T_hot)^(3/n_body) exp(v_gap/n_body (1/phi_hot - 1/phi_t)) with
+v_gap 1.12 V, a flat part that carries the cold fit plus a junction part that carries the rise to
+the hot one. The ring deck now also reads the pump's input current, as the rest of what vsupply
+delivers, and the bench takes as the core's charge a period the value at zero pump charge of a
+straight line through the ten periods it reads, with the slope held between 0 and the stage
+count. At tt, 27 C and 0.2 V that reads 0.611 pC a period in a diagnostic ring run, and the model
+bench's whole run draws 0.610 pC a period once the store is full. A meter of the pump's own in
+the ring deck moved the time steps, and with them the captured clocks and the pump fit, so the
+current is read from vsupply instead. The fit adds no block run, and every ring run keeps its
+passes and its time points.
+
+The figures below are from ``signoff sim signoff/lake_ember.toml model --corner C -j 1`` on
+commit cbe4961 (before) and on commit 0867420 (after). Each corner's bench also ran at 0.15 V,
+since --corner takes model_agreement_150mv there too. The row model_input_charge holds the error
+at 0.2 V to 20% at every corner. Neither 0.15 V nor 0.2 V nor 27 C enters the fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 14 14 14 14
+
+   * - corner
+     - VIN
+     - qin_pc_model, before and after
+     - qin_pc_transistors
+     - qin_error_pct, before and after
+     - vout_error_mv, before and after
+     - period_error_pct, before and after
+   * - tt
+     - 0.2 V
+     - 416.27, 220.48
+     - 220.81
+     - 88.5, 0.15
+     - 10.951, 10.934
+     - 3.1309, 3.1309
+   * - ss_cold
+     - 0.2 V
+     - 1206.4, 714.54
+     - 709.88
+     - 69.9, 0.66
+     - 2.0275, 2.0293
+     - 0.8549, 0.8549
+   * - ff_hot
+     - 0.2 V
+     - 432.16, 394.39
+     - 388.09
+     - 11.4, 1.62
+     - 4.0369, 4.0443
+     - 0.4527, 0.4527
+   * - tt
+     - 0.15 V
+     - 309.94, 196.34
+     - 196.72
+     - 57.6, 0.20
+     - 6.4439, 6.4383
+     - 3.0748, 3.0748
+   * - ss_cold
+     - 0.15 V
+     - 902.14, 506.35
+     - 505.08
+     - 78.6, 0.25
+     - 0.7090, 0.7089
+     - 1.3265, 1.3265
+   * - ff_hot
+     - 0.15 V
+     - 317.87, 390.27
+     - 391.75
+     - 18.9, 0.38
+     - 3.4232, 3.4135
+     - 0.1286, 0.1286
+
+At tt part of the agreement is a cancellation. The model's core draws 0.595, 2.223 and 1.202 pC
+a period at 0.2 V at tt, ss_cold and ff_hot, against 0.610, 2.223 and 1.207 pC on the
+transistors once the store is full (the whole runs of the same benches). The rest of the model's
+charge, the pump's share, reads 4.1, 4.5 and 7.8 pC high. While the store charges, the
+transistors' core draws 2.8 (tt and ss_cold) and 2.2 (ff_hot) times the pump's input charge on
+top of its own, where the model takes four times its output current. At tt the 4.4 pC that the
+core reads low and the 4.1 pC that the pump's share reads high leave 0.3 pC.
+
+Both inputs of a bench took 5 min 21 s, 6 min 2 s and 5 min 47 s at tt, ss_cold and ff_hot
+before, and 7 min 20 s, 8 min 26 s and 6 min 59 s after, on a machine whose load from other
+work varied. Run back to back at tt and 0.2 V alone (``--at vdd=0.2``), the bench of commit
+cbe4961 took 291 s and that of commit 0867420 took 267 s.
 
 **A planted pump fault that ngspice could not finish.** The first circuit fault for the model's
 own VOUT row drew every pump stage's input switches at a tenth of their width. Its pump alone
