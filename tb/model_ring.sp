@@ -1,5 +1,7 @@
 * lake-ember model fit: ring_core frequency and supply current at one input
 * The pump hangs on clk and clkb as their load, with its output on its own node capacitance.
+* The pump's input current is read as what vsupply delivers beyond the core's. A meter of its
+* own moved the time steps, and with them the clock period that the pump fit captures.
 
 * same gmin and abstol as the whole bench
 .option gmin=1e-16 abstol=1e-17
@@ -28,14 +30,15 @@ set num_threads=1
 * period or too few periods
 set step_max = 5m
 set stop_time = 20
-save v(osc) v(vref) i(vmeter) v(clk) v(clkb)
+save v(osc) v(vref) i(vmeter) i(vsupply) v(clk) v(clkb)
 tran 1u $stop_time 0 $step_max
 let osc = v(osc)
 let vref = v(vref)
 let iring = i(vmeter)
+let ipump = -i(vsupply) - i(vmeter)
 let clk = v(clk)
 let clkb = v(clkb)
-settype notype iring
-write model_ring.raw osc vref iring clk clkb
+settype notype iring ipump
+write model_ring.raw osc vref iring ipump clk clkb
 .endc
 .end
