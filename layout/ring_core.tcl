@@ -6,7 +6,7 @@ set p_half 12           ;# P in series from vin to pmid, and again from pmid to 
 set p_feedback 48       ;# P in series from pmid to vss
 set n_bank 38           ;# N in parallel in each pull-down position
 set n_feedback 16       ;# feedback N in parallel from vin to nmid
-set stage_lines 16      ;# poly lines across a stage
+set stage_lines 12      ;# poly lines across a stage
 set dummy_fingers 2
 
 # stages along the row, folded so that no wire, the return from stage 5 included, spans more than two
@@ -246,15 +246,17 @@ proc tap {kind x1 x2 y} {
 # Sites of the ring, y = 0 at the gate contacts of the pull-up and the pull-down bank. The
 # feedback P and the feedback N share the upper row of contacts, on out. The n-well taps run
 # between the two groups of P.
-set bottom_site {0 1}
-set top_site {908 -1}
-set y_ntap 385
-set y_ptap_low -779
-set y_ptap_ring 1135
-
 set n_rows [expr {(2 * $n_bank + $stage_lines - 1) / $stage_lines}]
+set nf_rows [expr {($n_feedback + $stage_lines - 1) / $stage_lines}]
 set pf_rows [expr {$p_feedback / $stage_lines}]
 if {$pf_rows * $stage_lines != $p_feedback} { error "the feedback P does not fill its stripes" }
+
+set tap_step 130        ;# centre of the outer stripe to the centre of the tap beyond it
+set bottom_site {0 1}
+set y_ntap [expr {[stripe_y $bottom_site p 1] + $tap_step}]
+set top_site [list [expr {$y_ntap + $tap_step + 117 + ($pf_rows - 1) * $stripe_pitch}] -1]
+set y_ptap_low [expr {[stripe_y $bottom_site n [expr {$n_rows - 1}]] - $tap_step}]
+set y_ptap_ring [expr {[stripe_y $top_site n [expr {$nf_rows - 1}]] + $tap_step}]
 set pu_lines $p_half
 set stage_pitch [expr {$stage_lines * $pitch + $stage_gap}]
 
@@ -265,7 +267,9 @@ set y_pf_vss [stripe_y $top_site p 0]
 set y_nf [stripe_y $top_site n 0]
 
 # metal3 tracks between stages, two of them over the P
-set tracks [dict create osc 385 n3 385 n4 385 n1 186 n2 186]
+set track_a $y_ntap
+set track_b [expr {([stripe_y $bottom_site p 0] + [stripe_y $bottom_site p 1]) / 2}]
+set tracks [dict create osc $track_a n3 $track_a n4 $track_a n1 $track_b n2 $track_b]
 
 # Pins of the nets between stages: net, x, y of its metal2, in or out.
 set pins {}
@@ -274,7 +278,7 @@ proc pin {net x} { lappend ::pins [list $net [expr {$::ox + $x}]] }
 # The pull-up and the short bank stripe stand at the side of the stage that side names, and the
 # pull-up's out and the stage's out strap face the next stage; in comes from in_side.
 proc ring_stage {in out side in_side} {
-    global p_half pu_lines n_bank n_rows pf_rows stage_lines bottom_site top_site tracks
+    global p_half pu_lines n_bank n_feedback n_rows nf_rows pf_rows stage_lines bottom_site top_site tracks
     global y_ntap y_ptap_ring y_out_rail y_nmid_rail y_vss_rail y_pf_vss y_nf
 
     set last [expr {$stage_lines - 1}]
@@ -298,8 +302,15 @@ proc ring_stage {in out side in_side} {
     set columns [n_bank $bottom_site 0 $bank {vss nmid out nmid} $rails]
 
     # feedback N and feedback P on out
-    set y_out [gate_group $top_site 0 [lrepeat $pf_rows [list 0 $last]] [list [list 0 $last]]]
-    set nf_columns [n_bank $top_site 0 [list [list 0 $last]] {vin nmid} [dict create nmid $y_nf] \
+    set feedback {}
+    set left $n_feedback
+    for {set k 0} {$k < $nf_rows} {incr k} {
+        set count [expr {min($stage_lines, $left)}]
+        lappend feedback [list 0 [expr {$count - 1}]]
+        incr left -$count
+    }
+    set y_out [gate_group $top_site 0 [lrepeat $pf_rows [list 0 $last]] $feedback]
+    set nf_columns [n_bank $top_site 0 $feedback {vin nmid} [dict create nmid $y_nf] \
         [dict create vin $y_ptap_ring]]
 
     # pull-up: vin next to the taps, pmid at the fold, out next to the contacts
@@ -349,7 +360,7 @@ proc ring_stage {in out side in_side} {
 # Dummy fingers at one end of the ring rows, all tied to vin: the S/D columns run to the taps
 # and the gate strips to the outer column.
 proc ring_dummy {side} {
-    global dummy_fingers n_rows pf_rows bottom_site top_site y_ntap y_ptap_low y_ptap_ring
+    global dummy_fingers n_rows nf_rows pf_rows bottom_site top_site y_ntap y_ptap_low y_ptap_ring
     set d $dummy_fingers
     set last [expr {$d - 1}]
     set outer [expr {$side eq "left" ? 0 : $d}]
@@ -362,8 +373,8 @@ proc ring_dummy {side} {
         li [column_x 0 $c] [stripe_y $bottom_site p 0] $y_ntap
     }
 
-    set y [gate_group $top_site 0 [lrepeat $pf_rows [list 0 $last]] [list [list 0 $last]] $x_outer]
-    n_bank $top_site 0 [list [list 0 $last]] {vin} {} [dict create vin $y_ptap_ring]
+    set y [gate_group $top_site 0 [lrepeat $pf_rows [list 0 $last]] [lrepeat $nf_rows [list 0 $last]] $x_outer]
+    n_bank $top_site 0 [lrepeat $nf_rows [list 0 $last]] {vin} {} [dict create vin $y_ptap_ring]
     li $x_outer $y [stripe_y $top_site n 0]
     foreach c [integers 0 $d] {
         li [column_x 0 $c] [stripe_y $top_site p 0] $y_ntap
@@ -373,9 +384,9 @@ proc ring_dummy {side} {
 # ---------------------------------------------------------------- buffer stage
 
 # The buffer's upper site has four N stripes above its P, the lower one is the ring's.
-set buffer_top_site {770 -1}
+set buffer_top_site [list [expr {$y_ntap + $tap_step + 117 + $stripe_pitch}] -1]
 set buffer_top_rows 4
-set y_ptap_buffer 1411
+set y_ptap_buffer [expr {[stripe_y $buffer_top_site n [expr {$buffer_top_rows - 1}]] + $tap_step}]
 
 proc spread {count rows} {
     set base [expr {$count / $rows}]
@@ -386,7 +397,7 @@ proc spread {count rows} {
 }
 
 # One inverter: a folded P stack from vin next to the taps to out next to the contacts, and N
-# columns alternating vss and out. Returns the x of the out columns and the width in lines.
+# columns alternating vss and out.
 proc buffer_stage {site rows p_series n_fingers y_vss} {
     global y_ntap
     set half [expr {$p_series / 2}]
@@ -406,7 +417,6 @@ proc buffer_stage {site rows p_series n_fingers y_vss} {
     set y_n [stripe_y $site n 0]
     rect metal1 -26 [expr {$y_p + ($y_p > $y_n ? 32 : -32)}] 26 $y_n
     hrail 0 [tcl::mathfunc::max {*}$out_xs] [stripe_y $site n 0]
-    return [list $y [expr {max($half, [lindex $n_lines 0] + 1)}]]
 }
 
 # ---------------------------------------------------------------- assembly
@@ -415,15 +425,24 @@ load $top
 drc off
 
 # buffer stages from x = 0, each site from the left
-set buffer_sites [dict create top [list $buffer_top_site $buffer_top_rows [stripe_y $buffer_top_site n 3]] \
+set buffer_vss [stripe_y $buffer_top_site n [expr {$buffer_top_rows - 1}]]
+set buffer_sites [dict create top [list $buffer_top_site $buffer_top_rows $buffer_vss] \
     bottom [list $bottom_site $n_rows $y_vss_rail]]
+# A stage of the lower site stands right-aligned under the upper stage that drives it, so that
+# the driver's strap drops onto its gate strip.
 foreach site_name {top bottom} {
     set x 0
     foreach {name in out p_series n_fingers site slot} $buffer_stages {
         if {$site ne $site_name} continue
         lassign [dict get $buffer_sites $site] geometry rows y_vss
+        set lines [expr {max($p_series / 2, ($n_fingers + $rows - 1) / $rows)}]
+        foreach {driver - driven - - - -} $buffer_stages {
+            if {$driven eq $in && [info exists stage_x($driver)]} {
+                set x [expr {max($x, $stage_x($driver) + ($stage_lines_of($driver) - $lines) * $pitch)}]
+            }
+        }
         set ox $x
-        lassign [buffer_stage $geometry $rows $p_series $n_fingers $y_vss] y_gate lines
+        buffer_stage $geometry $rows $p_series $n_fingers $y_vss
         set stage_x($name) $x
         set stage_lines_of($name) $lines
         set x [expr {$x + $lines * $pitch + $stage_gap}]
@@ -505,7 +524,6 @@ tap p [expr {$x_min + 40}] [expr {$x_max - 40}] $y_ptap_low
 tap p [expr {$ring_left - 40}] [expr {$x_max - 40}] $y_ptap_ring
 tap p [expr {$x_min + 40}] [expr {$buffer_right + 29}] $y_ptap_buffer
 
-set buffer_vss [stripe_y $buffer_top_site n 3]
 supply_rail vin $x_min $x_max $y_ntap
 supply_rail vin $x_min $x_max $y_ptap_low
 supply_rail vin [expr {$ring_left - 40}] $x_max $y_ptap_ring
@@ -531,7 +549,7 @@ foreach net [dict keys $tracks] {
 # n-wells; its ring of n-well reaches 0.4 um outside it and 1.03 um inside, and every N sits in
 # a p-well hole tied to vin by its own taps.
 set y_low [expr {$y_ptap_low - 134}]
-set y_high [expr {$y_ptap_buffer + 134}]
+set y_high [expr {max($y_ptap_buffer, $y_ptap_ring) + 134}]
 rect dnwell [expr {$x_min - 206}] [expr {$y_low - 206}] [expr {$x_max + 206}] [expr {$y_high + 206}]
 rect nwell [expr {$x_min - 286}] [expr {$y_low - 286}] [expr {$x_max + 286}] [expr {$y_high + 286}]
 rect pwell $x_min $y_low $x_max $y_high
