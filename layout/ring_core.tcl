@@ -383,8 +383,8 @@ proc ring_dummy {side} {
 
 # ---------------------------------------------------------------- buffer stage
 
-# The buffer's upper site has four N stripes above its P, the lower one is the ring's.
-set buffer_top_site [list [expr {$y_ntap + $tap_step + 117 + $stripe_pitch}] -1]
+# The buffer's sites are the ring's, with four N stripes above the upper one.
+set buffer_top_site $top_site
 set buffer_top_rows 4
 set y_ptap_buffer [expr {[stripe_y $buffer_top_site n [expr {$buffer_top_rows - 1}]] + $tap_step}]
 
@@ -396,27 +396,27 @@ proc spread {count rows} {
     return $lines
 }
 
-# One inverter: a folded P stack from vin next to the taps to out next to the contacts, and N
-# columns alternating vss and out.
-proc buffer_stage {site rows p_series n_fingers y_vss} {
+# One inverter: a P stack folded over the site's p_rows stripes, from vin next to the taps to out
+# next to the contacts, and N columns alternating vss and out.
+proc buffer_stage {site p_rows n_rows p_series n_fingers y_vss} {
     global y_ntap
-    set half [expr {$p_series / 2}]
-    set n_lines [lmap count [spread $n_fingers $rows] {expr {$count - 1}}]
+    set per_row [expr {$p_series / $p_rows}]
+    set n_lines [lmap count [spread $n_fingers $n_rows] {expr {$count - 1}}]
     set n_spans [lmap last $n_lines {list 0 $last}]
-    set y [gate_group $site 0 [lrepeat 2 [list 0 [expr {$half - 1}]]] $n_spans]
+    gate_group $site 0 [lrepeat $p_rows [list 0 [expr {$per_row - 1}]]] $n_spans
 
     # pull-up
-    li 0 [stripe_y $site p 1] $y_ntap
-    p_snake $site 0 {1 0} 0 $half 0
-    mcon 0 [stripe_y $site p 0]
+    li 0 [stripe_y $site p [expr {$p_rows - 1}]] $y_ntap
+    set out_x [column_x 0 [p_snake $site 0 [lreverse [integers 0 [expr {$p_rows - 1}]]] 0 $per_row 0]]
+    mcon $out_x [stripe_y $site p 0]
 
     # pull-down
     set columns [n_bank $site 0 $n_spans {vss out} [dict create vss $y_vss out [stripe_y $site n 0]]]
-    set out_xs [concat 0 [dict get $columns out]]
+    set out_xs [concat $out_x [dict get $columns out]]
     set y_p [stripe_y $site p 0]
     set y_n [stripe_y $site n 0]
-    rect metal1 -26 [expr {$y_p + ($y_p > $y_n ? 32 : -32)}] 26 $y_n
-    hrail 0 [tcl::mathfunc::max {*}$out_xs] [stripe_y $site n 0]
+    rect metal1 [expr {$out_x - 26}] [expr {$y_p + ($y_p > $y_n ? 32 : -32)}] [expr {$out_x + 26}] $y_n
+    hrail [tcl::mathfunc::min {*}$out_xs] [tcl::mathfunc::max {*}$out_xs] $y_n
 }
 
 # ---------------------------------------------------------------- assembly
@@ -426,23 +426,23 @@ drc off
 
 # buffer stages from x = 0, each site from the left
 set buffer_vss [stripe_y $buffer_top_site n [expr {$buffer_top_rows - 1}]]
-set buffer_sites [dict create top [list $buffer_top_site $buffer_top_rows $buffer_vss] \
-    bottom [list $bottom_site $n_rows $y_vss_rail]]
+set buffer_sites [dict create top [list $buffer_top_site $pf_rows $buffer_top_rows $buffer_vss] \
+    bottom [list $bottom_site 2 $n_rows $y_vss_rail]]
 # A stage of the lower site stands right-aligned under the upper stage that drives it, so that
 # the driver's strap drops onto its gate strip.
 foreach site_name {top bottom} {
     set x 0
     foreach {name in out p_series n_fingers site slot} $buffer_stages {
         if {$site ne $site_name} continue
-        lassign [dict get $buffer_sites $site] geometry rows y_vss
-        set lines [expr {max($p_series / 2, ($n_fingers + $rows - 1) / $rows)}]
+        lassign [dict get $buffer_sites $site] geometry p_rows rows y_vss
+        set lines [expr {max($p_series / $p_rows, ($n_fingers + $rows - 1) / $rows)}]
         foreach {driver - driven - - - -} $buffer_stages {
             if {$driven eq $in && [info exists stage_x($driver)]} {
                 set x [expr {max($x, $stage_x($driver) + ($stage_lines_of($driver) - $lines) * $pitch)}]
             }
         }
         set ox $x
-        buffer_stage $geometry $rows $p_series $n_fingers $y_vss
+        buffer_stage $geometry $p_rows $rows $p_series $n_fingers $y_vss
         set stage_x($name) $x
         set stage_lines_of($name) $lines
         set x [expr {$x + $lines * $pitch + $stage_gap}]
@@ -452,13 +452,13 @@ foreach site_name {top bottom} {
 set ox 0
 set buffer_right [expr {max($buffer_end(top), $buffer_end(bottom))}]
 
-# Wiring inside the buffer. a1 reaches the gate strip of a2 beside it in metal1, a2 and b1 drop
-# to the finals below them, and osc comes in at the right-hand end of the upper gate strip.
+# Wiring inside the buffer. a1 reaches the gate strip of a2 beside it in metal1 from its P, a2
+# and b1 drop to the finals below them, and osc comes in at the right-hand end of the upper gate
+# strip.
 set y_top_out [stripe_y $buffer_top_site n 0]
 set y_top_gate [lindex $buffer_top_site 0]
 set x_a1_to_a2 [line_x $stage_x(a2) [expr {$stage_lines_of(a2) - 1}]]
-hrail $x_a1_to_a2 $stage_x(a1) $y_top_out
-rect metal1 [expr {$x_a1_to_a2 - 26}] [expr {$y_top_gate - 32}] [expr {$x_a1_to_a2 + 26}] $y_top_out
+hrail $x_a1_to_a2 $stage_x(a1) $y_top_gate
 mcon $x_a1_to_a2 $y_top_gate
 foreach {from to} {a2 a3 b1 b2} {
     set x [column_x $stage_x($from) 2]
@@ -467,14 +467,14 @@ foreach {from to} {a2 a3 b1 b2} {
     gate_via $x 0
 }
 set x_osc [line_x $stage_x(b1) [expr {$stage_lines_of(b1) - 1}]]
-rect locali $stage_x(a1) [expr {$y_top_gate - 17}] $x_osc [expr {$y_top_gate + 17}]
+rect locali [line_x $stage_x(a1) 0] [expr {$y_top_gate - 17}] $x_osc [expr {$y_top_gate + 17}]
 gate_via $x_osc $y_top_gate
 vstrap $x_osc $y_top_gate [dict get $tracks osc]
 via2 $x_osc [dict get $tracks osc]
 lappend pins [list osc $x_osc]
 
 # ring: x = 0 at the first stage, past the buffer, its dummies and the well spacing
-set ring_x [expr {$buffer_right + 400 + ($dummy_fingers + 1) * $pitch + $stage_gap}]
+set ring_x [expr {$buffer_right + 300 + $dummy_fingers * $pitch + $stage_gap}]
 set pmid_xs {}
 foreach k $stage_order {
     set position [lsearch $stage_order $k]
@@ -544,8 +544,8 @@ foreach net [dict keys $tracks] {
     htrack [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $tracks $net]
 }
 
-# Wells. The P of the ring and of the buffer share one n-well, taller over the ring, whose ends
-# reach into the deep n-well's ring. The deep n-well lies under everything, at vin through the
+# Wells. The P of the ring and of the buffer share one n-well, whose ends reach into the deep
+# n-well's ring. The deep n-well lies under everything, at vin through the
 # n-wells; its ring of n-well reaches 0.4 um outside it and 1.03 um inside, and every N sits in
 # a p-well hole tied to vin by its own taps.
 set y_low [expr {$y_ptap_low - 134}]
@@ -553,9 +553,7 @@ set y_high [expr {max($y_ptap_buffer, $y_ptap_ring) + 134}]
 rect dnwell [expr {$x_min - 206}] [expr {$y_low - 206}] [expr {$x_max + 206}] [expr {$y_high + 206}]
 rect nwell [expr {$x_min - 286}] [expr {$y_low - 286}] [expr {$x_max + 286}] [expr {$y_high + 286}]
 rect pwell $x_min $y_low $x_max $y_high
-set well_low [expr {[stripe_y $bottom_site p 0] - 104}]
-rect nwell $x_min $well_low $x_max [expr {[stripe_y $buffer_top_site p 0] + 104}]
-rect nwell [expr {$ring_left - 36}] $well_low $x_max [expr {[stripe_y $top_site p 0] + 104}]
+rect nwell $x_min [expr {[stripe_y $bottom_site p 0] - 104}] $x_max [expr {[stripe_y $top_site p 0] + 104}]
 
 # ports, labelled on metal
 proc port_label {net layer x y index} {
