@@ -12,15 +12,15 @@ set dummy_fingers 2
 # stages along the row, folded so that no wire, the return from stage 5 included, spans more than two
 set stage_order {1 5 2 4 3}
 
-# buffer stages
-# name, input, output, P in series, N fingers, site, place in the site from the left
+# buffer stages, from the left in each site
+# name, input, output, P in series, N fingers, site
 # a1 and b1 share one gate strip on osc, and each stage's output drops straight into the next.
 set buffer_stages {
-    a2  a1   a2    12  14  top     0
-    a1  osc  a1    24   8  top     1
-    b1  osc  b1    12  14  top     2
-    a3  a2   clk    6  56  bottom  0
-    b2  b1   clkb   6  56  bottom  1
+    a2  a1   a2    12  14  top
+    a1  osc  a1    24   8  top
+    b1  osc  b1    12  14  top
+    a3  a2   clk    6  56  bottom
+    b2  b1   clkb   6  56  bottom
 }
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -127,7 +127,6 @@ proc stripe_y {site kind k} {
 # of the gate strip.
 proc gate_group {site x p_rows n_rows {reach {}}} {
     lassign $site y dir
-    set lines {}
     foreach kind {p n} rows [list $p_rows $n_rows] {
         set k 0
         foreach row $rows {
@@ -271,14 +270,14 @@ set track_a $y_ntap
 set track_b [expr {([stripe_y $bottom_site p 0] + [stripe_y $bottom_site p 1]) / 2}]
 set tracks [dict create osc $track_a n3 $track_a n4 $track_a n1 $track_b n2 $track_b]
 
-# Pins of the nets between stages: net, x, y of its metal2, in or out.
+# x of the metal2 of each net between stages, where it meets its track
 set pins {}
 proc pin {net x} { lappend ::pins [list $net [expr {$::ox + $x}]] }
 
 # The pull-up and the short bank stripe stand at the side of the stage that side names, and the
 # pull-up's out and the stage's out strap face the next stage; in comes from in_side.
 proc ring_stage {in out side in_side} {
-    global p_half pu_lines n_bank n_feedback n_rows nf_rows pf_rows stage_lines bottom_site top_site tracks
+    global pu_lines n_bank n_feedback n_rows nf_rows pf_rows stage_lines bottom_site top_site tracks
     global y_ntap y_ptap_ring y_out_rail y_nmid_rail y_vss_rail y_pf_vss y_nf
 
     set last [expr {$stage_lines - 1}]
@@ -316,14 +315,14 @@ proc ring_stage {in out side in_side} {
     # pull-up: vin next to the taps, pmid at the fold, out next to the contacts
     set y_far [stripe_y $bottom_site p 1]
     set y_near [stripe_y $bottom_site p 0]
-    li [column_x 0 $vin_column] $y_far $y_ntap
     set out_x [column_x 0 $vin_column]
+    set pmid_x [column_x 0 $fold]
+    li $out_x $y_far $y_ntap
+    li $pmid_x $y_near $y_far
     mcon $out_x $y_near
 
     # feedback P from pmid over the taps to vss next to the contacts
     set y_pf_far [stripe_y $top_site p [expr {$pf_rows - 1}]]
-    set pmid_x [column_x 0 $fold]
-    li $pmid_x $y_near $y_far
     li $pmid_x $y_far $y_pf_far
     set ks [lreverse [integers 0 [expr {$pf_rows - 1}]]]
     set vss_column [p_snake $top_site 0 $ks 0 $stage_lines $fold]
@@ -354,7 +353,7 @@ proc ring_stage {in out side in_side} {
     via2 $x_in [dict get $tracks $in]
     pin $in $x_in
 
-    return [list $pmid_x $vss_column]
+    return $pmid_x
 }
 
 # Dummy fingers at one end of the ring rows, all tied to vin: the S/D columns run to the taps
@@ -432,11 +431,11 @@ set buffer_sites [dict create top [list $buffer_top_site $pf_rows $buffer_top_ro
 # the driver's strap drops onto its gate strip.
 foreach site_name {top bottom} {
     set x 0
-    foreach {name in out p_series n_fingers site slot} $buffer_stages {
+    foreach {name in out p_series n_fingers site} $buffer_stages {
         if {$site ne $site_name} continue
         lassign [dict get $buffer_sites $site] geometry p_rows rows y_vss
         set lines [expr {max($p_series / $p_rows, ($n_fingers + $rows - 1) / $rows)}]
-        foreach {driver - driven - - - -} $buffer_stages {
+        foreach {driver - driven - - -} $buffer_stages {
             if {$driven eq $in && [info exists stage_x($driver)]} {
                 set x [expr {max($x, $stage_x($driver) + ($stage_lines_of($driver) - $lines) * $pitch)}]
             }
@@ -485,8 +484,7 @@ foreach k $stage_order {
     set previous [lsearch $stage_order [expr {($k + 3) % 5 + 1}]]
     set side [expr {$next > $position ? "left" : "right"}]
     set in_side [expr {$previous < $position || $position == 0 ? "left" : "right"}]
-    lassign [ring_stage $in $out $side $in_side] pmid_x
-    lappend pmid_xs [expr {$ox + $pmid_x}]
+    lappend pmid_xs [expr {$ox + [ring_stage $in $out $side $in_side]}]
 }
 set ox [expr {$ring_x - $dummy_fingers * $pitch - $stage_gap}]
 ring_dummy left
