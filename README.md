@@ -184,13 +184,50 @@ writes.
 ## Layout
 
 `make layout` draws ring_core from `layout/ring_core.tcl` into `build/layout/ring_core.gds`, with
-Magic and the kit's device generators. The five ring stages stand in one row in the order
-1 5 2 4 3, so that no wire, the return from stage 5 included, spans more than two stages, with
-dummies at both ends. The clk chain stands above the ring and the clkb chain below it, mirrored.
-Every N device sits in one deep n-well whose p-well is tied to vin. `make lvs` extracts the layout
-with Magic and compares it with `ip/ring_core.spice` in netgen, and `make pex` writes the
-capacitance-only netlist to `build/pex/ring_core.spice`. `make layout-plot` redraws
-`doc/plots/ring_core_layout.png`.
+Magic and the kit's device generators. The drawing keeps the switched nets short, since wiring on
+a ring node slows the ring and every slower period then costs charge.
+
+Each ring stage is twelve poly lines wide. A poly line gates a stack of 0.42 um stripes 0.27 um
+apart, so one gate contact and a short strip of local interconnect serve several devices. The
+pull-up (two stripes of twelve, folded at pmid) and the pull-down bank (seven stripes) share the
+lower row of gate contacts, which carries the stage's input. The feedback P (four stripes of
+twelve) and the feedback N (two stripes) share the upper row, which carries its output. The n-well
+taps run between the two groups of P, and pmid crosses them in local interconnect. The output
+drops in metal2 from the upper contacts to the bank, and the wires between stages run on two
+metal3 tracks over the P. The five stages stand in one row in
+the order 1 5 2 4 3, so that no wire, the return from stage 5 included, spans more than two
+stages, with dummies at both ends.
+
+The buffer stands beside stage 1, so osc reaches it across a single stage. Its upper row holds
+a2, a1 and b1, with a1 and b1 on one gate strip on osc, and its lower row holds the finals a3 and
+b2, each under the stage that drives it. Every N device sits in one deep n-well whose p-well is
+tied to vin, and every P in an n-well at vin.
+
+`signoff run signoff/ring_core.toml --only drc,lvs,pex` at commit 166f69f found zero DRC errors
+in the kit's KLayout deck and in Magic's full rules and an LVS match of 885 devices, and gave an
+area of 1,151 um² (64.3 by 17.9 um). The wiring capacitance of each switched net in sign-off's
+extraction (`build/extracted/ring_core.spice`, written by `make joined`), summed over all the
+nets it couples to, is:
+
+| net | wiring |
+|---|---|
+| osc | 23.7 fF |
+| n1, n2, n3, n4 | 18.4, 18.3, 17.3, 18.7 fF |
+| nmid, each stage | 7.2 to 7.3 fF |
+| a1 | 2.9 fF |
+| a2, b1 | 6.6 fF each |
+| clk, clkb | 3.5 fF each |
+
+With this core, `signoff sim signoff/lake_ember.toml whole --corner tt` at the same commit gave
+an input charge of 154.5 pC (ring_core 144.7, pump 9.7) and VOUT after 300 periods of 0.847 V
+from 200 mV, with a ring period of 186.8 us. The same bench on the schematic core
+(`--schematic --at vdd=0.2`) gave 147.6 pC and 0.825 V, with a period of 163.4 us. `signoff sim
+signoff/lake_ember.toml ring --corner ff_hot --samples 0` gave a swing of 0.890 of VIN at 120 mV
+with this core.
+
+`make lvs` extracts the layout with Magic and compares it with `ip/ring_core.spice` in netgen, and
+`make pex` writes the capacitance-only netlist to `build/pex/ring_core.spice`. `make layout-plot`
+redraws `doc/plots/ring_core_layout.png`.
 
 ![ring_core layout](doc/plots/ring_core_layout.png)
 
