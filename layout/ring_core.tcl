@@ -274,8 +274,8 @@ set tracks [dict create osc $track_a n3 $track_a n4 $track_a n1 $track_b n2 $tra
 set pins {}
 proc pin {net x} { lappend ::pins [list $net [expr {$::ox + $x}]] }
 
-# The pull-up and the short bank stripe stand at the side of the stage that side names, and the
-# pull-up's out and the stage's out strap face the next stage; in comes from in_side.
+# The pull-up and the short bank stripe stand at the side of the stage that side names, where
+# the pull-up's out and the out strap face the next stage. in_side is where in comes from.
 proc ring_stage {in out side in_side} {
     global pu_lines n_bank n_feedback n_rows nf_rows pf_rows stage_lines bottom_site top_site tracks
     global y_ntap y_ptap_ring y_out_rail y_nmid_rail y_vss_rail y_pf_vss y_nf
@@ -459,7 +459,7 @@ set y_top_gate [lindex $buffer_top_site 0]
 set x_a1_to_a2 [line_x $stage_x(a2) [expr {$stage_lines_of(a2) - 1}]]
 hrail $x_a1_to_a2 $stage_x(a1) $y_top_gate
 mcon $x_a1_to_a2 $y_top_gate
-foreach {from to} {a2 a3 b1 b2} {
+foreach from {a2 b1} {
     set x [column_x $stage_x($from) 2]
     via1 $x $y_top_out
     vstrap $x $y_top_out 0
