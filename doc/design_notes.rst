@@ -91,7 +91,7 @@ Buffer and input charge
 -----------------------
 
 The first cut's buffer (finals of 192 um N, every P a single 0.42 um device) held VOUT at
-0.667 V at ff_hot and drew most of the first cut's 502.5 pC. The new buffer follows the ring's
+0.667 V at ff_hot and drew most of the first cut's 502.5 pC. The second buffer followed the ring's
 rules: each stage is a stack of minimum P against 0.42 um N copies in the ring's deep n-well,
 balanced at ff_hot. The chains are P 16 / N 16, P 8 / N 32 and P 4 / N 96 for clk, P 8 / N 32
 and P 4 / N 96 for clkb, and the aligning pair is P 16 / N 8. The first stages load osc with 48
@@ -99,29 +99,130 @@ N, half of what a ring stage presents. Mismatch does not matter in the buffer, s
 are kit devices with ``m`` and ``mult``. A lighter first stage (N 8 and 16) moved the worst
 ss_cold ring sample only from 0.646 to 0.672 and was not kept.
 
-**Input charge over 180 pC again once drawn (open).** Most of ring_core's charge is the clock
-drive of the flying capacitors, about 65 pC over 300 periods, which the pump passes on to the
-store. What is left for the ring's and buffer's own gates, wiring and crowbar is small, and the
-drawn core's wiring and the feedback N of step 4 above took it over the limit. Three attempts,
-each the whole bench at tt and 200 mV (``signoff sim signoff/lake_ember.toml whole --corner tt``)
-unless it says otherwise:
+**Input charge over 180 pC once drawn.** With sixteen feedback N and ring_core drawn, the whole
+bench at tt drew 220.8 pC (ring_core 211.1 pC, pump 9.7 pC, clean-clone CI run of commit c4e00ad).
+Three attempts on that stage did not close it: four feedback N met the row on the schematic
+(161.7 pC) but left 3 of the 20 ss_cold ring samples under 0.8; a ring_core run read 0.549 to
+0.603 pC a period for four to sixteen feedback N, so the feedback N cost about 16 pC and the drawn
+wiring about 43 pC; and a lighter buffer (finals of N 64, or P eight deep) cut at most 0.06 pC a
+period while clk and clkb swung only 0.84 to 0.90 of VIN. The ring stage, the buffer and the pump
+switches were then re-sized together, as below.
 
-1. Schematic core with four feedback N: 161.7 pC (ring_core 152.3 pC, pump 9.5 pC), with VOUT
-   after 300 periods at 0.825 V at tt, 0.836 V at ss_cold and 0.682 V at ff_hot. The row was met,
-   but 3 of the 20 ss_cold ring samples missed the swing row (step 4 above).
-2. Drawn core with sixteen feedback N: 220.8 pC (ring_core 211.1 pC, pump 9.7 pC), period
-   167.5 us. A ring_core run at 200 mV on the schematic, reading ring_core's charge over periods
-   30 to 50, drew 0.549 pC a period with four feedback N, 0.569 with eight, 0.587 with twelve and
-   0.603 with sixteen, so about 16 pC of the rise comes from the feedback N and about 43 pC from
-   the drawn wiring (about 40 to 55 fF on each ring node, ``make pex``).
-3. Lighter buffer, on the same schematic run with sixteen feedback N: finals of N 64 instead of
-   96 drew 0.582 pC a period, faster pre-drivers (P four deep, N 64) 0.643, and finals with the P
-   eight deep 0.540, but clk and clkb then swung only 0.84 to 0.90 of VIN and VOUT after 50
-   periods fell from 0.246 to 0.175 V. None of them closes the gap, and the buffer is unchanged.
+**Where the drawn core's charge went.** The whole bench at tt and 200 mV was run on copies of
+``tb/whole.sp`` with zero-volt sources in the supply of the ring, of the buffer and of the pump,
+and between ring_core's clock pins and the pump, on the schematic and on sign-off's extraction of
+the drawn core at commit cbe4961. A run with the pump left out gives the buffer's own share.
 
-The row stays open at 220.8 pC. The ring's rows at every corner and in every mismatch sample came
-first. What is left to try is a tighter core with its inter-stage wires on a higher metal, and
-deeper P stacks with fewer N.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - share of the input charge, pC
+     - schematic core
+     - drawn core
+   * - ring (five stages)
+     - 74.9
+     - 91.4
+   * - buffer, without the pump
+     - 43.3
+     - 65.1
+   * - clock drive into the pump
+     - 52.1
+     - 54.6
+   * - pump input
+     - 9.5
+     - 9.7
+   * - total
+     - 179.9
+     - 220.8
+
+Net by net, the extraction's wiring capacitance (summed over every partner) was 38 to 41 fF on
+each of n1 to n4, about 16 fF of it to vin through the p-well under the ring, 59 fF on osc, 17 fF
+on each nmid, 53 and 54 fF on the buffer nodes a2 and b1 (12 fF of it between the two, whose
+straps crossed the ring side by side and swing oppositely), 13 fF on a1 and 11 fF on clk and
+clkb. That is about 470 fF of switched wiring, or about 27 pC over 300 periods. The rest of the
+41 pC came from the slower ring (167.6 us a period against 122.9 us on the schematic), because the
+core's static current runs for each whole period: with osc held still, the buffer alone drew 0.39
+to 0.49 nA at tt, about 0.15 nA of it through the p-well junctions, which sit forward biased at
+vin. The schematic split each ring stage's 14.6 pC into 9.0 pC through its pull-up, 3.5 to 3.9 pC
+through its feedback N (the current that the feedback N passes into the falling pull-down) and
+1.8 pC through its p-well, and the buffer into 2.8 pC for a1, 6.1 for a2, 8.4 for b1, 7.3 and
+7.8 for the finals without the pump, 5.0 for the aligning pair and 5.8 through the p-wells.
+
+**Re-sizing.** Each lever was tried alone on the schematic, on the whole bench at tt (input charge
+and VOUT after 300 periods) and the ring bench at ff_hot and 120 mV (swing), in copies of the
+project's decks with the trial sizes. Starting from 179.9 pC, 0.830 V and a swing of 0.840:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12
+
+   * - lever
+     - pC
+     - VOUT (V)
+     - swing
+   * - P and N counts at their product's optimum (two stacks of 14, N 28, feedback P 28, twelve
+       feedback N)
+     - 173.7
+     - 0.842
+     - 0.846
+   * - four feedback N for sixteen
+     - 165.2
+     - 0.822
+     - 0.834
+   * - no aligning pair in the buffer
+     - 172.5
+     - 0.821
+     -
+   * - a1 at P 16 / N 8
+     - 178.7
+     - 0.830
+     -
+   * - pre-drivers at P 12 / N 20
+     - 176.0
+     - 0.829
+     -
+   * - pump NMOS W 5 (W 7)
+     - 175.3 (177.7)
+     - 0.819 (0.834)
+     -
+   * - pump PMOS L 1.0
+     - 177.6
+     - 0.830
+     -
+
+The counts at their product's optimum saved 16 pC in the ring but slowed it from 123 to 165 us a
+period, and the buffer then spent 10 pC more in static current. On its own no lever reached the
+160 pC target. The ring's swing at ff_hot, on the other hand, rose with a deeper feedback P: at
+twice the pull-up's depth it pulls pmid down less while out is high, and osc's high level went
+from 0.924 to 0.955 of VIN. With the stage a little N-heavy at ff_hot (pull-up stacks of 12 against
+38 N, feedback P of 48) the swing reached 0.882. The longer period and the pump PMOS at L 1.4,
+which leaks less at Vsg = 0 at ff_hot, lifted VOUT after 300 periods to 0.85 V at tt and 0.76 V
+at ff_hot, and that margin paid for a lighter buffer: no aligning pair, a1 at P 24 / N 8,
+pre-drivers at P 12 / N 14 and finals at P 6 / N 56. The feedback N stayed at sixteen, because
+with eight, 2 of 10 ss_cold mismatch samples swung under 0.8 (the stage driving osc, whose P was
+weakest by mismatch, reached 0.71 of VIN), and with twelve the least of seven samples was 0.805.
+A narrower N1 in the pull-down (N1 32 against N2 48) raised the upper trip as well but cost 0.01
+of the ff_hot swing and still left a sample at 0.73.
+
+On the schematic the re-sized core draws 147.6 pC at tt, with VOUT after 300 periods at 0.825 V at
+tt, 0.831 V at ss_cold and 0.730 V at ff_hot, and PG rising at 0.538, 0.502 and 0.525 V
+(``signoff sim signoff/lake_ember.toml whole --corner tt,ss_cold,ff_hot --schematic --at
+vdd=0.2`` at commit 66f9d52). With 20 mismatch samples at 120 mV (scratch decks as above, N
+repeated one by one) the least ring swing was 0.990 at tt, 0.858 at ss_cold and 0.887 at ff_hot
+for 38 N a position, and 0.838 at ss_cold for 36 N.
+
+**A tighter drawn core.** ring_core is now drawn with every stage twelve poly lines wide, each line
+running through a stack of 0.42 um stripes so that one gate contact serves up to nine devices,
+the wires between stages on metal3 over the P, and the buffer beside stage 1 with its stages
+feeding each other directly. The switched wiring fell from 447 to 156 fF (osc 23.7 fF, n1 to n4
+17.3 to 18.7 fF, each nmid 7.3 fF, a2 and b1 6.6 fF, clk and clkb 3.5 fF) and the area from 2,023
+to 1,151 um². The whole bench at tt draws 154.5 pC on the drawn core against 147.6 pC on the
+schematic, with the period at 186.8 us against 163.4 us (``signoff sim signoff/lake_ember.toml
+whole --corner tt`` at commit 0ef178e). A first drawing of this arrangement (commit 84f64d0, 155.7
+pC) drew 17 pC less when the wiring capacitance of osc and n1 to n4 was left out of its netlist,
+and its period fell from 189.6 to 156.1 us: most of the cost is the period, since every
+femtofarad on a ring node slows the ring and the static current then runs longer.
 
 Crossings outside CI
 --------------------

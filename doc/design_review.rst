@@ -212,3 +212,54 @@ the last column are schematic runs on sky130A unless the row says otherwise.
        pump_flying_caps_half, which the model's own VOUT row (model_vout_300) must catch.
        pump_clock_load_10p is not caught, because its faulty copy cannot be simulated at
        ss_cold, and stays listed in the pending list.
+
+Review of the built design
+--------------------------
+
+The landed design (ring_core drawn, the model, the datasheet) was run at its corners and at the
+crossings, and the plan for the charge was read again. Rows R22 to R25 keep those findings. The
+figures are from the runs that the design notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - One fixed P/N ratio cannot hold the hot end and the skewed corners. The ring swung 0.849 at
+       ff_hot and 0.772 at ss and 70 C at 120 mV, did not start at sf or fs at 120 mV, and did not
+       start at sf and 0 C even from 0.30 V.
+     - high
+     - The stage is a little N-heavy at ff_hot with a feedback P twice as deep as the pull-up, so
+       the ff_hot swing is designed to at least 0.88. ss at 70 C, which sits about 6.4 times
+       further N-heavy at the same temperature, trades directly against it, and sf at 0.30 V
+       needs about 60 times more P than a stage that starts at ff_hot and 120 mV. Both stay on the
+       pending list with three recorded attempts each, and the start-up inputs at sf and fs are
+       measured and published.
+     - The ring rows with 20 samples at every corner; ``make vmin`` at sf and fs at 0 and 70 C and
+       ``make crossings``, recorded in the design notes and the datasheet.
+   * - R23
+     - The model's input charge was two to three times the transistors' (416.3 against 220.8 pC
+       at tt), while VOUT agreed.
+     - medium
+     - The model's core current is the ring's switching charge, its weak-inversion crowbar, its
+       leakage over the period and the forward-biased p-well junctions, each fitted at 0 and 70 C,
+       with the pump's own charge taken out of the ring runs it is fitted from.
+     - The row model_input_charge (model.qin_error_pct at most 20%) at every corner.
+   * - R24
+     - The listed charge levers reach about 180 pC at best.
+     - medium
+     - The drawn core's charge was traced by block and by net, the ring stage, the buffer and the
+       pump switches were re-sized together, and ring_core was redrawn with a third of the
+       switched wiring.
+     - input_charge_typical; the breakdown by block and by net in the design notes.
+   * - R25
+     - CI printed no CPU figure, and the budget on a 2-core machine was nearly spent.
+     - medium
+     - ``.ci/run`` prints its wall time and CPU seconds, the background sign-off included, also
+       when a step fails.
+     - The CI line, recorded in the README.

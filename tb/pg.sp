@@ -8,9 +8,9 @@
 
 * store behind the pump
 * Rout = N*T/(2*Cf), N = 4 and Cf = 0.30 pF, from the ring period of the whole run at 200 mV:
-* 9.25 ms at ss_cold, 167.5 us at tt and 11.2 us at ff_hot. The temperature is the only part
+* 10.57 ms at ss_cold, 186.8 us at tt and 12.78 us at ff_hot. The temperature is the only part
 * of the corner that the deck sees, so it picks the period.
-.param period={temper < 13.5 ? 9.25m : (temper < 48.5 ? 167.5u : 11.2u)}
+.param period={temper < 13.5 ? 10.57m : (temper < 48.5 ? 186.8u : 12.78u)}
 vtriangle source 0 pwl(0 0 {ramp} 1.0 {2*ramp} 0)
 rout source vout r={4*period/(2*0.30p)}
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7

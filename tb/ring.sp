@@ -32,14 +32,14 @@ save v(osc) v(vref) v(edges)
 * sizing passes, each from zero to six periods
 * A ring run with steps near its own period comes out several times too slow, so the step is
 * held to about 1/50 of the period. The first pass guesses that step from the temperature, as
-* the ring's periods at 120 mV give it (57 to 92 ms at ss_cold, 0.72 to 0.91 ms at tt, 28 to
-* 31 us at ff_hot). A pass whose periods 5 and 6 last 40 to 80 step limits each goes on as the
+* the ring's periods at 120 mV give it (66 to 88 ms at ss_cold, 0.81 to 0.92 ms at tt, 32 to
+* 34 us at ff_hot). A pass whose periods 5 and 6 last 40 to 80 step limits each goes on as the
 * counted pass; any other is run again from zero at 1/50 of the period it found, up to three
 * passes. A first pass that finds no six periods by 2000 of its steps runs again at 5 ms to
 * 19 s, and a ring still dead there reads as dead.
-let cap = 0.6u
+let cap = 0.65u
 if $temp < 48.5
-  let cap = 16u
+  let cap = 16.3u
 end
 if $temp < 13.5
   let cap = 1.3m

@@ -32,17 +32,17 @@ set num_threads=1
 * A ring run with steps near its own period comes out several times too slow, so the step is
 * held to about 1/50 of the period; at 30 points a period the edge counter reached its count at
 * ss_cold after only 272 periods. The first pass guesses that step from the temperature, as the
-* ring's periods at 200 mV give it (9.2 ms at ss_cold, 168 us at tt, 11.2 us at ff_hot). A pass
+* ring's periods at 200 mV give it (10.6 ms at ss_cold, 187 us at tt, 12.8 us at ff_hot). A pass
 * whose periods 5 and 6 last 45 to 80 step limits each goes on as the counted pass; any other is run
 * again from zero at 1/50 of the period it found, up to three passes. A first pass that finds no
 * six periods by 2000 of its steps runs again at 5 ms to 49 s, and a ring still dead there reads
 * as dead.
-let cap = 0.215u
+let cap = 0.256u
 if $temp < 48.5
-  let cap = 3.2u
+  let cap = 3.74u
 end
 if $temp < 13.5
-  let cap = 178u
+  let cap = 211u
 end
 let first = cap
 let counted = 0
