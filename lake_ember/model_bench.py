@@ -57,18 +57,18 @@ MAX_PASSES = 4
 COARSE_STEP = 20e-3
 COARSE_CAP = 2.0
 # The first pass takes 1/50 of the period that the ring had at this process, temperature and
-# input in the model bench of the clean-clone sign-off run of commit e6a2410, and runs for 20 of
+# input in the model bench run by `signoff sim ... model` at commit 4205c7a, and runs for 20 of
 # them; a process not listed takes the ss figures, the slowest. A ring more than a
 # quarter faster than that has too few points a period there, and its next pass takes 1/50 of its
 # own period. A pass at a step far above the ring's edges costs several times a fine one in
 # Newton iterations, which is why the first step is not simply coarse.
 GUESS_FREQUENCIES = {
-    "tt": {(0.0, 0.12): 310.2, (0.0, 0.25): 4772.0, (0.0, 0.30): 11028.0,
-           (70.0, 0.12): 7766.0, (70.0, 0.25): 45609.0, (70.0, 0.30): 77629.0},
-    "ss": {(0.0, 0.12): 16.84, (0.0, 0.25): 332.3, (0.0, 0.30): 949.6,
-           (70.0, 0.12): 1187.0, (70.0, 0.25): 9201.0, (70.0, 0.30): 18848.0},
-    "ff": {(0.0, 0.12): 2458.0, (0.0, 0.25): 34953.0, (0.0, 0.30): 66023.0,
-           (70.0, 0.12): 33773.0, (70.0, 0.25): 139954.0, (70.0, 0.30): 203336.0},
+    "tt": {(0.0, 0.12): 288.0, (0.0, 0.25): 4227.5, (0.0, 0.30): 9748.8,
+           (70.0, 0.12): 7145.3, (70.0, 0.25): 39663.8, (70.0, 0.30): 66143.1},
+    "ss": {(0.0, 0.12): 15.21, (0.0, 0.25): 289.1, (0.0, 0.30): 825.8,
+           (70.0, 0.12): 1079.3, (70.0, 0.25): 7897.4, (70.0, 0.30): 15970.1},
+    "ff": {(0.0, 0.12): 2304.0, (0.0, 0.25): 31152.0, (0.0, 0.30): 57744.1,
+           (70.0, 0.12): 30549.7, (70.0, 0.25): 119902.2, (70.0, 0.30): 171229.9},
 }
 
 # tb/model_store.sp ramps the store at 1 V/ms
