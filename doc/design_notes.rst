@@ -227,9 +227,9 @@ femtofarad on a ring node slows the ring and the static current then runs longer
 Crossings outside CI
 --------------------
 
-Each block's shortest bench was run once where the specification's ranges cross, on the
-schematic, by ``make crossings JOBS=2`` (``build/crossings.md``). The detector in this table is
-the first cut's. The present detector's crossings are under the power-good detector below.
+Each block's shortest bench was run once where the specification's ranges cross, with the drawn
+core, by ``make crossings NETLIST=extracted JOBS=4`` at commit 217e3aa (``build/crossings_extracted.md``).
+The detector's rows are under the power-good detector below.
 
 .. list-table::
    :header-rows: 1
@@ -244,104 +244,98 @@ the first cut's. The present detector's crossings are under the power-good detec
      - ss, 70 C
      - 0.12 V
      - high/high
-     - swing_ratio 0.7722, sustain_ratio 1, period_us 568
-   * - pg
-     - ss, 70 C
-     - (triangle)
-     - high/high
-     - vth_rise 0.4913, hyst_mv 42.89, rate_delta_mv 0.0476, ipg_max_pa 16.68, load_drop_mv 0.6945
+     - swing_ratio 0.853, sustain_ratio 1.000, period_us 926
    * - ring
      - ff, 0 C
      - 0.12 V
      - low/low
-     - swing_ratio 0.9573, sustain_ratio 1, period_us 292.9
-   * - pg
-     - ff, 0 C
-     - (triangle)
-     - low/low
-     - vth_rise 0.5087, hyst_mv 35.13, rate_delta_mv 1.85, ipg_max_pa 0.5389, load_drop_mv 5.584
+     - swing_ratio 0.964, sustain_ratio 1, period_us 434
    * - ring
-     - sf, 0 C
+     - sf, 0 C and 70 C
      - 0.12 V
      - nom/nom
-     - swing_ratio 0, sustain_ratio 0, period_us 0
-   * - pg
-     - sf, 0 C
-     - (triangle)
-     - nom/nom
-     - vth_rise 0.5732, hyst_mv 33.8, rate_delta_mv 2.57, ipg_max_pa 0.7774, load_drop_mv 7.348
+     - does not start (osc sits at 0.08 and 0.11 of VIN)
    * - ring
-     - sf, 70 C
+     - fs, 0 C and 70 C
      - 0.12 V
      - nom/nom
-     - swing_ratio 0, sustain_ratio 0, period_us 0
-   * - pg
-     - sf, 70 C
-     - (triangle)
-     - nom/nom
-     - vth_rise 0.5696, hyst_mv 44.07, rate_delta_mv 0.048, ipg_max_pa 53.52, load_drop_mv 2.252
-   * - ring
-     - fs, 0 C
-     - 0.12 V
-     - nom/nom
-     - swing_ratio 0, sustain_ratio 0, period_us 0
-   * - pg
-     - fs, 0 C
-     - (triangle)
-     - nom/nom
-     - vth_rise 0.4241, hyst_mv 33.48, rate_delta_mv 0.149, ipg_max_pa 0.1064, load_drop_mv 1.051
-   * - ring
-     - fs, 70 C
-     - 0.12 V
-     - nom/nom
-     - swing_ratio 0, sustain_ratio 0, period_us 0
-   * - pg
-     - fs, 70 C
-     - (triangle)
-     - nom/nom
-     - vth_rise 0.4284, hyst_mv 42.68, rate_delta_mv 0.2082, ipg_max_pa 13.78, load_drop_mv 0.5656
+     - does not start (osc sits at 0.92 and 0.87 of VIN)
    * - ring
      - ss, 0 C
      - 0.12 V
      - low/low
-     - swing_ratio 0.9852, sustain_ratio 1, period_us 4.256e+04
-   * - pg
-     - ss, 0 C
-     - (triangle)
-     - low/low
-     - vth_rise 0.4899, hyst_mv 33.5, rate_delta_mv 0.5361, ipg_max_pa 0.1529, load_drop_mv 1.482
+     - swing_ratio 0.980, sustain_ratio 1, period_us 65770
    * - ring
      - ff, 70 C
      - 0.12 V
      - high/high
-     - swing_ratio 0.8445, sustain_ratio 1, period_us 22.18
-   * - pg
-     - ff, 70 C
-     - (triangle)
-     - high/high
-     - vth_rise 0.5036, hyst_mv 43.69, rate_delta_mv 0.1532, ipg_max_pa 45.19, load_drop_mv 1.867
+     - swing_ratio 0.890, sustain_ratio 1, period_us 32.7
    * - whole
      - ss, 0 C
      - 0.2 V
      - low/low
-     - vout_300 0.8276, vout_peak 0.8282, qin_pc 193.5, period_us 6579
+     - vout_300 0.856, qin_pc 176.8, period_us 10560
    * - whole
      - ff, 70 C
      - 0.2 V
      - high/high
-     - vout_300 0.6882, vout_peak 0.6906, qin_pc 318.2, period_us 8.404
+     - vout_300 0.733, qin_pc 263.0, period_us 12.8
    * - whole
      - ff, 0 C
      - 0.3 V
      - low/low
-     - vout_300 1.21, vout_peak 1.215, qin_pc 229, period_us 11.12
+     - vout_300 1.224, vout_peak 1.237, qin_pc 207.0, period_us 17.3
 
-The ring does not start at 120 mV at sf or fs, at 0 or at 70 C. The skewed corners move the lvt P
-against the lvt N by about 0.15 V, against a stage that is balanced for the spread from ss at 0 C
-to ff at 70 C, and that shift is several times what a 120 mV stage can absorb. At ss and 70 C the
-ring swings 0.772 of VIN, short of 0.8. The first cut's detector stayed inside 0.42 to 0.58 V at
-sf and fs (0.573 and 0.424 V) with little margin. These cases are on the pending list. The output
-at 0.30 V at ff and 0 C is 1.21 V, inside the 1.5 V budget.
+The output from 300 mV at ff and 0 C peaks at 1.237 V, inside the 1.5 V budget.
+
+**ss at 70 C.** On the schematic the re-sized ring swung only 0.713 of VIN there at 120 mV (osc
+between 0.13 and 0.84 of VIN), below the 0.772 of the earlier stage, because ss at 70 C is about
+6.4 times more N-heavy than ff_hot at the same temperature, where each device changes its current
+only five to twenty times over 120 mV, so the swing there trades directly against the ff_hot one
+(scratch ring decks at commit 66f9d52, ff_hot against ss at 70 C: 0.882 and 0.713 for the stage as
+built, 0.879 and 0.745 with 32 feedback N, 0.886 and 0.719 with a feedback P of 96, 0.839 and 0.790
+for two stacks of eight against 40 N, 0.794 and 0.821 against 32 N). On the drawn core it swings
+0.853 (table above). The drawn stacks share their diffusion, so each N junction has about half the
+schematic's area, and the p-well junctions, forward biased at vin, are what pulls the low nodes up
+at 70 C: with the p-well of N2 at vss instead (N2 60, N1 40) the schematic ring swung 0.849 at ss
+and 70 C and 0.884 at ff_hot, though for 187 pC at tt. That the junction area alone accounts for
+the drawn core's 0.853 was not tested apart. The drawn core meets 0.8 there, and no row holds it.
+
+**sf does not start within the input range.** At sf the lvt N is the fast device, and a stage
+balanced to start at ff_hot and 120 mV is about 2,300 times N-heavy at sf and 0 C. In weak
+inversion that puts the stage's trip point at VIN/2 minus (n phi_t / 2) ln 2300, about 20 mV at
+0.30 V, where the N has no drain voltage left and the stage's gain is about one. Three attempts,
+each the ring bench at sf, 0 C and 0.30 V in scratch decks of the schematic at commit 66f9d52:
+
+1. The re-sized stage: dead, osc at 0.07 of VIN for the whole 20 s. ``make vmin CORNER=sf TEMP=0
+   NETLIST=extracted`` at commit 217e3aa stops at 0.30 V the same way.
+2. The N p-wells at vss, which takes away the forward body bias that strengthens the N more at
+   0.30 V than at 120 mV, with 88 N a position and 36 feedback N to balance ff_hot again: the ring
+   starts (period 9.4 ms, swing 1.01), swings 0.904 at ff_hot and 0.846 at ss and 70 C at 120 mV,
+   but draws 204.5 pC at tt with a period of 341 us.
+3. A stage 30 times stronger in P (one minimum P a half, N 24 a position): it starts at sf and
+   0.30 V (period 156 us) but is dead at ff_hot and 120 mV.
+
+A stage that starts at both ends needs its P/N ratio to follow the process, which no fixed ratio
+does. The row stays on the pending list with the second attempt as its best figure.
+
+**sf at 70 C stops the simulator.** ``make vmin CORNER=sf TEMP=70 NETLIST=extracted`` stops at its
+first point, 0.30 V, with "Timestep too small" 48.9 us into the ramp, at node vin. The ring is
+dead there, the first pump stage's output sits at 0.06 V under an input of 0.29 V, and its p-well
+junction is forward biased by 0.23 V. The same happens with Gear integration, trtol 1, reltol
+1e-4, gmin 1e-12 or 1e-14, abstol 1e-15, chgtol 1e-18, vntol 1e-7, itl4 100, rshunt 1e14, a
+series resistance of 100 ohm or 1 kohm in the junction, and the junction entered at 1e-6 or 1e-3
+um² of area or at its true 52 um² (which stalls at 0.26 us instead). It runs through without
+either the p-well or the substrate diode. Six lines repeat it: the kit's pw2dn diode at sf and
+70 C (area 1e-9, perimeter 85 um) driven from the 5 ohm generator ramp with its cathode held
+near 0 V by 10 Mohm stops when its forward voltage reaches 0.23 V, close to half the sidewall's
+built-in potential at 70 C, whatever the options, and runs through with a perimeter of 20 um. The
+schematic run at sf, 70 C and 0.30 V finishes, with the ring dead (osc at 0.2 of VIN). The fault
+pump_clock_load_10p meets the same junction at ss, 70 C and 0.30 V (below). The row stays open
+on the pending list.
+
+**Start-up inputs at fs.** ``make vmin CORNER=fs TEMP=T NETLIST=extracted`` at commit 217e3aa gives
+0.207 V at 70 C; at 0 C the schematic core gives 0.219 V (``make vmin CORNER=fs TEMP=0``).
 
 Pump
 ----
