@@ -44,6 +44,20 @@ BENCH_CELLS = {
     "ring_core": ("ring_core", "pump"),
 }
 
+# Start-up inputs from `make vmin` outside CI, which the datasheet does not rerun: process,
+# temperature, the lowest VIN at which the ring starts inside lake_ember, and the run.
+STARTUP_INPUTS = (
+    ("tt", "27 C", "0.072 V", "make vmin CORNER=tt NETLIST=extracted, commit 217e3aa"),
+    ("ss", "0 C", "SS_VMIN", "make vmin CORNER=ss TEMP=0 NETLIST=extracted, commit 217e3aa"),
+    ("ff", "70 C", "0.108 V", "make vmin CORNER=ff TEMP=70 NETLIST=extracted, commit 217e3aa"),
+    ("fs", "0 C", "0.219 V", "make vmin CORNER=fs TEMP=0 on the schematic core, commit 66f9d52; "
+     "with the drawn core the ring runs at 0.233 V and not at 0.199 V, commit 217e3aa"),
+    ("fs", "70 C", "0.207 V", "make vmin CORNER=fs TEMP=70 NETLIST=extracted, commit 217e3aa"),
+    ("sf", "0 C", "none up to 0.30 V", "make vmin CORNER=sf TEMP=0 NETLIST=extracted, commit 217e3aa"),
+    ("sf", "70 C", "none up to 0.30 V", "make vmin CORNER=sf TEMP=70 on the schematic core, commit 66f9d52; "
+     "with the drawn core ngspice stops at 0.30 V (design notes), commit 217e3aa"),
+)
+
 RING_POINTS = ("temp_c", "vin", "frequency_hz", "current_a")
 RING_LAW = ("temp_c", "vin", "frequency_hz")
 VOUT_PERIODS = ("period", "vout_transistors", "vout_model")
@@ -706,6 +720,16 @@ def document(runs, tables, whole_lines, area_lines, miss_lines):
         f"![Ring frequency, model against transistors, {ember.label}](plots/ring_frequency.png)",
         "",
         f"![VOUT of the model against the transistors, {ember.label}](plots/model_vout.png)",
+        "",
+        "## Start-up input",
+        "",
+        "The lowest input at which the ring starts inside lake_ember (swing at least 0.8 of VIN and",
+        "sustained ratio at least 0.98), bisected in eight steps from 30 to 300 mV outside CI. sf and",
+        "fs are the skewed corners, run with nominal passives. The input range is 0.12 to 0.30 V.",
+        "",
+        "| process | temperature | start-up input | run |",
+        "|---|---|---|---|",
+        *[f"| {process} | {temp} | {level} | {run} |" for process, temp, level, run in STARTUP_INPUTS],
         "",
         "## Misses",
         "",

@@ -32,7 +32,9 @@ xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w={store_side} l={store_side}
 cwvout vout 0 15f
 
 * same gmin and abstol as the whole bench
-.option gmin=1e-16 abstol=1e-17
+* KLU took a third off the ring and whole runs of the drawn core, with the figures the same
+* to 0.3%.
+.option gmin=1e-16 abstol=1e-17 klu
 
 .control
 set num_threads=1

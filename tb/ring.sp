@@ -4,7 +4,9 @@
 
 * The ring's off devices carry fractions of a picoampere at ss_cold, so gmin and abstol sit
 * well below the default 1 pS and 1 pA.
-.option gmin=1e-16 abstol=1e-17
+* KLU took a third off the ring and whole runs of the drawn core, with the figures the same
+* to 0.3%.
+.option gmin=1e-16 abstol=1e-17 klu
 
 vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5

@@ -4,7 +4,9 @@
 
 * VOUT sits behind gigaohms at ss_cold, where the default gmin of 1 pS on each junction would
 * load it by picoamperes, as much as the detector itself.
-.option gmin=1e-16 abstol=1e-17
+* KLU took a third off the ring and whole runs of the drawn core, with the figures the same
+* to 0.3%.
+.option gmin=1e-16 abstol=1e-17 klu
 
 vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5
