@@ -87,15 +87,15 @@ and every later run reuses it. It is rebuilt when `requirements.txt` changes.
 period and swing over periods 291 to 300, VOUT after 300 periods, the input charge over those
 periods with the parts drawn by ring_core and the pump, and the PG edges. The two parts are the
 currents of the top level's supply feeds, so they add up to the input charge, and the measurement
-stops with an error when they do not. At commit ff63922 it printed:
+stops with an error when they do not. At commit d8f9844 it printed:
 
 ```
 tt, 27 C, VIN 0.2 V
 netlist       ring_core schematic (ip/ring_core.spice), pump and pg schematic
-ring period   121.6 us
-ring swing    1.043 of VIN
-VOUT at 300   0.8302 V
-input charge  174.7 pC (ring_core 165.2, pump 9.5)
+ring period   163.4 us
+ring swing    1.039 of VIN
+VOUT at 300   0.8246 V
+input charge  147.6 pC (ring_core 138.2, pump 9.5)
 PG edges      1 rising, 0 falling
 ```
 
@@ -103,11 +103,11 @@ By default ring_core is its schematic. `make sim NETLIST=extracted` simulates th
 lake_ember's sign-off does, from `build/joined/ring_core.spice`. The target runs `make joined`
 first when that file is missing or older than the layout script, the core's cells or the join,
 and stops when it cannot build it. The pump and the detector are schematic in both cases. At the
-same commit and corner the drawn core gave a ring period of 167.6 us, VOUT after 300 periods of
-0.8411 V and an input charge of 220.8 pC (ring_core 211.2, pump 9.7), as in the sign-off run of
-commit c4e00ad. The two runs took 171 s and 201 s side by side, each on one ngspice thread. Every run
-writes its deck and the cells it included into its own folder under `build/run/`, whose name
-ends in `_extracted` for the drawn core.
+same commit and corner the drawn core gave a ring period of 186.9 us, VOUT after 300 periods of
+0.8466 V and an input charge of 154.5 pC (ring_core 144.7, pump 9.7). The two runs took 133 s and
+173 s side by side, each on one ngspice thread. Every run writes its deck and the cells it
+included into its own folder under `build/run/`, whose name ends in `_extracted` for the drawn
+core.
 
 `make sim CORNER=ss TEMP=70 VIN=0.12` runs any kit corner (tt, ss, ff, sf, fs) and temperature.
 `make model` fits the Verilog-A model (`model/lake_ember.va`, compiled by OpenVAF) at tt from
@@ -149,11 +149,11 @@ that everything that failed is on the pending list.
 
 | cell | file | ports | job |
 |---|---|---|---|
-| st_stage | ip/st_stage.spice | in out vin vss | Schmitt trigger, lvt at L 0.35 um: stacked minimum P against repeated 0.42 um N in a deep n-well at vin |
+| st_stage | ip/st_stage.spice | in out vin vss | Schmitt trigger, lvt at L 0.35 um: two stacks of twelve minimum P against 38 repeated 0.42 um N a position in a deep n-well at vin, sixteen feedback N, a feedback P of 48 |
 | ring | ip/ring.spice | osc vin vss | five stages, osc brought out |
-| buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains aligned by a weak cross-coupled pair, stages built like the ring's |
+| buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains from osc, three inversions to clk and two to clkb, stages built like the ring's |
 | ring_core | ip/ring_core.spice, layout/ring_core.tcl | vin osc clk clkb vss | ring and buffer, drawn in Magic |
-| pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM |
+| pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM, lvt NMOS W 5 and PMOS L 1.4 switches |
 | pump | ip/pump.spice | vin clk clkb vout vss | four stages in series |
 | pg | ip/pg.spice | vout pg vss | power-good detector supplied by VOUT |
 | lake_ember | ip/lake_ember.spice | vin vout pg osc vss | top level with estimated wire loads between the blocks |
@@ -246,7 +246,8 @@ report, for example "sign-off run of commit abc1234 on 2026-12-24", with "with l
 when the tree was not clean, and says whether it is schematic, extracted (core) or model. The
 datasheet holds the specification's rows at each corner, the misses with their figures and
 the reasons from `signoff/pending`, the drawn area of ring_core and the estimated areas of the
-pump and the detector.
+pump and the detector. The start-up inputs at each process and temperature come from `make vmin`
+runs outside CI, which the generator lists with the run that made each.
 
 | file in build/signoff/ | what is read |
 |---|---|
