@@ -334,8 +334,12 @@ schematic run at sf, 70 C and 0.30 V finishes, with the ring dead (osc at 0.2 of
 pump_clock_load_10p meets the same junction at ss, 70 C and 0.30 V (below). The row stays open
 on the pending list.
 
-**Start-up inputs at fs.** ``make vmin CORNER=fs TEMP=T NETLIST=extracted`` at commit 217e3aa gives
-0.207 V at 70 C; at 0 C the schematic core gives 0.219 V (``make vmin CORNER=fs TEMP=0``).
+**Start-up inputs.** ``make vmin CORNER=P TEMP=T NETLIST=extracted`` bisects the lowest input at
+which the ring starts inside lake_ember on the drawn core. It gives 72.2 mV at tt and 27 C and
+108 mV at ff and 70 C (commit 217e3aa), 81.7 mV at ss and 0 C (commit 5a73bfc, the same circuit
+with KLU) and 0.207 V at fs and 70 C (commit 217e3aa). At fs and 0 C the schematic core gives
+0.219 V (``make vmin CORNER=fs TEMP=0``, commit 66f9d52), and the drawn core runs at 0.233 V
+and not at 0.199 V. At sf the ring does not start up to 0.30 V, at 0 C nor at 70 C (above).
 
 Pump
 ----
@@ -830,6 +834,16 @@ ss, 0 C and 0.30 V took 167 s alone, at 16 iterations a point with 258 of 1827 p
 The model and fit benches also repeat work: the fit does not depend on VIN, yet seven fits run
 where three would do, and the model benches' four transistor whole runs repeat the whole bench's
 four. Sharing them across benches would need a cache outside each run's folder, and is not built.
+
+**KLU against the CPU budget.** The clean-clone CI run of commit aabb53e, with every row met,
+took 1665 s wall and 12,623 CPU s, over the 10,800 CPU s in which a 2-core machine still ends
+inside 120 minutes. The eight 300-period transistor runs and the 64 ring runs of the drawn core
+dominate it. The ring, ring_core, whole and model decks now solve with KLU (``.option klu``),
+which took about a third off each run of the drawn core, and the figures moved by at most 0.3%.
+The detector's decks keep the default solver, since their circuits are small. The clean-clone
+CI run of commit 5a73bfc took 1449 s wall and 8,233 CPU s (user 8,114 s, system 119 s), as its
+last line printed, with other work on the machine: the rows 1028 s and the fault reruns 386 s,
+with the same 22 rows met.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

@@ -48,7 +48,7 @@ BENCH_CELLS = {
 # temperature, the lowest VIN at which the ring starts inside lake_ember, and the run.
 STARTUP_INPUTS = (
     ("tt", "27 C", "0.072 V", "make vmin CORNER=tt NETLIST=extracted, commit 217e3aa"),
-    ("ss", "0 C", "SS_VMIN", "make vmin CORNER=ss TEMP=0 NETLIST=extracted, commit 217e3aa"),
+    ("ss", "0 C", "0.082 V", "make vmin CORNER=ss TEMP=0 NETLIST=extracted, commit 5a73bfc"),
     ("ff", "70 C", "0.108 V", "make vmin CORNER=ff TEMP=70 NETLIST=extracted, commit 217e3aa"),
     ("fs", "0 C", "0.219 V", "make vmin CORNER=fs TEMP=0 on the schematic core, commit 66f9d52; "
      "with the drawn core the ring runs at 0.233 V and not at 0.199 V, commit 217e3aa"),

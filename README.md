@@ -22,54 +22,60 @@ ngspice runs on sky130A with junction areas. ring_core is drawn and simulated fr
 netlist (capacitance only), and the pump, the detector and the wiring between the blocks are
 schematic with estimated wire loads. In lake_ember's sign-off that netlist is sign-off's
 extraction with the buffer's parallel copies joined back into the schematic's devices with m and
-mult (`make joined`, 827 devices for 1108); every ring device stays its own, and ring_core's own
-sign-off simulates the extraction device by device. Each figure is from the `.ci/run` of commit c4e00ad in a
-clean clone (`signoff run` of both configurations), except where the source column names a
-`make` target. The limits are the specification's, or the project's own where the figure says so.
+mult (`make joined`, 945 devices for 1088); every ring device stays its own, and ring_core's own
+sign-off simulates the extraction device by device. Each figure is from the `.ci/run` of commit
+5a73bfc in a clean clone (`signoff run` of both configurations), except where the source column
+names a `make` target. The limits are the specification's, or the project's own where the figure
+says so.
 
 | figure | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | source |
 |---|---|---|---|---|---|
-| ring swing over VIN at 120 mV | at least 0.8 | 1.001 | 0.987 | 0.849 | extracted |
+| ring swing over VIN at 120 mV | at least 0.8 | 0.997 | 0.980 | 0.890 | extracted |
 | ring sustained ratio at 120 mV | at least 0.98 | 1.000 | 1.000 | 1.000 | extracted |
-| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.996 | least 0.833 | least 0.850 | extracted |
-| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 0.999 | least 0.999 | least 1.000 | extracted |
-| ring at 80 mV, swing (stretch) | at least 0.8 | 0.866 | | | extracted |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.840 V | 0.699 V | extracted core |
-| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.582 V (missed) | | | extracted core |
-| input charge over the 200 mV bench | at most 180 pC | 220.8 pC (missed) | | | extracted core |
-| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.545 V | 0.508 V | 0.527 V | extracted core |
+| ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.994 | least 0.914 | least 0.888 | extracted |
+| ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted |
+| ring at 80 mV, swing (stretch) | at least 0.8 | 0.883 |  |  | extracted |
+| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.847 V | 0.855 V | 0.751 V | extracted core |
+| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.597 V (missed) |  |  | extracted core |
+| input charge over the 200 mV bench | at most 180 pC | 154.5 pC |  |  | extracted core |
+| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.536 V | 0.501 V | 0.524 V | extracted core |
 | PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.461 V | 0.453 V | schematic |
-| PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.454 to 0.467 V | 0.457 to 0.470 V | 0.449 to 0.462 V | schematic |
-| PG hysteresis | at least 20 mV | 42.8 mV | 38.1 mV | 48.8 mV | schematic |
-| PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 36.2 mV | least 32.8 mV | least 42.4 mV | schematic |
+| PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.454 V to 0.467 V | 0.457 V to 0.470 V | 0.449 V to 0.462 V | schematic |
+| PG hysteresis | at least 20 mV | 42.7 mV | 38.4 mV | 48.6 mV | schematic |
+| PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 36.2 mV | least 32.4 mV | least 42.2 mV | schematic |
 | PG low below threshold | at most 0.1 V | 2.7 mV | 2.1 mV | 4.4 mV | schematic |
-| PG thresholds, two ramp rates (own row) | within 2 mV | 0.07 mV | 0.72 mV | 0.36 mV | schematic |
-| detector supply current, peak (own row) | at most 50 pA | 1.1 pA | 0.17 pA | 12.6 pA | schematic |
-| detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.8 mV | 1.3 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 11.0 mV | 2.0 mV | 4.0 mV | model and extracted core |
-| the same from 150 mV (own row, tt only) | at most 40 mV | 6.4 mV | | | model and extracted core |
-| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 3.1% | | | model and extracted core |
-| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.830 V | 0.838 V | 0.703 V | model fitted to extracted core |
-| ring start-up input in lake_ember | | 74.3 mV | 80.6 mV | 115.4 mV | schematic, `make vmin`, before this run (design notes) |
+| PG thresholds, two ramp rates (own row) | within 2 mV | 0.22 mV | 0.23 mV | 0.35 mV | schematic |
+| detector supply current, peak (own row) | at most 50 pA | 1.92 pA | 0.13 pA | 21.54 pA | schematic |
+| detector drop across Rout (own row) | at most 50 mV | 1.2 mV | 4.1 mV | 1.6 mV | schematic |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 24.6 mV | 2.2 mV | 23.9 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 11.0 mV |  |  | model and extracted core |
+| model's input charge against the transistors' (own row) | within 20% | 6.2% | 2.1% | 1.2% | model and extracted core |
+| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 2.3% |  |  | model and extracted core |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.822 V | 0.857 V | 0.775 V | model fitted to extracted core |
+| ring start-up input in lake_ember | | 72.2 mV | 81.7 mV | 108 mV | extracted core, `make vmin NETLIST=extracted` at commits 217e3aa and 5a73bfc (design notes) |
 
-That run ended in SIGNOFF OPEN for lake_ember, whose failing items are all on the pending list
-(the input charge, and the planted fault pump_clock_load_10p, whose faulty copy cannot be
-simulated at ss_cold; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own row
-(the swing of ring_core alone at 120 mV, Magic's netlist device by device) read 0.849 at ff_hot.
-It took 1316 s (22 minutes) on 8 cores: the rows 976 s and the fault reruns 299 s.
+That run ended in SIGNOFF OPEN for lake_ember, with all 22 rows met and one planted fault on the
+pending list (pump_flying_caps_half, which the re-sized pump's margin hides from the model's own
+VOUT row; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own row (the swing of
+ring_core alone at 120 mV, Magic's netlist device by device) read 0.890 at ff_hot. The input
+charge, 154.5 pC at tt, splits into 144.7 pC for ring_core and 9.7 pC for the pump. At ff_hot and
+120 mV the ring swings 0.890 of VIN on the extracted core and at least 0.888 in every mismatch
+sample. CI took 1449 s wall on 8 cores and 8,233 CPU s (user 8,114 s, system 119 s), as its last
+line printed, with other work on the machine; the rows took 1028 s and the fault reruns 386 s.
 
-ring_core covers 2,023 um² (75.1 by 26.9 um), with zero DRC errors in the kit's KLayout deck
-and Magic's full rules and an LVS match of 799 devices. The model is fitted at 0 and 70 C of each
+ring_core covers 1,151 um² (64.3 by 17.9 um), with zero DRC errors in the kit's KLayout deck
+and Magic's full rules and an LVS match of 885 devices. The model is fitted at 0 and 70 C of each
 corner's process, with the pump at 0.12 and 0.30 V, so 0.20 V, 0.15 V and 27 C are inputs it was
 not fitted at. The datasheet (`doc/datasheet.md`, written by `make datasheet` from that run) has
 every row at every corner and the plots.
 
-The crossings of the specification's ranges outside CI (`make crossings`) are in the design
-notes. There the output from 300 mV at ff and 0 C is 1.21 V, inside the devices' 1.8 V rating,
-the ring does not start at the skewed corners sf and fs, and the detector trips below 0.42 V at
-fs. The rows that are not met yet, and the parts not built yet, are listed with their figures in
-`signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
-and the attempts made.
+The crossings of the specification's ranges outside CI (`make crossings NETLIST=extracted` at
+commit 217e3aa) are in the design notes. There the ring swings 0.853 of VIN at ss and 70 C and
+0.964 at ff and 0 C at 120 mV, the output from 300 mV at ff and 0 C peaks at 1.237 V, inside the
+devices' 1.8 V rating, the ring does not start at 120 mV at the skewed corners sf and fs, nor at
+sf from 0.30 V, and the detector trips below 0.42 V at fs. The rows that are not met yet, and the
+parts not built yet, are listed with their figures in `signoff/pending`, which CI prints. The
+design notes in `doc/design_notes.rst` give the causes and the attempts made.
 
 ## Using it
 
@@ -276,3 +282,9 @@ sign-off run of the commit it describes.
 with `signoff run signoff/ring_core.toml` beside it, and prints `signoff/pending`. Its last line
 gives its wall time and its CPU time, user and system, of the script and every process it waited
 for, the background ring_core sign-off included. That line is printed also when a step fails.
+
+CI must end within 30 minutes wall on 8 cores and within 10,800 CPU s, so that a 2-core machine
+still ends inside 120 minutes. The clean-clone run of commit 5a73bfc took 1449 s wall and 8,233
+CPU s. Every run in it feeds a row or a planted fault. The ring, whole and model decks solve with
+KLU (`.option klu`), which took about a third off each run of the drawn core with the figures
+unchanged to 0.3%; the run of commit aabb53e without it took 12,623 CPU s.
