@@ -67,7 +67,9 @@ ring_core covers 1,151 um² (64.3 by 17.9 um), with zero DRC errors in the kit's
 and Magic's full rules and an LVS match of 885 devices. The model is fitted at 0 and 70 C of each
 corner's process, with the pump at 0.12 and 0.30 V, so 0.20 V, 0.15 V and 27 C are inputs it was
 not fitted at. The datasheet (`doc/datasheet.md`, written by `make datasheet` from that run) has
-every row at every corner and the plots.
+every row at every corner and the plots. It names the checkout it was written in, commit 9dbec96,
+which differs from 5a73bfc only in documents and the start-up table, and the generator checked
+that every file the run read is the same there.
 
 The crossings of the specification's ranges outside CI (`make crossings NETLIST=extracted` at
 commit 217e3aa) are in the design notes. There the ring swings 0.853 of VIN at ss and 70 C and

@@ -26,8 +26,8 @@ checkout and the date of the report. The datasheet reads their files and simulat
 
 | configuration | run | verdict |
 |---|---|---|
-| lake_ember | sign-off run of commit c4e00ad on 2026-12-25 | OPEN |
-| ring_core | sign-off run of commit c4e00ad on 2026-12-25 | PASS |
+| lake_ember | sign-off run of commit 9dbec96 on 2026-12-25 | OPEN |
+| ring_core | sign-off run of commit 9dbec96 on 2026-12-25 | PASS |
 
 In lake_ember's configuration ring_core is simulated from its extracted netlist (capacitance
 only), and the pump and the detector from their schematics. That netlist is sign-off's
@@ -40,68 +40,85 @@ compare the Verilog-A model, fitted at each corner, with the same transistors.
 
 ## Results against the specification
 
-Rows of lake_ember, from the sign-off run of commit c4e00ad on 2026-12-25. A corner with several values shows the worst
+Rows of lake_ember, from the sign-off run of commit 9dbec96 on 2026-12-25. A corner with several values shows the worst
 of its mismatch samples.
 
 | row | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | status | netlist |
 |---|---|---|---|---|---|---|
-| ring_swing_120mv | at least 0.8 | 1.001 | 0.9869 | 0.8492 | met | extracted core |
-| ring_sustained_120mv | at least 0.98 | 1 | 1 | 1 | met | extracted core |
-| ring_swing_120mv_mismatch | at least 0.8 | 0.9963, worst of 20 | 0.8325, worst of 20 | 0.8498, worst of 20 | met | extracted core |
-| ring_sustained_120mv_mismatch | at least 0.98 | 0.999, worst of 20 | 0.9993, worst of 20 | 0.9999, worst of 20 | met | extracted core |
-| whole_vout_300_every_corner | at least 0.6 V | 0.8411 V | 0.84 V | 0.699 V | met | extracted core |
-| whole_vout_300_typical | at least 0.75 V | 0.8411 V |  |  | met | extracted core |
-| input_charge_typical | at most 180 pC | 220.8 pC |  |  | open | extracted core |
-| pg_threshold_rising | at least 0.42 and at most 0.58 V | 0.4581 V | 0.4609 V | 0.4531 V | met | schematic |
-| pg_hysteresis | at least 20 mV | 42.78 mV | 38.11 mV | 48.82 mV | met | schematic |
+| ring_swing_120mv | at least 0.8 | 0.9971 | 0.9799 | 0.89 | met | extracted core |
+| ring_sustained_120mv | at least 0.98 | 0.9999 | 1 | 1 | met | extracted core |
+| ring_swing_120mv_mismatch | at least 0.8 | 0.994, worst of 20 | 0.9138, worst of 20 | 0.8878, worst of 20 | met | extracted core |
+| ring_sustained_120mv_mismatch | at least 0.98 | 0.9997, worst of 20 | 0.9998, worst of 20 | 0.9996, worst of 20 | met | extracted core |
+| whole_vout_300_every_corner | at least 0.6 V | 0.8466 V | 0.8545 V | 0.7511 V | met | extracted core |
+| whole_vout_300_typical | at least 0.75 V | 0.8466 V |  |  | met | extracted core |
+| input_charge_typical | at most 180 pC | 154.5 pC |  |  | met | extracted core |
+| pg_threshold_rising | at least 0.42 and at most 0.58 V | 0.458 V | 0.4609 V | 0.4529 V | met | schematic |
+| pg_hysteresis | at least 20 mV | 42.73 mV | 38.38 mV | 48.59 mV | met | schematic |
 | pg_low_below_threshold | at most 0.1 V | 0.00271 V | 0.002123 V | 0.004416 V | met | schematic |
-| model_agreement | at most 40 mV | 10.95 mV | 2.027 mV | 4.037 mV | met | model against extracted core |
-| ring_swing_80mv_stretch | at least 0.8 | 0.8656 |  |  | met (stretch) | extracted core |
+| model_agreement | at most 40 mV | 24.62 mV | 2.17 mV | 23.9 mV | met | model against extracted core |
+| ring_swing_80mv_stretch | at least 0.8 | 0.8826 |  |  | met (stretch) | extracted core |
 | ring_sustained_80mv_stretch | at least 0.98 | 1 |  |  | met (stretch) | extracted core |
-| whole_vout_300_150mv_stretch | at least 0.6 V | 0.5818 V |  |  | missed (stretch) | extracted core |
-| model_agreement_150mv | at most 40 mV | 6.444 mV |  |  | met | model against extracted core |
-| model_vout_300 | at least 0.6 V | 0.8302 V | 0.838 V | 0.7031 V | met | model fitted to extracted core |
-| pg_rate_agreement | at most 2 mV | 0.07479 mV | 0.7243 mV | 0.363 mV | met | schematic |
-| pg_supply_current | at most 50 pA | 1.141 pA | 0.1668 pA | 12.61 pA | met | schematic |
-| pg_load_drop | at most 50 mV | 1.04 mV | 3.763 mV | 1.286 mV | met | schematic |
-| pg_step_drop | at most 5 mV | 0.07725 mV | 0.3889 mV | 0.08159 mV | met | schematic |
-| pg_threshold_rising_mismatch | at least 0.42 and at most 0.58 V | 0.4542 V, worst of 20 | 0.4571 V, worst of 20 | 0.4487 V, worst of 20 | met | schematic |
-| pg_hysteresis_mismatch | at least 20 mV | 36.18 mV, worst of 20 | 32.78 mV, worst of 20 | 42.38 mV, worst of 20 | met | schematic |
-| whole_pg_rise | at least 0.42 and at most 0.58 V | 0.5451 V | 0.5083 V | 0.527 V | met | extracted core |
-| model_period_27c | at most 10 % | 3.131 % |  |  | met | model against extracted core |
+| whole_vout_300_150mv_stretch | at least 0.6 V | 0.5972 V |  |  | missed (stretch) | extracted core |
+| model_agreement_150mv | at most 40 mV | 10.96 mV |  |  | met | model against extracted core |
+| model_vout_300 | at least 0.6 V | 0.822 V | 0.8567 V | 0.775 V | met | model fitted to extracted core |
+| pg_rate_agreement | at most 2 mV | 0.2176 mV | 0.2321 mV | 0.349 mV | met | schematic |
+| pg_supply_current | at most 50 pA | 1.925 pA | 0.1263 pA | 21.54 pA | met | schematic |
+| pg_load_drop | at most 50 mV | 1.247 mV | 4.144 mV | 1.57 mV | met | schematic |
+| pg_step_drop | at most 5 mV | 0.08534 mV | 0.4393 mV | 0.09237 mV | met | schematic |
+| pg_threshold_rising_mismatch | at least 0.42 and at most 0.58 V | 0.454 V, worst of 20 | 0.457 V, worst of 20 | 0.449 V, worst of 20 | met | schematic |
+| pg_hysteresis_mismatch | at least 20 mV | 36.2 mV, worst of 20 | 32.35 mV, worst of 20 | 42.19 mV, worst of 20 | met | schematic |
+| whole_pg_rise | at least 0.42 and at most 0.58 V | 0.5363 V | 0.5006 V | 0.5238 V | met | extracted core |
+| model_period_27c | at most 10 % | 2.325 % |  |  | met | model against extracted core |
+| model_input_charge | at most 20 % | 6.152 % | 2.127 % | 1.189 % | met | model against extracted core |
 
-Rows of ring_core, from the sign-off run of commit c4e00ad on 2026-12-25.
+Rows of ring_core, from the sign-off run of commit 9dbec96 on 2026-12-25.
 
 | row | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | status | netlist |
 |---|---|---|---|---|---|---|
-| ring_core_swing_120mv | at least 0.8 | 1.001 | 0.9869 | 0.8492 | met | extracted core |
+| ring_core_swing_120mv | at least 0.8 | 0.9971 | 0.9799 | 0.89 | met | extracted core |
 
 ## Whole circuit at 200 mV
 
-Figures printed by the whole and pg benches in the sign-off run of commit c4e00ad on 2026-12-25.
+Figures printed by the whole and pg benches in the sign-off run of commit 9dbec96 on 2026-12-25.
 
 | figure | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | netlist |
 |---|---|---|---|---|
-| ring period (us) | 167.6 | 9246 | 11.18 | extracted core |
-| VOUT after 300 periods (V) | 0.841 | 0.840 | 0.699 | extracted core |
-| input charge over 300 periods (pC) | 220.8 | 709.9 | 388.1 | extracted core |
-| of which ring_core (pC) | 211.2 | 699.0 | 380.8 | extracted core |
+| ring period (us) | 186.9 | 1.056e+04 | 12.79 | extracted core |
+| VOUT after 300 periods (V) | 0.847 | 0.855 | 0.751 | extracted core |
+| input charge over 300 periods (pC) | 154.5 | 187.6 | 254.8 | extracted core |
+| of which ring_core (pC) | 144.7 | 176.6 | 247.0 | extracted core |
 | PG rising edges, falling edges | 1, 0 | 1, 0 | 1, 0 | extracted core |
 | detector current at 0.60 V (pA) | 0.534 | 0.0421 | 11.9 | schematic |
 
-![VOUT against ring periods, extracted core, sign-off run of commit c4e00ad on 2026-12-25](plots/vout_charging.png)
+![VOUT against ring periods, extracted core, sign-off run of commit 9dbec96 on 2026-12-25](plots/vout_charging.png)
 
-![PG against VOUT, schematic, sign-off run of commit c4e00ad on 2026-12-25](plots/pg_transfer.png)
+![PG against VOUT, schematic, sign-off run of commit 9dbec96 on 2026-12-25](plots/pg_transfer.png)
 
 ## Model
 
 The model bench fits the model at each corner, then prints the ring's frequency over VIN and
 temperature for the model (lines) and the transistors (points), and VOUT against periods
-from 200 mV for both. The plots are from the sign-off run of commit c4e00ad on 2026-12-25.
+from 200 mV for both. The plots are from the sign-off run of commit 9dbec96 on 2026-12-25.
 
-![Ring frequency, model against transistors, sign-off run of commit c4e00ad on 2026-12-25](plots/ring_frequency.png)
+![Ring frequency, model against transistors, sign-off run of commit 9dbec96 on 2026-12-25](plots/ring_frequency.png)
 
-![VOUT of the model against the transistors, sign-off run of commit c4e00ad on 2026-12-25](plots/model_vout.png)
+![VOUT of the model against the transistors, sign-off run of commit 9dbec96 on 2026-12-25](plots/model_vout.png)
+
+## Start-up input
+
+The lowest input at which the ring starts inside lake_ember (swing at least 0.8 of VIN and
+sustained ratio at least 0.98), bisected in eight steps from 30 to 300 mV outside CI. sf and
+fs are the skewed corners, run with nominal passives. The input range is 0.12 to 0.30 V.
+
+| process | temperature | start-up input | run |
+|---|---|---|---|
+| tt | 27 C | 0.072 V | make vmin CORNER=tt NETLIST=extracted, commit 217e3aa |
+| ss | 0 C | 0.082 V | make vmin CORNER=ss TEMP=0 NETLIST=extracted, commit 5a73bfc |
+| ff | 70 C | 0.108 V | make vmin CORNER=ff TEMP=70 NETLIST=extracted, commit 217e3aa |
+| fs | 0 C | 0.219 V | make vmin CORNER=fs TEMP=0 on the schematic core, commit 66f9d52; with the drawn core the ring runs at 0.233 V and not at 0.199 V, commit 217e3aa |
+| fs | 70 C | 0.207 V | make vmin CORNER=fs TEMP=70 NETLIST=extracted, commit 217e3aa |
+| sf | 0 C | none up to 0.30 V | make vmin CORNER=sf TEMP=0 NETLIST=extracted, commit 217e3aa |
+| sf | 70 C | none up to 0.30 V | make vmin CORNER=sf TEMP=70 on the schematic core, commit 66f9d52; with the drawn core ngspice stops at 0.30 V (design notes), commit 217e3aa |
 
 ## Misses
 
@@ -110,10 +127,9 @@ pending list, with its figure and reason.
 
 | item | figure | reason |
 |---|---|---|
-| lake_ember:spec:input_charge_typical | 220.8 pC at tt vdd=0.2 (extracted core) | 220.8 pC at tt (ring_core 211.2): the drawn core's wiring and the sixteen feedback N that the ss_cold mismatch samples need cost about 60 pC over the schematic stage with four, which drew 161.7 pC but left 3 of 20 ss_cold samples below 0.8; three attempts in the design notes |
-| lake_ember:spec:whole_vout_300_150mv_stretch | 0.5818 V at tt vdd=0.15 (extracted core) | a stretch row, printed and gating nothing |
-| lake_ember:faults:pump_clock_load_10p | no item of spec:model_vout_300 went from pass to fail (error model_vout_300: 1 of 3 runs gave no value: at ss_cold vdd=0.2, the command of bench fit exited with 1: model bench: error: ngspice failed in /tmp/ciwork14/main/build/signoff/lake_ember/faults/pump_clock_load_10p/run/spec/fit/ss_cold_vdd_0.2/model/ring_70C_0.300V/pass1: doAnalyses: TRAN: Timestep too small; time = 6.32217e-05, timestep = 1.3264e-18: trouble with node "d.xpump.x1.xdwell.dsky130_fd_pr_; see /tmp/ciwork14/main/build/signoff/lake_ember/faults/pump_clock_load_10p/run/spec/fit/ss_cold_vdd_0.2/command.log); see build/signoff/lake_ember/faults/pump_clock_load_10p | the planted clk load moves the model's own VOUT after 300 periods to 0.515 V at tt and 0.431 V at ff_hot, under the 0.60 V row, but at ss_cold the faulty copy's ring_core run at 70 C and 0.30 V ends in "Timestep too small" at the first pump stage's well diode (at the buffer node a2 in the run of commit e6a2410), so the sign-off counts the fault as not caught; that run fails the same way with Gear integration, a step four times smaller, gmin and abstol at 1e-15, and the diode entered at 1e-12 or 1e-6 um2 of area, and runs without the well diodes: the junction is forward biased by 0.23 V there (design notes); pump_flying_caps_half, caught at ff_hot (0.566 V), stands beside it |
-| crossings | in the reason | outside CI (make crossings): the ring does not start at 120 mV at sf or fs at 0 and 70 C, and swings 0.772 of VIN at ss and 70 C; the detector trips at 0.390 V at fs and 0 C and 0.377 V at fs and 70 C, below 0.42 V (pg bench alone at commit 0adce3a, design notes) |
+| lake_ember:spec:whole_vout_300_150mv_stretch | 0.5972 V at tt vdd=0.15 (extracted core) | a stretch row, printed and gating nothing |
+| lake_ember:faults:pump_flying_caps_half | no item of spec:model_vout_300 went from pass to fail; see build/signoff/lake_ember/faults/pump_flying_caps_half | the planted half-area flying capacitors lower the model's own VOUT after 300 periods only to 0.700 V at tt, 0.817 V at ss_cold and 0.645 V at ff_hot, above the 0.60 V row, since the re-sized pump keeps more margin (clean-clone CI run of commit aabb53e); pump_clock_load_10p, caught by the same row at every corner there (0.382, 0.501 and 0.364 V), stands beside it |
+| crossings | in the reason | outside CI, ring_core extracted (make crossings NETLIST=extracted and make vmin NETLIST=extracted at commit 217e3aa): the ring does not start at 120 mV at sf or fs, at 0 or 70 C; it does not start at sf even from 0.30 V (at 0 C osc sits at 0.07 of VIN), a fixed-ratio stage needing about 60 times more P there than one that starts at ff_hot and 120 mV, and a ring without forward body bias that starts there (period 9.4 ms) drew 204 pC at tt; at sf and 70 C the extracted run at 0.30 V stops with Timestep too small 48.9 us into the ramp, when the first pump stage's p-well junction passes 0.23 V forward, which a six-line deck of the kit's pw2dn diode alone repeats (the schematic run there finishes, dead); fs starts at 0.207 V at 70 C; the detector trips at 0.390 V at fs and 0 C and 0.377 V at fs and 70 C, below 0.42 V |
 | detector | in the reason | the trip still compares a P stack with an N leak bank, so sf and fs do not cancel (fs 0.377 to 0.390 V); a like-device trip in weak inversion rises with absolute temperature and, with the lag at the whole run's charging rate, does not fit inside 0.42 to 0.58 V, and is not built |
 
 ## Area
@@ -125,8 +141,8 @@ wiring. The drawn blocks will be larger.
 
 | cell | area (um²) | from |
 |---|---|---|
-| ring_core | 2,023 | drawn layout, sign-off run of commit c4e00ad on 2026-12-25 |
-| pump | 1,261 | estimate from the schematic's devices |
+| ring_core | 1,151 | drawn layout, sign-off run of commit 9dbec96 on 2026-12-25 |
+| pump | 1,232 | estimate from the schematic's devices |
 | pg | 71 | estimate from the schematic's devices |
 
 ![ring_core layout](plots/ring_core_layout.png)
