@@ -16,7 +16,8 @@ from lake_ember.fit import FitError
 from lake_ember.measure import (RAMP_END, WHOLE_PERIODS, MeasureError, format_number, integrate,
                                 measure, peak_to_peak, ring_crossings, window_mean)
 from lake_ember.rawfile import RawFileError, read_raw
-from lake_ember.run import ROOT, SPICEINIT, RunError, kit_library, run_ngspice, started, stop_runs
+from lake_ember.run import (ROOT, SPICEINIT, RunError, included_file, kit_library, run_ngspice, started,
+                             stop_runs)
 
 MODEL_SOURCE = ROOT / "model" / "lake_ember.va"
 TOP = ROOT / "ip" / "lake_ember.spice"
@@ -198,16 +199,22 @@ def write_deck(setup, bench, name, vsupply=None, params=None, temp=None, control
         if len(marks) != 1:
             raise BenchError(f"tb/{bench}.sp needs exactly one '.param vsupply=' line")
         body[marks[0]] = f".param vsupply={vsupply:.6g}"
-    body = [f".include {setup.top}" if line.strip() == ".include $ROOT/ip/lake_ember.spice" else line
-            for line in body]
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for index, line in enumerate(body):
+        if line.strip() == ".include $ROOT/ip/lake_ember.spice":
+            body[index] = f".include {setup.top}"
+        elif line.startswith(".include $ROOT/tb/") and len(line.split()) == 2:
+            # the sizing loop of the period-counted decks, copied beside the deck
+            source = included_file(line.split()[1], f"tb/{bench}.sp")
+            shutil.copyfile(source, folder / source.name)
+            body[index] = f".include {folder / source.name}"
     if any("$ROOT" in line for line in body):
         raise BenchError(f"tb/{bench}.sp refers to $ROOT in a line the bench cannot replace")
 
     header = setup.header if temp is None else header_at(setup, temp)
     head = [title, f".include {header}", f".include {setup.netlist}"]
     head += [f".param {key}={value:.10g}" for key, value in (params or {}).items()]
-    folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text("\n".join(head + body) + "\n")
     return folder

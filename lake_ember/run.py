@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import threading
@@ -86,6 +87,14 @@ def expanded(path, core):
     return lines
 
 
+def included_file(reference, deck):
+    """The project file that '.include $ROOT/...' names in deck."""
+    path = ROOT / reference.removeprefix("$ROOT/")
+    if not path.is_file():
+        raise RunError(f"{deck} includes {reference}, and {path} is missing")
+    return path
+
+
 def kit_library():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -164,16 +173,21 @@ def write_deck(bench, folder, process, temp, vin, bare=False, res="nom", cap="no
     ]
     folder.mkdir(parents=True, exist_ok=True)
 
-    # cell files written out into the run folder, with the chosen ring_core
+    # cell files written out into the run folder, with the chosen ring_core, and the sizing loop
     uses_core = False
     for index, line in enumerate(deck):
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/ip/"):
-            cells = expanded(ROOT / words[1].removeprefix("$ROOT/"), core)
+        if len(words) != 2 or words[0].lower() != ".include" or not words[1].startswith("$ROOT/"):
+            continue
+        source = included_file(words[1], f"tb/{bench}.sp")
+        copy = folder / source.name
+        if words[1].startswith("$ROOT/ip/"):
+            cells = expanded(source, core)
             uses_core = uses_core or f"* from {core}" in cells
-            copy = folder / Path(words[1]).name
             copy.write_text("\n".join(cells) + "\n")
-            deck[index] = f".include {copy}"
+        else:
+            shutil.copyfile(source, copy)
+        deck[index] = f".include {copy}"
     deck = [line.replace("$ROOT", str(ROOT)) for line in deck]
     note = describe_netlist(netlist) if uses_core else "no ring_core in this bench"
 

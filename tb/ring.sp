@@ -29,78 +29,23 @@ redge edges 0 1e12
 
 .control
 set num_threads=1
-save v(osc) v(vref) v(edges)
 
-* sizing passes, each from zero to six periods
-* A ring run with steps near its own period comes out several times too slow, so the step is
-* held to about 1/50 of the period. The first pass guesses that step from the temperature, as
-* the ring's periods at 120 mV give it (66 to 88 ms at ss_cold, 0.81 to 0.92 ms at tt, 32 to
-* 34 us at ff_hot). A pass whose periods 5 and 6 last 40 to 80 step limits each goes on as the
-* counted pass; any other is run again from zero at 1/50 of the period it found, up to three
-* passes. A first pass that finds no six periods by 2000 of its steps runs again at 5 ms to
-* 19 s, and a ring still dead there reads as dead.
-let cap = 0.65u
-if $temp < 48.5
-  let cap = 16.3u
-end
-if $temp < 13.5
-  let cap = 1.3m
-end
-let first = cap
-let counted = 0
-let pass = 0
-while pass < 3
-  let pass = pass + 1
-  set step_max = "$&cap"
-  let stop_at = 50u + 2000*first
-  if cap > first
-    let stop_at = 19
-  end
-  set stop_at = "$&stop_at"
-  stop when v(edges) > 12
-  stop when time > $stop_at
-  tran 1u 20 0 $step_max
-  let reached = v(edges)[length(v(edges)) - 1]
-  let dead = 1
-  if reached > 12
-    let dead = 0
-    meas tran tlate when v(edges)=12
-    meas tran tearly when v(edges)=8
-    let points = (tlate - tearly)/2/cap
-    if points >= 40 & points <= 80
-      let counted = 1
-    end
-  end
-  if (dead = 1) & (cap >= 5m)
-    let counted = 1
-  end
-  if counted = 1
-    * counted pass, on from where the sizing pass stopped
-    delete all
-    stop when v(edges) > 108
-    resume
-    break
-  end
-  if dead = 1
-    let cap = 5m
-  else
-    let cap = (tlate - tearly)/2/50
-    if cap > 5m
-      let cap = 5m
-    end
-  end
-  destroy all
-  reset
-end
-if counted = 0
-  * counted pass from zero, at the step the last sizing pass found
-  destroy all
-  reset
-  set step_max = "$&cap"
-  stop when v(edges) > 108
-  tran 1u 20 0 $step_max
-end
-echo "ring bench: $&pass sizing passes, counted pass resumed: $&counted, step limit $&cap s"
+* figures of the sizing loop
+* The first step limits are about 1/50 of the ring's periods at 120 mV (32 to 34 us at ff_hot,
+* 0.81 to 0.92 ms at tt, 66 to 88 ms at ss_cold). A sizing pass goes on as the counted pass at
+* 40 to 80 step limits a period, and the pass at 5 ms steps that looks for a dead ring runs to 19 s.
+set first_step_hot = "0.65u"
+set first_step_warm = "16.3u"
+set first_step_cold = "1.3m"
+set points_least = 40
+set points_most = 80
+set counted_edges = 108
+set dead_stop = 19
+set tran_stop = 20
+set bench_saves = ( v(osc) v(vref) v(edges) )
+set bench_name = "ring bench"
+.include $ROOT/tb/sizing.control
+
 let osc = v(osc)
 let vref = v(vref)
 write ring.raw osc vref

@@ -30,80 +30,24 @@ redge edges 0 1e12
 .control
 set num_threads=1
 
-* sizing passes, each from zero to six periods
-* A ring run with steps near its own period comes out several times too slow, so the step is
-* held to about 1/50 of the period; at 30 points a period the edge counter reached its count at
-* ss_cold after only 272 periods. The first pass guesses that step from the temperature, as the
-* ring's periods at 200 mV give it (10.6 ms at ss_cold, 187 us at tt, 12.8 us at ff_hot). A pass
-* whose periods 5 and 6 last 45 to 80 step limits each goes on as the counted pass; any other is run
-* again from zero at 1/50 of the period it found, up to three passes. A first pass that finds no
-* six periods by 2000 of its steps runs again at 5 ms to 49 s, and a ring still dead there reads
-* as dead.
-let cap = 0.256u
-if $temp < 48.5
-  let cap = 3.74u
-end
-if $temp < 13.5
-  let cap = 211u
-end
-let first = cap
-let counted = 0
-let pass = 0
-while pass < 3
-  let pass = pass + 1
-  set step_max = "$&cap"
-  let stop_at = 50u + 2000*first
-  if cap > first
-    let stop_at = 49
-  end
-  set stop_at = "$&stop_at"
-  stop when v(edges) > 12
-  stop when time > $stop_at
-  * reset drops the saved resistor currents, so the list is given again before every run from zero
-  save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
-  tran 1u 50 0 $step_max
-  let reached = v(edges)[length(v(edges)) - 1]
-  let dead = 1
-  if reached > 12
-    let dead = 0
-    meas tran tlate when v(edges)=12
-    meas tran tearly when v(edges)=8
-    let points = (tlate - tearly)/2/cap
-    if points >= 45 & points <= 80
-      let counted = 1
-    end
-  end
-  if (dead = 1) & (cap >= 5m)
-    let counted = 1
-  end
-  if counted = 1
-    * counted pass, on from where the sizing pass stopped
-    delete all
-    stop when v(edges) > 614
-    resume
-    break
-  end
-  if dead = 1
-    let cap = 5m
-  else
-    let cap = (tlate - tearly)/2/50
-    if cap > 5m
-      let cap = 5m
-    end
-  end
-  destroy all
-  reset
-end
-if counted = 0
-  * counted pass from zero, at the step the last sizing pass found
-  destroy all
-  reset
-  set step_max = "$&cap"
-  stop when v(edges) > 614
-  save v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i]
-  tran 1u 50 0 $step_max
-end
-echo "whole bench: $&pass sizing passes, counted pass resumed: $&counted, step limit $&cap s"
+* figures of the sizing loop
+* The first step limits are about 1/50 of the ring's periods at 200 mV (12.8 us at ff_hot,
+* 187 us at tt, 10.6 ms at ss_cold), since at 30 points a period the edge counter reached its
+* count at ss_cold after only 272 periods. A sizing pass goes on as the counted pass at 45 to 80
+* step limits a period, and the pass at 5 ms steps that looks for a dead ring runs to 49 s.
+set first_step_hot = "0.256u"
+set first_step_warm = "3.74u"
+set first_step_cold = "211u"
+set points_least = 45
+set points_most = 80
+set counted_edges = 614
+set dead_stop = 49
+set tran_stop = 50
+* reset drops the saved resistor currents, so the loop gives this list again before every run
+set bench_saves = ( v(osc) v(vref) v(vout) v(pg) v(edges) i(vgen) @r.xdut.rwring[i] @r.xdut.rwpump[i] )
+set bench_name = "whole bench"
+.include $ROOT/tb/sizing.control
+
 let osc = v(osc)
 let vref = v(vref)
 let vout = v(vout)
