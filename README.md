@@ -175,11 +175,22 @@ sizing pass to six periods guesses the time step from the temperature, as the ri
 each corner give it. When its fifth and sixth periods last 40 to 80 step limits each (45 to 80 in the
 whole bench), it goes on as the counted pass with ngspice's resume; otherwise it runs again from
 zero at 1/50 of the period it found, up to three passes, and a ring that shows no six periods at
-5 ms steps reads as dead. The model bench's ring runs have no counter: each pass runs for 20
-periods of the period it expects, the first from that ring's period in an earlier sign-off run
-and the next from the period it found, until a pass has 16 periods at 40 points a period or
-more. The measurements are Python (`lake_ember/measure.py`), reading the raw file that each deck
-writes.
+5 ms steps reads as dead.
+
+The sizing passes and the counted pass are kept once, in `tb/sizing.control`, and the ring,
+ring_core and whole decks include that file in their `.control` blocks with `.include
+$ROOT/tb/sizing.control`. Before that line each deck sets its own figures as ngspice variables:
+the first step limits at 70, 27 and 0 C (quoted, so that they stay as written), the window of
+step limits a period, the edge count that ends the counted pass, the stop times and the save
+list. The file stops the run with an error when one of them is not set. Sign-off writes the file
+into the deck it runs, and `make sim`, `make vmin`, `make crossings` and the model bench's whole
+run copy it into the run folder beside the deck. When the file is missing, each of them stops
+with an error that names it, before ngspice starts.
+
+The model bench's ring runs have no counter: each pass runs for 20 periods of the period it
+expects, the first from that ring's period in an earlier sign-off run and the next from the
+period it found, until a pass has 16 periods at 40 points a period or more. The measurements are
+Python (`lake_ember/measure.py`), reading the raw file that each deck writes.
 
 ## Layout
 
