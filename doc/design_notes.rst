@@ -815,6 +815,19 @@ and 0.98693 at ss_cold (59367 us and 0.98667) and 29.611 us and 0.849171 at ff_h
 0.849196); the whole run at tt reads 0.84114 V and 220.81 pC (0.84114 V and 220.83 pC). The new
 and the old whole deck, run alike at ff_hot, read 0.70951 and 0.70944 V.
 
+**One copy of the sizing loop.** The ring, ring_core and whole decks each carried the same sizing
+passes and counted pass, so the loop now lives in ``tb/sizing.control`` and each deck sets its own
+figures before it includes that file in its ``.control`` block (commit 728104c). We include the
+file rather than source it, so that it is read with the deck. Sign-off then writes it into the deck
+it runs, and ngspice on its own stops on a missing file while it reads the deck. The runs below, at
+commit e0deebb against 5a73bfc, wrote the same raw data point for point: ``signoff sim
+signoff/lake_ember.toml ring --corner ff_hot --samples 0`` (a swing of 0.8899948 at 120 mV, and the
+dead ring at 80 mV after its pass at 5 ms steps), ``signoff sim signoff/ring_core.toml ring_core
+--corner tt`` (0.997064), ``make sim`` (0.8246 V and 147.6 pC, after two sizing passes) and the
+model bench's whole run alone at tt on the joined core (0.84664 V and 154.47 pC). The ring decks
+now give their save list before every run from zero, as the whole deck did, and that changed
+nothing in their runs.
+
 **CI time depends on the machine it lands on.** Two clean-clone CI runs of commit c4e00ad, with
 the same decks and the same figures, took 3359 s and 1316 s. The first ran on 8 vCPUs of an AMD
 EPYC at 2.0 GHz with an 8 MB L3 shared by all of them: the rows 2384 s, the fault reruns 904 s,
