@@ -373,7 +373,8 @@ W/L 0.02. The trip now compares the weak-inversion current of a PMOS stack with 
 of a bank of NMOS units, which move together with process and temperature.
 
 **Leakage does not scale with L.** nfet_01v8 at L 1 um leaks less than at L 4 um. The leak bank
-repeats identical W 1, L 4 um units, and their count (11) sets the trip.
+repeats identical W 1, L 4 um units, and their count (11 at first, eight beside the fs leak
+below) sets the trip.
 
 **PG rose late in the whole circuit.** The first cut's trip on the slow ramps was 0.490 to
 0.504 V, but in the whole circuit's own run from 200 mV (the clean-clone CI run of commit f456cf6)
@@ -407,7 +408,7 @@ ff_hot mismatch samples is 56.5 pA (sample 5). It is read in the one time step i
 switches, so it is the charge of the internal nodes rather than a standing current, and no row
 holds the samples' supply current.
 
-**The skewed corners still move the trip.** The trip compares a P stack with an N leak bank, so
+**The skewed corners moved the trip.** The trip compares a P stack with an N leak bank, so
 it follows |Vtp| minus Vtn. That cancels from ss_cold to ff_hot, but not at sf and fs. The pg
 bench at the crossings of ``make crossings``, run alone at commit 0adce3a by
 
@@ -416,7 +417,7 @@ bench at the crossings of ``make crossings``, run alone at commit 0adce3a by
    .venv/bin/python -c "from lake_ember.run import crossings, run_crossings, crossing_table; \
        runs = [c for c in crossings() if c.bench == 'pg']; print(crossing_table(runs, run_crossings(runs, 3)))"
 
-reads:
+read:
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +466,7 @@ reads:
      - 0.51
      - 10.3
 
-The fs thresholds fall below 0.42 V. Setting the trip lower for the lag spent the margin that the
+The fs thresholds fell below 0.42 V. Setting the trip lower for the lag spent the margin that the
 first cut had there (0.424 and 0.428 V). A trip between like devices would cancel the skew, but
 in weak inversion two devices of one type compare only through nφt·ln K, which rises by 26% from
 0 to 70 C. Spread that way over the three corners, with the 30 to 80 mV lag of the whole run on
@@ -473,7 +474,290 @@ top, it does not fit inside 0.42 to 0.58 V. A like-device trial of 170 devices (
 against an N stack driven through two level-shifting followers) met the slow-ramp rows at the
 three corners (0.452 to 0.503 V), but on ramps at the whole run's rates in scratch decks it
 tripped 60 to 80 mV late, and smaller capacitors on its follower nodes made the error swing early
-or late with the rate. It was not kept. The fs crossings are on the pending list.
+or late with the rate. It was not kept.
+
+**What moves the trip at sf and fs.** We split the detector of commit 5a73bfc in DC scratch
+decks at each point: the stack and the bank with sense held at 50 mV (below the trip sense sits
+at 1 to 60 mV), the stack against the bank with sense free, and the first inverter alone. The
+trip is where the stack overtakes the bank. At the trip the inverter switches once sense
+reaches 0.05 to 0.07 V at every point, so sense only has to leave the floor, and the point
+where sense meets the inverter's switching point lies within 3 mV of the current balance
+everywhere. The inverter therefore plays no part in the skew. Sense swings from a tenth to nine
+tenths of VOUT within 6 to 28 mV of VOUT, so even an inverter whose switching point followed the
+skew the other way could lift the trip at fs by 15 mV at most. What moves is the ratio of the two
+currents, each against the CI corner at the same temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14
+
+   * - point
+     - stack at VOUT 0.45 V (fA)
+     - bank (fA)
+     - stack, against CI
+     - bank, against CI
+     - pg bench trip (V)
+   * - tt, 27 C
+     - 302
+     - 379
+     -
+     -
+     - 0.458
+   * - ss_cold
+     - 20.1
+     - 29.0
+     -
+     -
+     - 0.461
+   * - ff_hot
+     - 7,990
+     - 8,320
+     -
+     -
+     - 0.453
+   * - sf, 0 C
+     - 5.9
+     - 137
+     - 0.29 (+37 mV)
+     - 4.7 (+47 mV)
+     - 0.545
+   * - sf, 70 C
+     - 1,890
+     - 10,780
+     - 0.24 (+60 mV)
+     - 1.30 (+11 mV)
+     - 0.524
+   * - fs, 0 C
+     - 142
+     - 19.8
+     - 7.1 (-60 mV)
+     - 0.68 (-12 mV)
+     - 0.390
+   * - fs, 70 C
+     - 19,650
+     - 3,130
+     - 2.5 (-36 mV)
+     - 0.38 (-40 mV)
+     - 0.377
+
+The trip moves 30.4 mV for every factor e in the ratio at 0 C and about 41 mV at 70 C, and the
+millivolts in the table are each current's share of that. The stack sets most of the shift at
+fs and 0 C and at sf and 70 C, the bank most of it at sf and 0 C, and at fs and 70 C they share
+it about equally.
+
+**Three attempts at sf and fs.** Each idea was tried in scratch copies of the pg bench
+(``tb/pg.sp`` with a trial cell in place of ``ip/pg.spice``, measured by ``lake_ember.measure pg``,
+one ngspice run a point) at commit 5a73bfc, at the four skewed points and the three CI corners.
+The rising thresholds, in volts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 9 9 9
+
+   * - cell
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf, 0 C
+     - sf, 70 C
+     - fs, 0 C
+     - fs, 70 C
+   * - as built (5a73bfc)
+     - 0.458
+     - 0.461
+     - 0.453
+     - 0.545
+     - 0.524
+     - 0.390
+     - 0.377
+   * - 1a: ten P W 0.42 L 0.18 in their own well beside eleven N
+     - 0.461
+     - 0.461
+     - 0.477
+     - 0.545
+     - 0.532
+     - 0.445
+     - 0.459
+   * - 1b: one such P in the stack's well, cut off by sense_b, eleven N
+     - 0.459
+     - 0.461
+     - 0.468
+     - 0.545
+     - 0.524
+     - 0.438
+     - 0.468
+   * - 1c: two pairs of such P, eight N
+     - 0.448
+     - 0.450
+     - 0.458
+     - 0.535
+     - 0.508
+     - 0.436
+     - 0.467
+   * - 1d: as 1c with stack units of L 1.8 (kept)
+     - 0.458
+     - 0.459
+     - 0.470
+     - 0.542
+     - 0.520
+     - 0.444
+     - 0.478
+   * - 2: stack of four P W 1 L 4, four N W 1 L 8
+     - 0.445
+     - 0.448
+     - 0.438
+     - 0.529
+     - 0.504
+     - 0.381
+     - 0.361
+   * - 3: N follower W 1 L 1.5 on top of the stack, eleven N
+     - 0.744
+     - 0.748
+     - 0.743
+     - none
+     - 0.832
+     - 0.660
+     - 0.665
+
+1. *A leak bank mixing N and P units.* A narrow short P is what the kit's fs corner moves most:
+   against a W 1 L 4 N unit, W 0.42 L 0.18 P with Vsg = 0 leak 7 to 20 times more at fs than at
+   ff_hot and 6 to 70 times less at tt and ss_cold, depending on their well and stacking. Beside
+   the bank they take over at fs only. In their own n-well (1a) they needed a stack of ten, and the
+   well's junction to the substrate (entered as the kit's ps2dn diode, 12 um² and 15 um) raised the
+   ff_hot trip from 0.469 to 0.477 V. The standing current after PG's rise there was 19 pA against
+   12 pA. The supply peak read 24.6 pA there, but 69.8 pA with a stack of fourteen, and in a run at
+   10 ms steps on a short piece of the ramp a stack of twelve drew 66.7 pA at PG's rise, where the
+   cell as built read 30.8 pA, because the hysteresis switch quadruples a larger stack current. In
+   the stack's n-well (1b) the 0.4 V of reverse bias before the trip keeps one device weak enough,
+   and an N switch driven by sense_b cuts it off while PG is high, where it would draw tens of
+   picoamperes. With eleven N units, two pairs in place of the single P (for half its mismatch)
+   read a supply peak of 55.6 pA at ff_hot, so the bank went down to eight units (1c). That cell
+   kept every CI row on the nominal runs, but one of the 20 tt mismatch samples (sample 1) rose at
+   0.403 V with no hysteresis
+   (``signoff sim signoff/lake_ember.toml pg --corner tt --samples 20 -j 2`` on the uncommitted
+   cell). At power-up sense_b sits low until the first inverter's P overtakes its N, near 0.36 V at
+   tt, so the latch starts in its PG-high state, with the hysteresis switch closed and the pairs
+   cut off. Eight units had lowered that state's threshold (the falling threshold) from 0.415 to
+   0.406 V at tt, and sample 1 reached it first. Two N in series in the first inverter moved its
+   crossing to 0.335 V, but the supply peak at ff_hot then read 51.4 pA. Stack units of L 1.8 (1d)
+   lift both thresholds back by 10 mV instead (falling 0.415 V at tt), and 1d was kept.
+2. *Units whose corners move least.* Among single devices at 0.45 V, wide and long P units move
+   least from ss_cold to fs at 0 C (4.9 times for W 3 L 8 against 7.0 for W 1 L 1.5) and wide long
+   N the least the other way. Wide P units also grow more from ss_cold to ff_hot than the N (566
+   and 254 times for W 3 L 1.5 and W 3 L 8). A stack of four W 14 L 1.5 units against two N W 7 L 8
+   (fs 0.410 and 0.338 V) and one of W 3 L 1.5 against two N W 3 L 8 (0.392 and 0.344 V), each with
+   the hysteresis switch widened to match, rose at ff_hot and at sf and 70 C with no hysteresis at
+   0.38 and 0.45 V, where the output stage lets go, so the stack was ahead of the bank from the
+   start there. Units of W 1 L 4 against four N W 1 L 8 keep the CI balance but gain 5 mV at fs and
+   0 C and nothing at 70 C (table). It was not kept.
+3. *A stack mixing P and N units.* An N at W 1 L 1.5 with its gate and drain at VOUT, on top of the
+   stack, adds its Vgs at the bank's current. That Vgs carries Vtn and cancels the bank's, so the
+   trip follows the P threshold alone. With eleven N units it lies near 0.745 V at all three CI
+   corners and falls 80 to 85 mV at fs, and at sf and 0 C PG never rises below 1.0 V. With three N
+   units the stack ran ahead of the bank from the start, and PG rose at 0.37 to 0.40 V with no
+   hysteresis. It was not kept.
+
+**The fs leak.** ``ip/pg.spice`` now holds eight bank units and, beside them, two pairs of
+pfet_01v8 W 0.42 L 0.18 in the stack's n-well, gates and sources at sense, returned to vss
+through an nfet_01v8 W 0.42 L 4 switch whose gate is sense_b. The stack units are W 1 L 1.8.
+Against a bank unit the pairs leak 7 to 15 times more at fs than at ff_hot and 13 times less at
+tt, so they set the trip at fs and barely touch it elsewhere. The falling threshold at fs is
+lower, because the pairs are cut off while PG is high (hysteresis 93 and 156 mV). At commit
+6295e56, ``signoff sim signoff/lake_ember.toml pg --corner C --samples 20 -j 2``, one corner at a
+time, and the code-block above with two runs at a time read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 12
+
+   * - process, temperature
+     - res/cap
+     - vth_rise (V)
+     - hyst_mv
+     - ipg_max_pa
+     - load_drop_mv
+   * - tt, 27 C
+     - nom/nom
+     - 0.4578
+     - 43.1
+     - 0.91
+     - 0.94
+   * - ss_cold
+     - high/high
+     - 0.4586
+     - 38.9
+     - 0.09
+     - 3.40
+   * - ff_hot
+     - low/low
+     - 0.4699
+     - 65.7
+     - 15.0
+     - 1.40
+   * - sf, 0 C
+     - nom/nom
+     - 0.5424
+     - 37.8
+     - 0.62
+     - 15.1
+   * - sf, 70 C
+     - nom/nom
+     - 0.5198
+     - 46.5
+     - 13.9
+     - 1.79
+   * - fs, 0 C
+     - nom/nom
+     - 0.4442
+     - 93.1
+     - 0.49
+     - 8.43
+   * - fs, 70 C
+     - nom/nom
+     - 0.4780
+     - 156.3
+     - 33.3
+     - 2.86
+   * - ss, 70 C
+     - high/high
+     - 0.4403
+     - 47.0
+     - 12.5
+     - 0.76
+   * - ff, 0 C
+     - low/low
+     - 0.4746
+     - 40.4
+     - 0.13
+     - 9.33
+   * - ss, 0 C
+     - low/low
+     - 0.4586
+     - 38.9
+     - 0.13
+     - 3.47
+   * - ff, 70 C
+     - high/high
+     - 0.4693
+     - 65.2
+     - 46.4
+     - 1.93
+
+Every CI row holds on the nominal runs (PG low at most 4.8 mV, thresholds at the two rates within
+0.60 mV, drop step at most 0.35 mV). Over the 20 mismatch samples the rising threshold spans
+0.453 to 0.466 V at tt, 0.454 to 0.467 V at ss_cold and 0.460 to 0.479 V at ff_hot, and the
+hysteresis is at least 37.8, 33.5 and 56.1 mV. The largest supply peak among the ff_hot samples
+is 49.7 pA, and the fs, 70 C point draws 33 pA just before its trip, where the pairs carry most of
+the bank's current. The as-built cell read 0.4610 V at ss, 0 C with low passives, and 0.4528 V
+and 29.7 pA at ff, 70 C with high passives.
+
+In the whole circuit's run from 200 mV (``signoff sim signoff/lake_ember.toml whole --corner C``
+at the same commit, drawn core) PG rises once and never falls, with VOUT at 0.538 V at tt and
+0.532 V at ff_hot (0.545 and 0.527 V in the CI run of commit c4e00ad). Not run with this cell:
+a full sign-off, the whole run at ss_cold, mismatch at sf and fs, the model bench (whose detector
+current law ``tb/model_pg.sp`` would fit again), and the extracted core's crossings. The supply
+peak is read in the one time step in which PG switches, so a small change of the cell can move it
+by tens of picoamperes. The figures above are those of the committed cell.
 
 Model
 -----

@@ -66,10 +66,10 @@ every row at every corner and the plots.
 
 The crossings of the specification's ranges outside CI (`make crossings`) are in the design
 notes. There the output from 300 mV at ff and 0 C is 1.21 V, inside the devices' 1.8 V rating,
-the ring does not start at the skewed corners sf and fs, and the detector trips below 0.42 V at
-fs. The rows that are not met yet, and the parts not built yet, are listed with their figures in
-`signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` give the causes
-and the attempts made.
+and the ring does not start at the skewed corners sf and fs. Since commit 6295e56 the detector
+trips at 0.44 to 0.54 V at sf and fs on the pg bench alone. The rows that are not met yet, and
+the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
+The design notes in `doc/design_notes.rst` give the causes and the attempts made.
 
 ## Using it
 
