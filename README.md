@@ -74,8 +74,9 @@ that every file the run read is the same there.
 The crossings of the specification's ranges outside CI (`make crossings NETLIST=extracted` at
 commit 217e3aa) are in the design notes. There the ring swings 0.853 of VIN at ss and 70 C and
 0.964 at ff and 0 C at 120 mV, the output from 300 mV at ff and 0 C peaks at 1.237 V, inside the
-devices' 1.8 V rating, the ring does not start at 120 mV at the skewed corners sf and fs, nor at
-sf from 0.30 V, and the detector trips below 0.42 V at fs. The rows that are not met yet, and the
+devices' 1.8 V rating, and the ring does not start at 120 mV at the skewed corners sf and fs,
+nor at sf from 0.30 V. The detector's trip on its slow ramps is 0.444 to 0.542 V at sf and fs, at
+0 and 70 C (design notes, power-good detector). The rows that are not met yet, and the
 parts not built yet, are listed with their figures in `signoff/pending`, which CI prints. The
 design notes in `doc/design_notes.rst` give the causes and the attempts made.
 
