@@ -1,4 +1,4 @@
-"""Figures of the ring, ring_core, whole and pg benches, read from their ngspice raw files."""
+"""Figures of the ring, ring_core, whole, pg, release and handover benches, read from their ngspice raw files."""
 
 import os
 import sys
@@ -23,10 +23,20 @@ STEP_SHARE = 0.02
 IPG_LEVELS = (0.50, 0.60, 0.75)
 SPLIT_TOLERANCE = 1e-3
 
+SWITCH_CLOSED = 0.4
+SWITCH_OPEN = 0.6
+SWITCH_WELL_MIN = 0.2
+CLOSED_VOUT_MIN = 0.40
+SHARING_SETTLE = 2e-3
+CONVERTER_EDGE = 50e-6
+HELD_VMAIN = 1.75
+HELD_SPAN = 0.5e-3
+NO_CONVERTER = 1e5
+
 
 USAGE = """usage: python3 -m lake_ember.measure BENCH [RAWFILE ...]
-BENCH is ring, ring_core, whole or pg. Without RAWFILE the files are read from $SIGNOFF_DIR
-(BENCH.raw, or pg_slow.raw and pg_fast.raw for pg). ring_core is measured as ring."""
+BENCH is ring, ring_core, whole, pg, release or handover. Without RAWFILE the files are read from
+$SIGNOFF_DIR (BENCH.raw, or pg_slow.raw and pg_fast.raw for pg). ring_core is measured as ring."""
 
 
 class MeasureError(Exception):
@@ -332,6 +342,139 @@ def measure_pg(slow_plot, fast_plot):
     return figures, []
 
 
+def switch_closed(gate, well):
+    """Closed state of the hand-over's switch at each sample, with hysteresis.
+
+    The switch is a P device whose gate swings between vss and its n-well, so
+    it turns closed when gate < 0.4*well and open when gate > 0.6*well. It is
+    judged only while the well is above 0.2 V and counts as open before that.
+    """
+    state = np.zeros(gate.size, dtype=bool)
+    closed = False
+    for index, (g, w) in enumerate(zip(gate, well)):
+        if w <= SWITCH_WELL_MIN:
+            closed = False
+        elif g < SWITCH_CLOSED * w:
+            closed = True
+        elif g > SWITCH_OPEN * w:
+            closed = False
+        state[index] = closed
+    return state
+
+
+def closed_for(time, closed):
+    """Time since the switch last closed at each sample, 0 where it is open."""
+    since = np.zeros(time.size)
+    closing = time[0]
+    for index in range(time.size):
+        if closed[index] and (index == 0 or not closed[index - 1]):
+            closing = time[index]
+        since[index] = time[index] - closing if closed[index] else 0.0
+    return since
+
+
+def pg_left_low(vout, pg):
+    """Index of the first sample where PG leaves its low band (pg >= 0.4*VOUT, VOUT above 0.1 V), or None."""
+    index = np.nonzero((pg >= PG_LOW * vout) & (vout > PG_VOUT_MIN))[0]
+    return int(index[0]) if index.size else None
+
+
+def converter_start(plot):
+    """Time at which the bench's converter current starts, or None when it never does."""
+    start = float(plot.vector("start")[-1])
+    return start if start < NO_CONVERTER else None
+
+
+def handover_figures(plot):
+    """Figures common to the release and handover benches, and the arrays they came from."""
+    time = checked_time(plot)
+    vout = plot.vector("vout")
+    vmain = plot.vector("vmain")
+    pg = plot.vector("pg")
+    closed = switch_closed(plot.vector("gate"), plot.vector("well"))
+    start = converter_start(plot)
+    figures = {}
+    notes = []
+
+    # VMAIN until PG rises
+    rise = pg_left_low(vout, pg)
+    if rise is None:
+        notes.append("PG never leaves its low band, so vmain_before_pg_mv covers the whole run")
+        rise = time.size
+    figures["vmain_before_pg_mv"] = float(vmain[:max(rise, 1)].max()) * 1000
+
+    figures["closings"] = int(np.count_nonzero(closed[1:] & ~closed[:-1]))
+
+    # closed with the controller's load alone, once the store has shared into VMAIN
+    # the converter's current ramps in over tens of microseconds either side of its start
+    before = time < start - CONVERTER_EDGE if start is not None else np.ones(time.size, dtype=bool)
+    judged = closed & before & (vout > CLOSED_VOUT_MIN) & (closed_for(time, closed) >= SHARING_SETTLE)
+    if judged.any():
+        figures["closed_delta_mv"] = float(np.abs(vmain - vout)[judged].max()) * 1000
+    else:
+        notes.append(f"closed_delta_mv is left out because the switch is never closed for {SHARING_SETTLE * 1e3:g} ms "
+                     f"with VOUT above {CLOSED_VOUT_MIN} V before the converter starts")
+
+    # release once the converter drives VMAIN
+    figures["released"] = 0
+    figures["release_v"] = 0.0
+    if start is None:
+        notes.append("released = 0 and release_v = 0 because the converter never starts")
+    else:
+        driven = time >= start
+        first = int(np.argmax(driven)) if driven.any() else time.size - 1
+        if not closed[first]:
+            notes.append("released = 0 and release_v = 0 because the switch is open when the converter starts")
+        elif closed[-1]:
+            notes.append("released = 0 and release_v = 0 because the switch is still closed at the end")
+        else:
+            opening = first + int(np.argmax(~closed[first:]))
+            figures["released"] = 1
+            figures["release_v"] = float(vmain[first:opening].max())
+    figures["vout_max_v"] = float(vout.max())
+
+    # current from VMAIN into the IP, held at 1.8 V
+    held = time >= time[-1] - HELD_SPAN
+    if time[-1] - time[0] < HELD_SPAN or vmain[held].min() < HELD_VMAIN:
+        notes.append(f"reverse_na is left out because VMAIN is not held above {HELD_VMAIN} V for the last "
+                     f"{HELD_SPAN * 1e3:g} ms")
+    else:
+        mean = window_mean(time, plot.vector("imain"), time[-1] - HELD_SPAN, time[-1])
+        figures["reverse_na"] = abs(mean) * 1e9
+    return figures, notes, time
+
+
+def measure_release(plot):
+    """Figures of the release bench: the hand-over and the detector on a store behind Rout.
+
+    leak_drop_mv is the hand-over's mean current from VOUT over the deck's leak
+    window, at the end of the hold below the trip, times the corner's Rout.
+    """
+    figures, notes, time = handover_figures(plot)
+    window = plot.vector("window") > 0.5
+    pg = plot.vector("pg")
+    vout = plot.vector("vout")
+    if not window.any():
+        notes.append("leak_drop_mv is left out because the run has no leak window, PG having risen before it")
+    elif np.any(pg[window] >= PG_LOW * vout[window]):
+        notes.append("leak_drop_mv is left out because PG leaves its low band inside the leak window")
+    else:
+        start, end = float(time[window][0]), float(time[window][-1])
+        current = window_mean(time, plot.vector("iout"), start, end)
+        rout = float(plot.vector("rout")[0])
+        if rout <= 0:
+            raise MeasureError(f"{plot.path}: rout is {rout:.6g} ohm")
+        figures["leak_drop_mv"] = current * rout * 1000
+        figures["leak_pa"] = current * 1e12
+    return figures, notes
+
+
+def measure_handover(plot):
+    """Figures of the whole-chain hand-over run, the same as the release bench's but for the leak."""
+    figures, notes, _ = handover_figures(plot)
+    return figures, notes
+
+
 def default_paths(bench):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -342,8 +485,8 @@ def default_paths(bench):
 
 def measure(bench, paths):
     """Return (figures, notes) of a bench from its raw files."""
-    if bench not in ("ring", "ring_core", "whole", "pg"):
-        raise MeasureError(f"unknown bench '{bench}' (ring, ring_core, whole or pg)")
+    if bench not in ("ring", "ring_core", "whole", "pg", "release", "handover"):
+        raise MeasureError(f"unknown bench '{bench}' (ring, ring_core, whole, pg, release or handover)")
     expected = 2 if bench == "pg" else 1
     if len(paths) != expected:
         raise MeasureError(f"bench {bench} takes {expected} raw file(s), got {len(paths)}")
@@ -353,6 +496,10 @@ def measure(bench, paths):
         return measure_ring(plots[0])
     if bench == "whole":
         return measure_whole(plots[0])
+    if bench == "release":
+        return measure_release(plots[0])
+    if bench == "handover":
+        return measure_handover(plots[0])
     return measure_pg(plots[0], plots[1])
 
 
