@@ -41,6 +41,7 @@ BENCH_CELLS = {
     "model": ("ring_core", "pump", "pg"),
     "fit": ("ring_core", "pump", "pg"),
     "pg": ("pg",),
+    "release": ("pg", "handover"),
     "ring_core": ("ring_core", "pump"),
 }
 

@@ -273,6 +273,80 @@ def test_pg_without_a_trip_fails(slow, fast):
     assert "never crosses" in result.stderr
 
 
+# release bench
+
+def test_release_figures():
+    release = figures("release", "release_ok.raw")
+
+    # a 30 mV bump at 8 ms, before PG leaves its low band at 16 ms
+    assert release["vmain_before_pg_mv"] == pytest.approx(30, abs=0.01)
+    assert release["closings"] == 1
+
+    # VMAIN 8 mV above VOUT at 20 ms; the sharing before 18.1 ms and the 30 mV step 20 us before
+    # the converter starts are not judged
+    assert release["closed_delta_mv"] == pytest.approx(8, abs=0.01)
+
+    # the last closed sample, 1 us before the opening at 1.35 V
+    assert release["released"] == 1
+    assert release["release_v"] == pytest.approx(1.349, abs=1e-4)
+    assert release["vout_max_v"] == pytest.approx(1.35, abs=1e-6)
+    assert release["reverse_na"] == pytest.approx(0.003, rel=1e-6)
+
+    # 1 pA over the first half of the window and 3 pA over the second, times 1 Gohm
+    assert release["leak_pa"] == pytest.approx(2, rel=1e-3)
+    assert release["leak_drop_mv"] == pytest.approx(2, rel=1e-3)
+
+
+def test_closed_delta_takes_either_sign():
+    # VMAIN 8 mV below VOUT and 5 mV above, against 8 mV above and 5 mV below
+    assert figures("release", "release_swapped.raw")["closed_delta_mv"] == pytest.approx(8, abs=0.01)
+
+
+def test_release_that_never_comes_reads_zero():
+    result = run_cli("release", CASES / "release_stuck.raw")
+    assert result.returncode == 0, result.stderr
+    release = parse_stdout(result.stdout)
+    assert release["released"] == 0
+    assert release["release_v"] == 0
+    assert release["vout_max_v"] == pytest.approx(1.8, abs=1e-6)
+    assert "still closed" in result.stderr
+
+
+def test_release_without_converter():
+    result = run_cli("release", CASES / "release_no_converter.raw")
+    assert result.returncode == 0, result.stderr
+    release = parse_stdout(result.stdout)
+    assert (release["released"], release["release_v"]) == (0, 0)
+    assert "reverse_na" not in release
+    assert "never starts" in result.stderr
+
+    # with no converter the step at 25.98 ms counts
+    assert release["closed_delta_mv"] == pytest.approx(30, abs=0.01)
+
+
+def test_second_closing_counts():
+    release = figures("release", "release_twice.raw")
+    assert release["closings"] == 2
+
+    # the 8 mV at 20 ms falls inside the sharing time after the second closing at 19 ms
+    assert release["closed_delta_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_leak_needs_pg_low_through_its_window():
+    result = run_cli("release", CASES / "release_pg_in_window.raw")
+    assert result.returncode == 0, result.stderr
+    release = parse_stdout(result.stdout)
+    assert "leak_drop_mv" not in release
+    assert "leak window" in result.stderr
+
+
+def test_handover_is_the_release_without_the_leak():
+    release = figures("release", "release_ok.raw")
+    handover = figures("handover", "release_ok.raw")
+    assert "leak_drop_mv" not in handover
+    assert handover == {name: value for name, value in release.items() if not name.startswith("leak")}
+
+
 # command line and broken input
 
 def test_cli_prints_name_equals_number():
@@ -304,6 +378,11 @@ def test_short_ring_reads_fine():
         ("whole", "whole_no_pg.raw", "no vector 'pg'"),
         ("whole", "whole_split_lost.raw", "do not add up"),
         ("whole", "whole_missing.raw", "no such file"),
+        ("release", "release_truncated.raw", "truncated"),
+        ("release", "release_no_rout.raw", "no vector 'rout'"),
+        ("release", "release_no_gate.raw", "no vector 'gate'"),
+        ("release", "release_missing.raw", "no such file"),
+        ("handover", "release_no_gate.raw", "no vector 'gate'"),
     ],
 )
 def test_broken_raw_file_fails(bench, name, message):
@@ -342,6 +421,11 @@ def test_default_files_come_from_signoff_dir(tmp_path):
     whole = run_cli("whole", env=env)
     assert whole.returncode != 0
     assert whole.stdout == ""
+
+    shutil.copy(CASES / "release_ok.raw", tmp_path / "release.raw")
+    release = run_cli("release", env=env)
+    assert release.returncode == 0, release.stderr
+    assert parse_stdout(release.stdout)["closings"] == 1
 
     unset = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     assert run_cli("ring", env=unset).returncode != 0

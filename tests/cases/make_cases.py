@@ -233,6 +233,70 @@ def pg_bumps(mv):
     return {200: 0.08, 515: 0.2}.get(mv, 0.0)
 
 
+# hand-over release traces, in milliseconds: tau 1 ms, Rout 1 Gohm, the leak window 12 to 15 ms,
+# PG rising at 16 ms, the switch closing at 16.1 ms, the converter from 26 ms, VMAIN and VOUT
+# rising together at 1 V/ms until the switch opens at 1.35 V, where the store stays, and VMAIN
+# going on at 0.5 V/ms to 1.8 V, held there from 27.75 ms to the end at 30 ms
+
+RELEASE_START = 26e-3
+RELEASE_OPEN = 26.85e-3
+
+
+def release_trace(closed_delta=(8e-3, -5e-3), converter=True, opens=True, second_closing=False,
+                  pg_at=16e-3, end=30e-3):
+    time = np.round(np.arange(0, end + 0.5e-6, 1e-6), 9)
+    ms = time * 1e3
+    vout = np.interp(ms, [0, 5, 15, 16], [0, 0.42, 0.42, 0.5])
+    pg = np.where(time >= pg_at, vout, 0.0)
+    vmain = np.zeros_like(time)
+    vmain[np.abs(ms - 8) < 0.5] = 0.03
+
+    # closed from 16.1 ms, sharing until 16.5 ms, then within millivolts of VOUT
+    closed = time >= 16.1e-3
+    sharing = closed & (time < 16.5e-3)
+    vmain[sharing] = vout[sharing] - 0.2
+    settled = closed & (time >= 16.5e-3)
+    vmain[settled] = vout[settled] - 1e-3
+    vmain[np.abs(ms - 20) < 0.1] = vout[np.abs(ms - 20) < 0.1] + closed_delta[0]
+    vmain[np.abs(ms - 22) < 0.1] = vout[np.abs(ms - 22) < 0.1] + closed_delta[1]
+
+    # a step just before the converter starts, which is not judged
+    edge = np.abs(time - (RELEASE_START - 20e-6)) < 5e-6
+    vmain[edge] = vout[edge] + 0.03
+
+    start = np.full_like(time, RELEASE_START if converter else 1e6)
+    if second_closing:
+        # opens at 18 ms for 1 ms
+        closed &= ~((time >= 18e-3) & (time < 19e-3))
+    if converter:
+        driven = time >= RELEASE_START
+        ramp = 0.5 + (time - RELEASE_START) * 1e3
+        together = driven & ((time < RELEASE_OPEN) | (not opens))
+        vout = np.where(together, np.minimum(ramp, 1.8), vout)
+        vmain = np.where(together, np.minimum(ramp, 1.8), vmain)
+        if opens:
+            after = time >= RELEASE_OPEN
+            closed &= ~after
+            vout = np.where(after, 1.35, vout)
+            vmain = np.where(after, np.minimum(1.35 + (time - RELEASE_OPEN) * 0.5e3, 1.8), vmain)
+        pg = np.where(time >= pg_at, vout, 0.0)
+    well = np.maximum(vout, vmain)
+    gate = np.where(closed, 0.0, well)
+
+    # hand-over's current from VOUT: 1 pA over the first half of the leak window, 3 pA over the
+    # second, 10 pA elsewhere; from VMAIN, 3 pA once held at 1.8 V
+    iout = np.full_like(time, 10e-12)
+    iout[(ms >= 12) & (ms < 13.5)] = 1e-12
+    iout[(ms >= 13.5) & (ms <= 15)] = 3e-12
+    window = ((ms >= 12) & (ms <= 15)).astype(float)
+    imain = np.where(vmain >= 1.79, 3e-12, 0.0)
+    source = vout.copy()
+    rout = np.full_like(time, 1e9)
+    names = ("source", "vout", "vmain", "pg", "iout", "imain", "gate", "well", "start", "window", "rout")
+    values = (source, vout, vmain, pg, iout, imain, gate, well, start, window, rout)
+    return [("time", "time", time)] + [(name, "voltage", value) for name, value in zip(names, values)]
+
+
 def corrupt_value(content):
     text = content.decode()
     marker = "\t2.000000000000000e-01\n"
@@ -295,6 +359,18 @@ def cases():
             values = np.concatenate([values[:1], np.zeros(values.size - 1)])
         lost.append((name, kind, values))
     files["whole_split_lost.raw"] = raw_bytes(lost)
+
+    # release bench
+    files["release_ok.raw"] = raw_bytes(release_trace())
+    files["release_swapped.raw"] = raw_bytes(release_trace(closed_delta=(-8e-3, 5e-3)), binary=False)
+    files["release_stuck.raw"] = raw_bytes(release_trace(opens=False))
+    files["release_no_converter.raw"] = raw_bytes(release_trace(converter=False, end=27e-3))
+    files["release_twice.raw"] = raw_bytes(release_trace(second_closing=True))
+    files["release_pg_in_window.raw"] = raw_bytes(release_trace(pg_at=14e-3))
+    release = release_trace()
+    files["release_truncated.raw"] = raw_bytes(release)[:-100]
+    files["release_no_rout.raw"] = raw_bytes([vector for vector in release if vector[0] != "rout"])
+    files["release_no_gate.raw"] = raw_bytes([vector for vector in release if vector[0] != "gate"])
 
     # power-good bench
     files["pg_slow_a.raw"] = raw_bytes(pg_ramp(520, 490, 1e-3))
@@ -384,7 +460,7 @@ def datasheet_case(folder):
                for corner, error in zip(CORNERS, (0.39, 1.51, 1.88))]
     write_csv(ember / "spec" / "values.csv", values)
     (ember / "netlists").mkdir()
-    for name in ("ring_core.spice", "pump.schematic.spice", "pg.schematic.spice"):
+    for name in ("ring_core.spice", "pump.schematic.spice", "pg.schematic.spice", "handover.schematic.spice"):
         (ember / "netlists" / name).write_text("* stand-in\n")
 
     (core / "spec").mkdir(parents=True)
