@@ -103,6 +103,16 @@ xclose_pg close_low pg_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xclose_gate close gate close_main vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclose_main close_main vmain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* VOUT level, vout_ok high above about 0.3 V
+* A P with its gate at vss against a leak unit, as in the detector, so the level follows |Vtp| - Vtn
+* and holds from ss 0 C to ff 70 C. The mirrored hold alone lets close down with femtoamperes at
+* ss 0 C, far too slowly for the store to charge again.
+xlevel_p vout_ok vss vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlevel_leak vout_ok vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_p vout_low vout_ok vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_n vout_low vout_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclose_low close vout_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * close inverted, P strong and N long so that close_b rises as soon as close falls a little
 * below VOUT, also near 0.3 V, where an N otherwise outruns a P
 xclose_p close_b close vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -162,5 +172,7 @@ cwcloseb close_b vss 1f
 cwhv hv vss 2f
 cwsense sense vss 1f
 cwbias bias vss 1f
+cwvoutok vout_ok vss 1f
+cwvoutlow vout_low vss 1f
 
 .ends handover
