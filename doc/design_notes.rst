@@ -475,6 +475,177 @@ three corners (0.452 to 0.503 V), but on ramps at the whole run's rates in scrat
 tripped 60 to 80 mV late, and smaller capacitors on its follower nodes made the error swing early
 or late with the rate. It was not kept. The fs crossings are on the pending list.
 
+Hand-over
+---------
+
+The hand-over passes the store to the main converter's controller supply, VMAIN, once PG rises.
+The switch is a tee of two P halves around a node mid, gated by one node, with its n-well on the
+higher of VOUT and VMAIN. A latch in the VOUT domain closes it when PG rises and opens it again
+when VOUT falls below about 0.3 V, or when a detector supplied from VMAIN sees VMAIN at about
+1.35 V, which only a running converter can do. The detector is powered through a header from
+VMAIN only while the switch is closed. Every device is a regular pfet_01v8 or nfet_01v8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40
+
+   * - state
+     - what holds it
+   * - open, PG low
+     - mid and close held at vss through close_b and pg_b, gate at the well, VMAIN sees only the
+       VMAIN half's drain junctions
+   * - closed
+     - PG sets close through two P, a mirror of four leak units holds it, VMAIN within a
+       millivolt of VOUT at tt with the 5 Gohm controller
+   * - released, not started
+     - vout_ok, a P against a leak unit, falls below about 0.3 V and pulls close to vss
+   * - released, converter running
+     - the comparator trips at about 1.35 V, a clamp holds VMAIN there and a long N stack pulls
+       close down; close then stays at vss while the gate and VMAIN are high
+
+The figures below are from ``signoff sim signoff/lake_ember.toml release --corner C -j 2`` at
+commit 6325280 (the nominal run and 20 fixed-seed mismatch samples at each corner), where the
+bench's converter drives 20 nA. VMAIN before PG and VMAIN against VOUT while closed have no row on
+this bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16
+
+   * - figure
+     - limit
+     - tt, 27 C
+     - ss_cold, 0 C
+     - ff_hot, 70 C
+   * - VMAIN at the release, samples
+     - 1.21 to 1.5 V
+     - 1.339 to 1.414 V
+     - 1.401 to 1.463 V
+     - 1.255 to 1.337 V
+   * - current from VMAIN at 1.8 V, samples
+     - at most 1 nA
+     - 0.0030 nA
+     - 0.00014 nA
+     - 0.043 nA
+   * - leak from VOUT while open, times Rout
+     - at most 10 mV
+     - 0.89 mV (0.72 pA)
+     - 2.41 mV (0.034 pA)
+     - 3.83 mV (44.9 pA)
+   * - VMAIN before PG, samples
+     -
+     - at most 2.8 mV
+     - at most 0.14 mV
+     - at most 32.7 mV
+   * - VMAIN against VOUT while closed, samples
+     -
+     - at most 0.90 mV
+     - not judged
+     - at most 0.021 mV
+   * - closings, samples
+     -
+     - 1
+     - 1
+     - 1
+
+At ss_cold VOUT after the sharing is 0.40 V and falls, so no sample is closed with VOUT above
+0.40 V for the 2 ms that the measurement waits for the sharing to settle.
+
+**One P switch leaked too much into VMAIN.** Single devices in scratch ``op`` decks on the kit's
+combined models, with junction areas, gave 3.97 pA/um for a W 1 L 0.25 um pfet_01v8 at Vsg 0.40 V
+with 20 mV across at ss and 0 C, against 0.44 pA/um off at ff and 70 C with 0.5 V across. A switch
+wide enough for 100 pA within 20 mV at ss_cold (about 25 um) then leaks about 11 pA into VMAIN at
+ff_hot, 55 mV on 5 Gohm. A wide device is worse, because in these models its threshold rises with
+W: at W 25 um the on current at ss and 0 C falls to 0.26 pA/um. The ratio is best near W 0.6 to
+0.8 um at L 0.25 um (about 11). The switch is now a tee of 12 units of W 0.6 and 10 of W 0.42,
+and mid is held at vss while open, so the VMAIN half has almost no voltage across it and only its
+drain junctions leak into VMAIN. The store half leaks into vss, which counts only against VOUT.
+
+**The switch conducted into VMAIN while the store rose from 0 V.** In the first release runs at
+tt, VMAIN reached 191 mV before PG, with VOUT near 0.19 V, because the switch's gate, pg_b and
+close_b lagged VOUT by 50 to 150 mV where every P is weak. The PG inverter now has a strong P and
+a long N, the mid pull-downs are W 4 um, and the gate is coupled to VOUT by 40 fF. VMAIN before PG
+is now 2.0 mV at tt and 24 mV at ff_hot, where the faster ramp still lets the gate lag.
+
+**A leak-referenced detector at 1.35 V is too slow at ss_cold.** A detector like pg, a P stack
+against off N units, cancels the corners but carries femtoamperes at ss and 0 C, so at the
+converter's ramp of about 0.8 V/ms it would trip some 0.5 V late. A sum of thresholds is fast but
+spreads by about 0.25 V from ss_cold to ff_hot. The comparator is a P with its gate at VMAIN/2
+against an N with its gate at VMAIN/4, both in weak inversion near the trip, so it trips at four
+times (|Vtp| - Vtn plus a size term). DC sweeps with ideal taps over about 300 sizes at the three
+corners found single devices near W 1 L 1.25 (P) against W 1 L 1 um (N) within 1.7%, and a narrow
+P is needed because a wide one takes a higher threshold. Two repeated units of W 1 L 1.5 against
+W 1.1 L 1.5 um now take the mismatch down: in 20 tt samples of earlier versions the release spread
+with a sigma of 55 to 58 mV with one unit, and with two it is 19 mV.
+
+**The taps were set by capacitance, not by the diodes.** The ladder's diodes carry femtoamperes
+at VMAIN/4, so the MIM caps set the taps on every ramp and the gates of the comparator pulled half
+up by about 5%. With the ladder caps equal, the release came at 1.46 V at ss_cold against 1.36 V
+at ff_hot. The lower two caps are now sized so that the taps are 0.499 and 0.250 of VMAIN at ss
+and 0 C and 0.498 and 0.248 at ff and 70 C on a ramp to 1.36 V (a scratch deck of the ladder and
+comparator alone).
+
+**Buffer stages after the comparator stalled VMAIN at ff_hot.** Inverters on the comparator's
+output, even with their N limited by devices on VMAIN/4, sat half switched near the trip at
+1.35 V and drew 5 to 14 nA. With the switch closed the store goes up with VMAIN, and at ff_hot
+it sends (1.25 - 0.85 V)/85 Mohm, about 4.7 nA, back into the pump, so a 10 or 20 nA converter
+stalled at 1.23 to 1.33 V and the switch never opened. The comparator now drives a clamp from
+the detector's supply to vss (W 4 L 0.5 um), which holds VMAIN and the store at the trip by
+taking the converter's current, and a stack of two W 0.42 L 2 um N from close to vss, which
+carries a fraction of the clamp's current and pulls close down. No stage follows the comparator.
+
+**A bounded hold could not follow the converter's ramp.** The hold is a mirror of four leak units
+(eight to four), so the release never fights a strongly on P. At about 1.7 V/ms it let close lag
+VOUT by 0.4 V at ff_hot, and the close_b inverter and the gate driver then drew 22 to 33 nA and
+stalled VMAIN. close is now coupled to VMAIN by 32 fF, which stays near 0 V until PG rises. A P
+from the detector's supply to the comparator's output, gated by close, completes a release once
+close starts to fall, and close is held at vss while the gate and VMAIN are both high.
+
+**The latch jumped between states in one long time step.** At ss_cold the bench's step limit is
+35 ms (tau/20), and after the resume ngspice took steps of tens of microseconds through the
+converter's ramp. The latch then opened at VMAIN 1.14 V within one step. With the step held near
+1 us the same circuit opened at 1.404 V. The bench now drives a small sine into an RC of its own
+from 200 us before the converter starts, which holds the step near a microsecond for the ramp
+only.
+
+**One tt sample closed on the way up.** In the first mismatch run at tt, sample 6 closed with
+VOUT at 0.29 V, before PG, and read a VMAIN of 499 mV before PG and a leak drop of 84 mV, because
+the set path leaked into close while pg_b lagged VOUT. close is now held at vss through close_b
+and pg_b while open and PG is low.
+
+**The converter started before the switch had closed at ss_cold.** At ss_cold PG takes 3.5 ms to
+go from 0.4 to 0.5 of VOUT, and in one sample the switch closed that late. With the converter at
+5 ms after PG left its low band, it drove VMAIN through a switch still sharing, and the detector
+released at 0.68 V. The converter now starts 10 ms after.
+
+**The low-level release did not complete at ss_cold.** With the converter held off (the bench's
+deck at commit 67c1af8 with its start moved out by 1000 s and its cap to 3 s), VOUT settled at
+0.267 V and VMAIN at 0.041 V with the switch still closed 3 s after PG. The mirrored hold had
+collapsed, but close was let down only by its leak unit, femtoamperes against 40 fF at ss and
+0 C. A node vout_ok, a W 1 L 1 um P with its gate at vss against a leak unit, now falls below
+about 0.3 V and pulls close to vss through an N. The same run at commit 6325280 opened at 0.276 V,
+closed again when PG rose and opened at 0.290 V, and the store charged again each time. tt and
+ff_hot were not run this way, because there the store behind Rout holds VOUT at 0.68 and 0.84 V
+against the 5 Gohm controller.
+
+**Other converter currents.** The same bench at commit 6325280 with 10 nA released at 1.361,
+1.409 and 1.280 V at tt, ss_cold and ff_hot, and with 100 nA at 1.430, 1.509 and 1.335 V (copies of
+the nominal runs' decks with the current changed). At 100 nA and ss_cold the comparator's delay
+at 8 V/ms takes the release past 1.5 V.
+
+**The skewed corners.** The bench at sf and fs, 0 and 70 C, run once at commit 6325280 through
+``lake_ember.run.simulate("release", process, temp, 0.2)``, misses as the detector does, since
+both trips follow |Vtp| - Vtn. At sf the comparator trips above 1.8 V: the switch never opens, VOUT
+reaches 1.8 V at 0 C (10.5 nA from VMAIN) and 1.52 V at 70 C, and at 0 C the switch closes twice.
+At fs it opens at 1.219 V at 0 C and at 0.963 V at 70 C, where VMAIN also reaches 104 mV before
+PG. The leak drop reads 9.0 mV at sf and 0 C and 1.1 mV at sf and 70 C. At fs PG rises below the
+bench's hold at 0.42 V, so there is no leak figure.
+
+**The planted fault.** handover_well_at_vout gives the switch units their n-well from vout. On a
+patched copy of commit 6325280 the current from VMAIN at 1.8 V read 0.60 nA at tt, 0.014 nA at
+ss_cold and 6.91 nA at ff_hot (``signoff sim ... release --corner C --samples 0``), so the
+reverse-current row fails at ff_hot.
+
 Model
 -----
 

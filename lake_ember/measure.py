@@ -405,8 +405,9 @@ def handover_figures(plot):
 
     figures["closings"] = int(np.count_nonzero(closed[1:] & ~closed[:-1]))
 
-    # closed with the controller's load alone, once the store has shared into VMAIN
-    # the converter's current ramps in over tens of microseconds either side of its start
+    # closed with the controller's load alone
+    # The store takes about a millisecond to share into VMAIN at ss_cold, and the converter's
+    # current ramps in over tens of microseconds either side of its start, so neither is judged.
     before = time < start - CONVERTER_EDGE if start is not None else np.ones(time.size, dtype=bool)
     judged = closed & before & (vout > CLOSED_VOUT_MIN) & (closed_for(time, closed) >= SHARING_SETTLE)
     if judged.any():
@@ -439,6 +440,7 @@ def handover_figures(plot):
         notes.append(f"reverse_na is left out because VMAIN is not held above {HELD_VMAIN} V for the last "
                      f"{HELD_SPAN * 1e3:g} ms")
     else:
+        # its size, since either sign means a path between VMAIN and the IP
         mean = window_mean(time, plot.vector("imain"), time[-1] - HELD_SPAN, time[-1])
         figures["reverse_na"] = abs(mean) * 1e9
     return figures, notes, time
@@ -470,7 +472,11 @@ def measure_release(plot):
 
 
 def measure_handover(plot):
-    """Figures of the whole-chain hand-over run, the same as the release bench's but for the leak."""
+    """Figures of the whole-chain hand-over run, the same as the release bench's but for the leak.
+
+    The raw file holds time, vout, vmain, pg, gate and well (the switch's gate and n-well), start
+    (the converter's start time, 1e6 until it is due) and imain (the current from VMAIN into the IP).
+    """
     figures, notes, _ = handover_figures(plot)
     return figures, notes
 
