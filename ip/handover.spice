@@ -69,9 +69,9 @@ xset_pg set_mid pg_b vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.2
 xset_main close vmain set_mid vout sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold reference, four leak units through a diode
-* The hold is a mirror of this, eight to four, so it carries a few leak units at any VOUT and the
-* release never has to fight a strongly on P. Below about 0.3 V the diode can no longer carry the
-* four units, the hold falls under close's own leak unit and the latch opens (the low-level release).
+* The hold mirrors the diode eight times over, so it carries 32 leak units at any VOUT and the
+* release never has to fight a strongly on P. Below about 0.3 V the diode can no longer carry its
+* four units and the hold fades.
 xref_diode bias bias vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xref_leak1 bias vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref_leak2 bias vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,8 +145,8 @@ cbottom3 quarter vss 1.5f
 
 * comparator, P on VMAIN/2 against N on VMAIN/4
 * Both in weak inversion near the trip, so their thresholds cancel from ss 0 C to ff 70 C as in the
-* detector, and the trip is four times |Vtp| - Vtn plus the size term, about 1.35 V. Two repeated
-* units each halve the mismatch of one.
+* detector, and the trip is four times |Vtp| - Vtn plus the size term, about 1.35 V. Each side is
+* two repeated units, for matching.
 xcomp_p1 sense half hv hv sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_p2 sense half hv hv sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_n1 sense quarter vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
