@@ -495,7 +495,7 @@ VMAIN only while the switch is closed. Every device is a regular pfet_01v8 or nf
      - mid and close held at vss through close_b and pg_b, gate at the well, VMAIN sees only the
        VMAIN half's drain junctions
    * - closed
-     - PG sets close through two P, a mirror of four leak units holds it, VMAIN within a
+     - PG sets close through two P, a mirror of 32 leak units holds it, VMAIN within a
        millivolt of VOUT at tt with the 5 Gohm controller
    * - released, not started
      - vout_ok, a P against a leak unit, falls below about 0.3 V and pulls close to vss
@@ -594,8 +594,8 @@ the detector's supply to vss (W 4 L 0.5 um), which holds VMAIN and the store at 
 taking the converter's current, and a stack of two W 0.42 L 2 um N from close to vss, which
 carries a fraction of the clamp's current and pulls close down. No stage follows the comparator.
 
-**A bounded hold could not follow the converter's ramp.** The hold is a mirror of four leak units
-(eight to four), so the release never fights a strongly on P. At about 1.7 V/ms it let close lag
+**A bounded hold could not follow the converter's ramp.** The hold mirrors a diode that carries
+four leak units, eight times over, so the release never fights a strongly on P. At about 1.7 V/ms it let close lag
 VOUT by 0.4 V at ff_hot, and the close_b inverter and the gate driver then drew 22 to 33 nA and
 stalled VMAIN. close is now coupled to VMAIN by 32 fF, which stays near 0 V until PG rises. A P
 from the detector's supply to the comparator's output, gated by close, completes a release once
