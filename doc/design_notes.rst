@@ -595,11 +595,11 @@ taking the converter's current, and a stack of two W 0.42 L 2 um N from close to
 carries a fraction of the clamp's current and pulls close down. No stage follows the comparator.
 
 **A bounded hold could not follow the converter's ramp.** The hold mirrors a diode that carries
-four leak units, eight times over, so the release never fights a strongly on P. At about 1.7 V/ms it let close lag
-VOUT by 0.4 V at ff_hot, and the close_b inverter and the gate driver then drew 22 to 33 nA and
-stalled VMAIN. close is now coupled to VMAIN by 32 fF, which stays near 0 V until PG rises. A P
-from the detector's supply to the comparator's output, gated by close, completes a release once
-close starts to fall, and close is held at vss while the gate and VMAIN are both high.
+four leak units, eight times over, so the release never fights a strongly on P. At about 1.7 V/ms
+it let close lag VOUT by 0.4 V at ff_hot, and the close_b inverter and the gate driver then drew 22
+to 33 nA and stalled VMAIN. close is now coupled to VMAIN by 32 fF, which stays near 0 V until PG
+rises. A P from the detector's supply to the comparator's output, gated by close, completes a
+release once close starts to fall, and close is held at vss while the gate and VMAIN are both high.
 
 **The latch jumped between states in one long time step.** At ss_cold the bench's step limit is
 35 ms (tau/20), and after the resume ngspice took steps of tens of microseconds through the
