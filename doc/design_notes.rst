@@ -929,6 +929,112 @@ At fs it opens at 1.219 V at 0 C and at 0.963 V at 70 C, where VMAIN also reache
 PG. The leak drop reads 9.0 mV at sf and 0 C and 1.1 mV at sf and 70 C. At fs PG rises below the
 bench's hold at 0.42 V, so there is no leak figure.
 
+**What moves the release at sf and fs.** In weak inversion a device's current goes as
+exp((Vgs - Vt)/(n phi_t)), so when two paths of devices are balanced against each other the
+thresholds enter only as the average threshold of one path less that of the other. Two paths of
+P alone, or of N alone, cancel the thresholds completely and leave n phi_t times the log of a
+size ratio, which rises with absolute temperature. A P path against an N path leaves a multiple
+of |Vtp| - Vtn. The comparator's multiple is four, set by the taps, and that is what the skew
+moves: single W 1 L 1.5 um devices at 100 pA, in scratch DC decks on the kit's combined models,
+read |Vtp| - Vtn of 0.326 V at tt 27 C, 0.336 V at ss 0 C and 0.308 V at ff 70 C, but 0.428 and
+0.382 V at sf 0 and 70 C and 0.262 and 0.215 V at fs. The comparator alone, with ideal taps at
+VMAIN/2 and VMAIN/4 and its clamp drawing 10 nA as the trip, reads 1.35, 1.35 and 1.31 V at the
+CI corners, 2.09 and 1.80 V at sf 0 and 70 C and 1.04 and 0.88 V at fs. On the bench the rest of
+the cell (the hold against the release stack, and the comparator's delay on the ramp) adds 0.03 V
+at tt and 0.18 V at fs and 0 C (1.219 V). The ladder hardly moves. With the ladder and the
+comparator alone on a ramp from 0 to 1.8 V in 1 ms, the taps read 0.497 to 0.506 and 0.245 to
+0.255 of VMAIN at 1.35 V over the seven points, which shifts the trip by 5% at most.
+
+A least-squares fit over the seven points shows what a trip would need. With only |Vtp| - Vtn
+and a term in absolute temperature, which is all a weak-inversion balance can give, the best trip
+still spans 1.20 to 1.51 V, outside 1.21 to 1.5 V with no room for mismatch, and the best
+choice that keeps 50 mV of margin at the three CI corners meets only two of the four skewed
+points. A weighted sum of |Vtp| and Vtn plus a term in temperature would hold the seven points
+within 31 mV, but a sum of thresholds needs devices in strong inversion at a set current, which
+this cell does not have.
+
+The low-level release is also a P against an N. With VOUT swept in the same scratch decks,
+vout_ok (the W 1 L 1 um P against its leak unit) crosses VOUT/2 at 0.310, 0.328 and
+0.277 V at the CI corners, 0.416 and 0.352 V at sf 0 and 70 C and 0.253 and 0.189 V at fs. At
+sf and 0 C that is close to where PG rises.
+
+**Three attempts at the skewed corners.** Each attempt below changes only the comparator. The DC
+figures are VMAIN where the clamp draws 10 nA in the scratch decks. The bench figures are from
+copies of commit b9f8eb2 with the comparator replaced, run with
+``lake_ember.run.simulate("release", process, temp, 0.2)`` at sf and fs and with ``signoff sim
+signoff/lake_ember.toml release --corner C --samples 0 -j 2`` at the CI corners. The cell at
+b9f8eb2 itself reads within 3 mV of the figures above for commit 6325280.
+
+1. *Like devices, a P against a P.* The P on VMAIN/2 was set against eight of the same P on
+   9/16 of VMAIN, whose current an N mirror takes to sense, so both thresholds are |Vtp|. With
+   ideal taps this cancels the skew at 0 C (1.074 V at ss, 1.104 V at sf, 1.070 V at fs), but
+   the trip is a log of the size ratio and so rises with temperature (1.904 V at tt 27 C), and at
+   70 C the devices reach moderate inversion and the clamp never draws 10 nA up to 2.2 V. The
+   ladder would also need a tap at 9/16. It was not put into the cell.
+2. *A stack of like diodes against a like leak.* A P diode and an N diode (W 1 L 1 um) from hv
+   to sense, against an N (W 1 L 4 um) with its gate on VMAIN/4. The trip is then two times
+   |Vtp| - Vtn plus the N diode's body effect and a log of sizes, which cancels most of the skew
+   but falls steeply with temperature. In DC it read 1.484, 1.656 and 1.234 V at the CI corners,
+   1.732 and 1.346 V at sf and 1.538 and 1.200 V at fs. A stronger leak or longer diodes moved
+   the whole trip up (1.77 to 2.16 V at ss 0 C), and ss 0 C stayed 0.29 to 0.47 V above ff 70 C.
+3. *A smaller multiple.* The comparator's two N were given a P diode (W 1 L 1.5 um) under their
+   sources, which brings the multiple of |Vtp| - Vtn down from four to about four thirds, but the
+   size term cannot then carry the trip up to 1.35 V. In DC, with the P diode at W 0.42 or 4 um,
+   it tripped at 0.6 V or below at every 70 C point and at 0.874 V at most (sf 0 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14 14
+
+   * - release (VOUT peak)
+     - sf, 0 C
+     - sf, 70 C
+     - fs, 0 C
+     - fs, 70 C
+     - tt, 27 C
+     - ss_cold
+     - ff_hot
+   * - cell at b9f8eb2
+     - never (1.800 V)
+     - never (1.519 V)
+     - 1.219 V
+     - 0.966 V
+     - 1.378 V
+     - 1.435 V
+     - 1.296 V
+   * - 2, diode stack against a leak
+     - 1.479 V (1.486 V)
+     - 1.151 V
+     - 1.360 V (1.367 V)
+     - at the store's level
+     - 1.286 V
+     - 1.503 V (1.510 V)
+     - at the store's level
+   * - 3, P diode under the N
+     - 1.360 V
+     - at the store's level
+     - 1.180 V
+     - at the store's level
+     - 1.138 V
+     - 1.290 V
+     - at the store's level
+
+"At the store's level" means that the switch was open before the converter started (VOUT at
+0.85 to 0.86 V), so the bench reads no release. The current from VMAIN at 1.8 V was at most
+0.12 nA wherever the switch opened, and VMAIN before PG did not change with the comparator
+(7.4 to 7.6 mV at sf and 0 C, 103.8 mV at fs and 70 C), since the comparator has no supply until
+the switch closes, so the 103.8 mV at fs and 70 C stays a miss of its own.
+
+Attempt 2 was the best, since it met the release band at sf and at fs at 0 C, against fs at 0 C
+alone for the cell at b9f8eb2. With 20 mismatch samples at the CI corners (``signoff sim
+signoff/lake_ember.toml release --corner C -j 2`` on the same copy) it read 1.233 to 1.339 V at
+tt, 1.475 to 1.539 V at ss_cold with 11 samples above 1.5 V, and opened at 1.051 V or below in
+every ff_hot sample (10 of them at the store's level, 10 at 1.008 to 1.051 V). It loses
+two CI rows and so was not kept. No attempt met the goal at more skewed points while keeping
+every CI row, so the cell stays as it is. A release level that holds at sf and fs needs a
+reference that is not a weak-inversion balance, for example a sum of thresholds at a current
+set in strong inversion and corrected in temperature.
+
 **The planted fault.** handover_well_at_vout gives the switch units their n-well from vout. On a
 patched copy of commit 6325280 the current from VMAIN at 1.8 V read 0.60 nA at tt, 0.014 nA at
 ss_cold and 6.91 nA at ff_hot (``signoff sim ... release --corner C --samples 0``), so the
