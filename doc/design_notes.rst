@@ -1040,6 +1040,33 @@ patched copy of commit 6325280 the current from VMAIN at 1.8 V read 0.60 nA at t
 ss_cold and 6.91 nA at ff_hot (``signoff sim ... release --corner C --samples 0``), so the
 reverse-current row fails at ff_hot.
 
+**The whole chain from 0 V.** The handover bench (``tb/handover.sp``) runs lake_ember from 0 V at
+200 mV with VMAIN on 2 pF and 5 Gohm, and starts the converter once VMAIN has stayed above 0.3 V
+for 2 ms (1.5 ms at ff_hot), so the start follows the closing itself and not PG, whose rise is slow
+at ss_cold. Four faults of the bench came up on the way, with the cell of commit 67c1af8 and later:
+
+* Gear integration, chosen first against ringing, shrank the step after the release at tt until
+  the run stalled: a copy of the tt deck ended at 29.0 ms in 141 s and had not reached 29.5 ms
+  after 8 minutes, while the same deck with the trapezoidal rule reached it in 115 s.
+* With the trapezoidal rule, a one-sided 1 kohm clamp at 1.8 V on VMAIN and the capacitances at
+  the vmain pin rang from step to step, by up to 900 nA in the pin's current, decaying over
+  milliseconds. The converter's current now falls smoothly near 1.8 V (15 nA times 1 - tanh of
+  the excess over 1.75 V in 25 mV), and the reverse current is the trapezoidal mean between sample
+  points, which gives back the charge of every step, where a mean with interpolated ends read up
+  to 6.8 nA: the tt run read 0.0017 nA against 0.083 nA.
+* At ss_cold PG rises in the chain with VOUT at 0.50 V, so the shared store sits at about 0.42 V,
+  above 0.40 V, where the closed switch must hold VMAIN within 20 mV. Judged 0.2 ms after the
+  closing, the ss_cold run read 316 mV, still the sharing, with a switch of 282 Mohm. The switch
+  is judged from 1 ms after the closing, and it now has 18 store-side and 15 VMAIN-side units in
+  place of 12 and 10, because 282 Mohm times the controller's 84 pA is 24 mV. On the release bench
+  (``signoff sim signoff/lake_ember.toml release --corner C --samples 0``, working tree after commit
+  b9f8eb2) the wider switch reads 180 Mohm at ss_cold, a leak drop of 1.16, 2.82 and 5.40 mV at tt,
+  ss_cold and ff_hot, and VMAIN before PG of 41 mV at ff_hot, where the bench's faster ramp lets
+  the gate lag.
+* With a delay of 3 ms at ss_cold the run took 17 minutes against 4 minutes at 2 ms, for about
+  the same number of points, and read the same closed-switch drop (12.4 mV) and release
+  (1.452 V). The delay is 2 ms there.
+
 Model
 -----
 

@@ -151,15 +151,14 @@ the last column are schematic runs on sky130A unless the row says otherwise.
      - The detector's threshold compared a P stack with an N leak bank, so the skewed corners
        pulled it to 0.424 and 0.570 V.
      - high
-     - Partly. The rows pg_threshold_rising_mismatch and pg_hysteresis_mismatch hold 20
-       fixed-seed samples at each of the three corners. The trip still compares a P stack with an
-       N leak bank, because a trip between like devices in weak inversion rises with absolute
-       temperature and, with the lag of R11, does not fit inside 0.42 to 0.58 V. The like-device
-       trip stays on the pending list.
-     - The mismatch rows (``signoff sim signoff/lake_ember.toml pg --corner C``, commit 1dc5827):
-       trip 0.449 to 0.470 V and hysteresis at least 32.8 mV over the 60 samples. The sf and fs
-       crossings in the design notes: 0.546 and 0.524 V at sf, 0.390 and 0.377 V at fs, below
-       0.42 V and on the pending list.
+     - The rows pg_threshold_rising_mismatch and pg_hysteresis_mismatch hold 20 fixed-seed
+       samples at each of the three corners. A trip between like devices in weak inversion rises
+       with absolute temperature and, with the lag of R11, does not fit inside 0.42 to 0.58 V, so
+       the trip still compares a P stack with an N leak bank. Two pairs of narrow short P beside
+       an eight-unit leak bank, the device that the fs corner moves most, now lift the trip at fs,
+       and are cut off while PG is high.
+     - The mismatch rows at every corner, and the sf and fs runs of the pg bench in the design
+       notes (commit 6295e56): 0.542 and 0.520 V at sf, 0.444 and 0.478 V at fs, at 0 and 70 C.
    * - R15
      - ``make test`` in a fresh clone stopped with "No module named pytest".
      - medium
@@ -265,3 +264,56 @@ figures are from the runs that the design notes name.
        every run of CI feeds a row or a planted fault.
      - The CI line, recorded in the README: 1449 s wall and 8,233 CPU s in the clean-clone run of
        commit 5a73bfc.
+
+Review of the hand-over
+-----------------------
+
+The plan for the hand-over switch into the main converter was reviewed before it was built. Rows
+R26 to R29 keep the failing cases, and the figures are from the runs that the design notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - No lvt device fits the open switch: a minimum lvt P leaks 0.49 nA at tt, which holds VOUT
+       under the trip, and a regular P at L 0.15 um has an on/off ratio between ss 0 C and ff
+       70 C of only 0.5. The plan's Rout at tt was also half the real value.
+     - high
+     - Every device that is off while the switch is open is a regular device near L 0.25 um. The
+       switch is two halves in series whose middle node is held at vss while open, so VMAIN sees
+       only junctions. The hand-over's current from VOUT is held to 10 mV across the pump's Rout
+       from the present periods (1.25 Gohm at tt, 70 Gohm at ss_cold, 85 Mohm at ff_hot), and the
+       controller draws 100 pA (5 Gohm).
+     - handover_leak_drop on the release bench at every corner; the whole bench with the
+       hand-over in place (whole_vout_300_every_corner).
+   * - R27
+     - A release on "VMAIN above VOUT" cannot be seen through a closed switch, so the store rides
+       up with VMAIN and every pump stage passes current back into VIN.
+     - high
+     - The release comes from an absolute VMAIN level, about 1.35 V, from a detector supplied from
+       VMAIN only while the switch is closed. The benches ramp VMAIN with a current source (30 nA
+       in the hand-over bench, 20 nA in the release bench), never a step.
+     - handover_release_chain, handover_reverse_chain and handover_vout_max on the hand-over
+       bench; handover_release and handover_reverse_current with 20 mismatch samples on the
+       release bench; the planted fault handover_well_at_vout.
+   * - R28
+     - A hand-over that conducts from power-up, or a latch that wakes closed, loads the store with
+       the controller from the start, and no bench would see it.
+     - medium
+     - The hand-over bench runs lake_ember from 0 V with the VIN ramp and VMAIN on 2 pF and
+       5 Gohm, with no operating point for the latch to take.
+     - handover_vmain_before_pg (VMAIN at most 50 mV until PG rises) at every corner.
+   * - R29
+     - The latch holds only while C_MAIN < C_STORE (V_rise / V_release - 1), 2.9 pF for a release
+       of 0.35 V at a 0.453 V trip.
+     - medium
+     - The low-level release sits near 0.3 V, and the bound on C_MAIN is in the datasheet's pin
+       and operating-condition tables.
+     - handover_closings (exactly one) in the hand-over bench at every corner; the low-level
+       release run at ss_cold in the design notes.

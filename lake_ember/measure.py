@@ -27,7 +27,7 @@ SWITCH_CLOSED = 0.4
 SWITCH_OPEN = 0.6
 SWITCH_WELL_MIN = 0.2
 CLOSED_VOUT_MIN = 0.40
-SHARING_SETTLE = 2e-3
+SHARING_SETTLE = 1e-3
 CONVERTER_EDGE = 50e-6
 HELD_VMAIN = 1.75
 HELD_SPAN = 0.5e-3
@@ -77,6 +77,21 @@ def window_mean(time, signal, start, end):
     t = np.concatenate(([start], time[inside], [end]))
     y = np.interp(t, time, signal)
     return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (end - start))
+
+
+def sample_mean(time, signal, start, end):
+    """Time-weighted mean of signal between the first and last samples inside [start, end].
+
+    Trapezoidal steps let a capacitor's current alternate in sign from step to step, and only
+    the trapezoidal sum between sample points gives back its charge, so the ends are not
+    interpolated.
+    """
+    inside = np.nonzero((time >= start) & (time <= end))[0]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two samples between {start:.6g} and {end:.6g} s")
+    t = time[inside[0]:inside[-1] + 1]
+    y = signal[inside[0]:inside[-1] + 1]
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (t[-1] - t[0]))
 
 
 def checked_time(plot):
@@ -406,15 +421,25 @@ def handover_figures(plot):
     figures["closings"] = int(np.count_nonzero(closed[1:] & ~closed[:-1]))
 
     # closed with the controller's load alone
-    # The store takes about a millisecond to share into VMAIN at ss_cold, and the converter's
+    # Sharing the store into VMAIN takes about half a millisecond at ss_cold, and the converter's
     # current ramps in over tens of microseconds either side of its start, so neither is judged.
     before = time < start - CONVERTER_EDGE if start is not None else np.ones(time.size, dtype=bool)
-    judged = closed & before & (vout > CLOSED_VOUT_MIN) & (closed_for(time, closed) >= SHARING_SETTLE)
+    settled = closed & before & (closed_for(time, closed) >= SHARING_SETTLE)
+    judged = settled & (vout > CLOSED_VOUT_MIN)
     if judged.any():
         figures["closed_delta_mv"] = float(np.abs(vmain - vout)[judged].max()) * 1000
     else:
         notes.append(f"closed_delta_mv is left out because the switch is never closed for {SHARING_SETTLE * 1e3:g} ms "
                      f"with VOUT above {CLOSED_VOUT_MIN} V before the converter starts")
+
+    # closed switch's resistance, the drop over the current it passes out of the vmain pin
+    # Means over the window, because the current is picoamperes with the solver's noise on it.
+    current = float(np.mean(-plot.vector("imain")[settled])) if settled.any() else 0.0
+    if current > 0:
+        figures["switch_mohm"] = float(np.mean((vout - vmain)[settled])) / current / 1e6
+    else:
+        notes.append("switch_mohm is left out because the switch never passes current out of VMAIN's pin "
+                     f"for {SHARING_SETTLE * 1e3:g} ms before the converter starts")
 
     # release once the converter drives VMAIN
     figures["released"] = 0
@@ -441,7 +466,7 @@ def handover_figures(plot):
                      f"{HELD_SPAN * 1e3:g} ms")
     else:
         # its size, since either sign means a path between VMAIN and the IP
-        mean = window_mean(time, plot.vector("imain"), time[-1] - HELD_SPAN, time[-1])
+        mean = sample_mean(time, plot.vector("imain"), time[-1] - HELD_SPAN, time[-1])
         figures["reverse_na"] = abs(mean) * 1e9
     return figures, notes, time
 

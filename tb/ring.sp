@@ -12,7 +12,7 @@ vgen gen 0 pwl(0 0 50u {vdd})
 rgen gen vin 5
 vref vref 0 {vdd}
 .include $ROOT/ip/lake_ember.spice
-xdut vin vout pg osc 0 lake_ember
+xdut vin vout vmain pg osc 0 lake_ember
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * start-up kick

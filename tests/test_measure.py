@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lake_ember.measure import measure
+from lake_ember.measure import MeasureError, measure, sample_mean, window_mean
 from lake_ember.rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -282,9 +282,13 @@ def test_release_figures():
     assert release["vmain_before_pg_mv"] == pytest.approx(30, abs=0.01)
     assert release["closings"] == 1
 
-    # VMAIN 8 mV above VOUT at 20 ms; the sharing before 18.1 ms and the 30 mV step 20 us before
+    # VMAIN 8 mV above VOUT at 20 ms; the sharing before 17.1 ms and the 30 mV step 20 us before
     # the converter starts are not judged
     assert release["closed_delta_mv"] == pytest.approx(8, abs=0.01)
+
+    # means from 17.1 to 25.95 ms: 1 mV across, but -8 and +5 mV for 0.2 ms at 20 and 22 ms, so
+    # 0.888 mV, over VMAIN's 0.499 V on 5 Gohm
+    assert release["switch_mohm"] == pytest.approx(8.89, rel=2e-3)
 
     # the last closed sample, 1 us before the opening at 1.35 V
     assert release["released"] == 1
@@ -328,7 +332,7 @@ def test_second_closing_counts():
     release = figures("release", "release_twice.raw")
     assert release["closings"] == 2
 
-    # the 8 mV at 20 ms falls inside the sharing time after the second closing at 19 ms
+    # the 8 mV at 20 ms falls inside the sharing time after the second closing at 19.9 ms
     assert release["closed_delta_mv"] == pytest.approx(5, abs=0.01)
 
 
@@ -471,3 +475,16 @@ def test_reads_ngspice_binary_and_ascii(tmp_path):
     assert ring["periods"] == 64
     assert ring["period_us"] == pytest.approx(10, rel=1e-6)
     assert ring["swing_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+
+def test_sample_mean_keeps_the_charge_of_a_ringing_current():
+    # 3 pA under a trapezoidal ring of +-1 uA, whose every step carries no charge
+    time = np.arange(0, 101) * 1e-6
+    current = 3e-12 + 1e-6 * np.where(np.arange(101) % 2, 1.0, -1.0)
+    assert sample_mean(time, current, 10.3e-6, 90.7e-6) == pytest.approx(3e-12, abs=1e-16)
+
+    # interpolated ends take part of a step's swing and miss by hundreds of picoamperes
+    assert abs(window_mean(time, current, 10.3e-6, 90.2e-6) - 3e-12) > 1e-10
+    with pytest.raises(MeasureError):
+        sample_mean(time, current, 10.3e-6, 10.9e-6)

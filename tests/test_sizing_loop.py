@@ -9,7 +9,7 @@ from lake_ember import model_bench, run
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "tb" / "sizing.control"
 INCLUDE = ".include $ROOT/tb/sizing.control"
-COUNTED_DECKS = ("ring", "ring_core", "whole")
+COUNTED_DECKS = ("ring", "ring_core", "whole", "handover")
 
 # The loop's own numbers: six periods are 12 edges, its period 4 ends at 8, a first pass runs for
 # 2000 steps after the 50 us ramp, a dead ring is tried at 5 ms, the next step is 1/50 of the

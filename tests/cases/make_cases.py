@@ -251,11 +251,11 @@ def release_trace(closed_delta=(8e-3, -5e-3), converter=True, opens=True, second
     vmain = np.zeros_like(time)
     vmain[np.abs(ms - 8) < 0.5] = 0.03
 
-    # closed from 16.1 ms, sharing until 16.5 ms, then within millivolts of VOUT
+    # closed from 16.1 ms, sharing until 16.25 ms, then within millivolts of VOUT
     closed = time >= 16.1e-3
-    sharing = closed & (time < 16.5e-3)
+    sharing = closed & (time < 16.25e-3)
     vmain[sharing] = vout[sharing] - 0.2
-    settled = closed & (time >= 16.5e-3)
+    settled = closed & (time >= 16.25e-3)
     vmain[settled] = vout[settled] - 1e-3
     vmain[np.abs(ms - 20) < 0.1] = vout[np.abs(ms - 20) < 0.1] + closed_delta[0]
     vmain[np.abs(ms - 22) < 0.1] = vout[np.abs(ms - 22) < 0.1] + closed_delta[1]
@@ -266,8 +266,8 @@ def release_trace(closed_delta=(8e-3, -5e-3), converter=True, opens=True, second
 
     start = np.full_like(time, RELEASE_START if converter else 1e6)
     if second_closing:
-        # opens at 18 ms for 1 ms
-        closed &= ~((time >= 18e-3) & (time < 19e-3))
+        # opens at 18 ms and closes again at 19.9 ms
+        closed &= ~((time >= 18e-3) & (time < 19.9e-3))
     if converter:
         driven = time >= RELEASE_START
         ramp = 0.5 + (time - RELEASE_START) * 1e3
@@ -289,7 +289,9 @@ def release_trace(closed_delta=(8e-3, -5e-3), converter=True, opens=True, second
     iout[(ms >= 12) & (ms < 13.5)] = 1e-12
     iout[(ms >= 13.5) & (ms <= 15)] = 3e-12
     window = ((ms >= 12) & (ms <= 15)).astype(float)
+    # out of VMAIN's pin, the controller's 5 Gohm while closed before the converter starts
     imain = np.where(vmain >= 1.79, 3e-12, 0.0)
+    imain = np.where(closed & (time < RELEASE_START), -vmain / 5e9, imain)
     source = vout.copy()
     rout = np.full_like(time, 1e9)
     names = ("source", "vout", "vmain", "pg", "iout", "imain", "gate", "well", "start", "window", "rout")
@@ -478,6 +480,11 @@ def datasheet_case(folder):
         (whole / "whole.raw").write_bytes(raw_bytes(whole_trace(310, pg_rises_at_half)))
         write_figures(whole / "post.log", {"periods": 309, "vout_300": 0.6505, "qin_pc": 220.9, "q_ring_pc": 211.2,
                                            "pg_rise_edges": 1, "pg_fall_edges": 0, "period_us": 2.0})
+        handover = ember / "spec" / "handover" / f"{corner}_vdd_0.2"
+        handover.mkdir(parents=True)
+        handover_figures = {"vmain_before_pg_mv": 2.5, "closings": 1, "closed_delta_mv": 0.4, "switch_mohm": 3.2,
+                            "released": 1, "release_v": 1.35, "vout_max_v": 1.351, "reverse_na": 0.004}
+        write_figures(handover / "post.log", handover_figures)
         pg = ember / "spec" / "pg" / corner
         pg.mkdir(parents=True)
         (pg / "pg_slow.raw").write_bytes(raw_bytes(pg_ramp(520, 490, 1e-3)))

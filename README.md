@@ -4,17 +4,29 @@ lake-ember is a cold-start IP on SKY130 (sky130A) for a wearable patch chip that
 body-heat thermoelectric generator. A five-stage Schmitt-trigger ring runs from the generator's
 own 120 to 300 mV, a buffer turns one ring node into two complementary phases, and a four-stage
 cross-coupled complementary charge pump lifts a 10 pF store to about four times the input. A
-self-powered detector raises PG once the store passes about 0.5 V, where the main boost converter
-can take over. Nothing is trimmed or tuned, and every figure below is untrimmed.
+self-powered detector raises PG once the store passes about 0.5 V, and a hand-over switch then
+passes the store to VMAIN, the supply of the main boost converter's controller, and opens again
+once that converter drives VMAIN itself. Nothing is trimmed or tuned, and every figure below is
+untrimmed.
 
 ```
  TEG --5 ohm-- VIN --+--------------------------------+
                      |                                |
-               +-----+------+   osc   +--------+  clk, clkb  +---------------+  VOUT  +------+
-               | ring, 5 ST | ------> | buffer | ----------> | pump, 4 CCCP  | --+--> |  pg  | --> PG
-               +------------+         +--------+             +---------------+   |    +------+
-               \_______ ring_core ________________/                              10 pF store
+               +-----+------+   osc   +--------+  clk, clkb  +---------------+  VOUT  +------+  PG  +----------+
+               | ring, 5 ST | ------> | buffer | ----------> | pump, 4 CCCP  | --+--> |  pg  | -+-> | handover | --> VMAIN
+               +------------+         +--------+             +---------------+   |    +------+  |   +----------+
+               \_______ ring_core ________________/                               |              PG       ^
+                                                                                  +---- 10 pF -------------+ VOUT
 ```
+
+| pin | direction | range | load | function |
+|---|---|---|---|---|
+| vin | supply in | 0 to 0.30 V | generator of 5 ohm | generator output, 0.12 to 0.30 V in operation |
+| vout | output | 0 to 1.5 V | 10 pF store; DC load within 50 mV across the pump's Rout | pumped output |
+| vmain | output | 0 to 1.8 V | at most 2.9 pF and 100 pA while the controller waits; driven up to 1.8 V once the converter runs | supply of the main converter's controller |
+| pg | output | 0 to VOUT | one small gate | power good |
+| osc | output | 0 to VIN | at most 5 fF | ring node, for test only |
+| vss | ground | 0 V | | |
 
 ## Results
 
@@ -165,8 +177,8 @@ that everything that failed is on the pending list.
 | pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM, lvt NMOS W 5 and PMOS L 1.4 switches |
 | pump | ip/pump.spice | vin clk clkb vout vss | four stages in series |
 | pg | ip/pg.spice | vout pg vss | power-good detector supplied by VOUT |
-| handover | ip/handover.spice | vout vmain pg vss | tee switch from the store to the main converter's supply VMAIN, closed and latched by PG, opened below about 0.3 V on VOUT or by a ratio detector at about 1.35 V on VMAIN; not yet in lake_ember |
-| lake_ember | ip/lake_ember.spice | vin vout pg osc vss | top level with estimated wire loads between the blocks |
+| handover | ip/handover.spice | vout vmain pg vss | tee switch from the store to the main converter's supply VMAIN, closed and latched by PG, opened below about 0.3 V on VOUT or by a ratio detector at about 1.35 V on VMAIN |
+| lake_ember | ip/lake_ember.spice | vin vout vmain pg osc vss | top level with estimated wire loads between the blocks |
 
 ## Benches
 
@@ -174,7 +186,8 @@ that everything that failed is on the pending list.
 |---|---|---|
 | ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 20 s) |
 | ring_core | tb/ring_core.sp | the same on ring_core alone, its clocks loaded by the pump into the store (configuration ring_core) |
-| whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises |
+| whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises; VMAIN is left open |
+| handover | tb/handover.sp | lake_ember from 0 V at 200 mV with VMAIN on 2 pF and 5 Gohm; once VMAIN has stayed above 0.3 V for 2 ms (1.5 ms at ff_hot) a converter current of 30 nA ramps VMAIN to 1.8 V, where it is held; the run stops 128, 170 or 360 periods after the ramp at ss_cold, tt and ff_hot |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | release | tb/release.sp | the hand-over and the detector on the store behind the corner's Rout: the source holds below the trip so that the hand-over's leakage settles, PG closes the switch, and 10 ms later 20 nA ramps VMAIN to 1.8 V, where it is held for 2 ms; the run stops on these events |
