@@ -1446,6 +1446,12 @@ CI run of commit 5a73bfc took 1449 s wall and 8,233 CPU s (user 8,114 s, system 
 last line printed, with other work on the machine: the rows 1028 s and the fault reruns 386 s,
 with the same 22 rows met.
 
+**The hand-over's cost.** The clean-clone CI run of commit afa710c, with the hand-over joined
+into lake_ember, its whole-chain bench at three corners and its release bench with 20 samples,
+took 1423 s wall and 9,792 CPU s: the rows 1107 s and the fault reruns 282 s, with 31 of 31 rows
+met. A run of commit a2e5d3c before it failed on the model bench, whose cell list still lacked the
+hand-over, so the transistors' whole run there had no handover subcircuit.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

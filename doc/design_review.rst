@@ -263,7 +263,7 @@ figures are from the runs that the design notes name.
        when a step fails. The decks of the drawn core solve with KLU, about a third faster, and
        every run of CI feeds a row or a planted fault.
      - The CI line, recorded in the README: 1449 s wall and 8,233 CPU s in the clean-clone run of
-       commit 5a73bfc.
+       commit 5a73bfc, and 1423 s wall and 9,792 CPU s with the hand-over (commit afa710c).
 
 Review of the hand-over
 -----------------------
