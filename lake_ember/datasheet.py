@@ -460,6 +460,32 @@ def run_folder(run, bench, corner, vin=None):
     return run.folder / "spec" / bench / (f"{corner}_vdd_{vin}" if vin else corner)
 
 
+def printed_table(run, labels, folders, netlist=True):
+    """A table of figures that benches printed in post.log, a row for each label and a column for each corner.
+
+    labels holds (label, bench, name or tuple of names, style); folders maps each bench to its
+    run folder at a corner.
+    """
+    figures = {corner: {bench: read_figures(folder(corner) / "post.log") for bench, folder in folders.items()}
+               for corner in CORNERS}
+    titles = [f"{corner}, {run.corners[corner]['temp']} C" for corner in CORNERS]
+    extra = [" netlist |"] if netlist else []
+    lines = ["| figure | " + " | ".join(titles) + " |" + "".join(extra),
+             "|---" * (len(titles) + 1 + len(extra)) + "|"]
+    for label, bench, keys, style in labels:
+        cells = []
+        for corner in CORNERS:
+            printed = figures[corner][bench]
+            names = keys if isinstance(keys, tuple) else (keys,)
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise DatasheetError(f"{folders[bench](corner)}: post.log has no {', '.join(missing)}")
+            cells.append(style.format(*(printed[name] for name in names)))
+        kind = f" {bench_kind(run, bench)} |" if netlist else ""
+        lines.append(f"| {label} | " + " | ".join(cells) + " |" + kind)
+    return lines
+
+
 def whole_table(run):
     labels = (
         ("ring period (us)", "whole", "period_us", "{:.4g}"),
@@ -469,51 +495,23 @@ def whole_table(run):
         ("PG rising edges, falling edges", "whole", ("pg_rise_edges", "pg_fall_edges"), "{:.0f}, {:.0f}"),
         ("detector current at 0.60 V (pA)", "pg", "ipg_pa_0p60", "{:.3g}"),
     )
-    figures = {
-        corner: {
-            "whole": read_figures(run_folder(run, "whole", corner, WHOLE_VIN) / "post.log"),
-            "pg": read_figures(run_folder(run, "pg", corner) / "post.log"),
-        }
-        for corner in CORNERS
-    }
-    titles = [f"{corner}, {run.corners[corner]['temp']} C" for corner in CORNERS]
-    lines = ["| figure | " + " | ".join(titles) + " | netlist |", "|---" * (len(titles) + 2) + "|"]
-    for label, bench, keys, style in labels:
-        cells = []
-        for corner in CORNERS:
-            printed = figures[corner][bench]
-            names = keys if isinstance(keys, tuple) else (keys,)
-            missing = [name for name in names if name not in printed]
-            if missing:
-                raise DatasheetError(f"{run_folder(run, bench, corner)}: post.log has no {', '.join(missing)}")
-            cells.append(style.format(*(printed[name] for name in names)))
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench_kind(run, bench)} |")
-    return lines
+    folders = {"whole": lambda corner: run_folder(run, "whole", corner, WHOLE_VIN),
+               "pg": lambda corner: run_folder(run, "pg", corner)}
+    return printed_table(run, labels, folders)
 
 
 def handover_table(run):
     labels = (
-        ("VMAIN before PG rises (mV)", "vmain_before_pg_mv", "{:.3g}"),
-        ("closings", "closings", "{:.0f}"),
-        ("largest VMAIN - VOUT while closed, VOUT above 0.40 V (mV)", "closed_delta_mv", "{:.3g}"),
-        ("closed switch's resistance (Mohm)", "switch_mohm", "{:.3g}"),
-        ("VMAIN where the switch opens on the converter's ramp (V)", "release_v", "{:.3f}"),
-        ("highest VOUT (V)", "vout_max_v", "{:.3f}"),
-        ("current from VMAIN at 1.8 V into vmain (nA)", "reverse_na", "{:.3g}"),
+        ("VMAIN before PG rises (mV)", "handover", "vmain_before_pg_mv", "{:.3g}"),
+        ("closings", "handover", "closings", "{:.0f}"),
+        ("largest VMAIN - VOUT while closed, VOUT above 0.40 V (mV)", "handover", "closed_delta_mv", "{:.3g}"),
+        ("closed switch's resistance (Mohm)", "handover", "switch_mohm", "{:.3g}"),
+        ("VMAIN where the switch opens on the converter's ramp (V)", "handover", "release_v", "{:.3f}"),
+        ("highest VOUT (V)", "handover", "vout_max_v", "{:.3f}"),
+        ("current from VMAIN at 1.8 V into vmain (nA)", "handover", "reverse_na", "{:.3g}"),
     )
-    figures = {corner: read_figures(run_folder(run, "handover", corner, WHOLE_VIN) / "post.log")
-               for corner in CORNERS}
-    titles = [f"{corner}, {run.corners[corner]['temp']} C" for corner in CORNERS]
-    lines = ["| figure | " + " | ".join(titles) + " |", "|---" * (len(titles) + 1) + "|"]
-    for label, name, style in labels:
-        cells = []
-        for corner in CORNERS:
-            if name in figures[corner]:
-                cells.append(style.format(figures[corner][name]))
-            else:
-                raise DatasheetError(f"{run_folder(run, 'handover', corner, WHOLE_VIN)}: post.log has no {name}")
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    return lines
+    folders = {"handover": lambda corner: run_folder(run, "handover", corner, WHOLE_VIN)}
+    return printed_table(run, labels, folders, netlist=False)
 
 
 def charging_curve(path):
