@@ -75,8 +75,12 @@ def window_mean(time, signal, start, end):
         raise MeasureError(f"empty averaging window at {start:.6g} s")
     inside = (time > start) & (time < end)
     t = np.concatenate(([start], time[inside], [end]))
-    y = np.interp(t, time, signal)
-    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (end - start))
+    return trapezoid_mean(t, np.interp(t, time, signal))
+
+
+def trapezoid_mean(t, y):
+    """Mean of y over t[0] to t[-1] by the trapezoidal rule."""
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (t[-1] - t[0]))
 
 
 def sample_mean(time, signal, start, end):
@@ -89,9 +93,8 @@ def sample_mean(time, signal, start, end):
     inside = np.nonzero((time >= start) & (time <= end))[0]
     if inside.size < 2:
         raise MeasureError(f"fewer than two samples between {start:.6g} and {end:.6g} s")
-    t = time[inside[0]:inside[-1] + 1]
-    y = signal[inside[0]:inside[-1] + 1]
-    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (t[-1] - t[0]))
+    span = slice(inside[0], inside[-1] + 1)
+    return trapezoid_mean(time[span], signal[span])
 
 
 def checked_time(plot):
