@@ -402,7 +402,11 @@ def results_table(run):
             if not here:
                 cells.append("" if entries else "not measured")
                 continue
-            text = figure_text(worst(row, here)["value"], row.unit)
+            chosen = worst(row, here)
+            text = figure_text(chosen["value"], row.unit)
+            moved = re.search(r"\btemp=(\S+)", chosen["where"])
+            if moved:
+                text += f" at {number(moved.group(1), run.folder / 'spec' / 'values.csv', 'a temperature'):g} C"
             cells.append(f"{text}, worst of {len(here)}" if len(here) > 1 else text)
         status = row_status(run, row, entries)
         kind = bench_kind(run, row.bench)

@@ -79,7 +79,7 @@ STORE_RAMP = 1e3
 WORKERS = 3
 
 # model runs
-STORE_SIDE = 70.7
+STORE = 10e-12
 TIME_CAP = 50.0
 PERIODS_PAST = 5
 STEP_PERIODS = 10
@@ -91,7 +91,7 @@ LAW_INPUTS = tuple(np.round(np.arange(0.10, 0.3001, 0.01), 3))
 # datasheet sweep
 SWEEP_INPUTS = tuple(np.round(np.arange(0.12, 0.3001, 0.02), 3))
 SWEEP_TEMPS = (0.0, 27.0, 70.0)
-SWEEP_STORE_SIDE = 707.1
+SWEEP_STORE = 1e-9
 SWEEP_LEVEL = 0.6
 SWEEP_TIME_CAP = 1000.0
 
@@ -488,10 +488,10 @@ def model_pump(params, vin, temp):
     return values
 
 
-def run_model(setup, params, name, vsupply, store_side, phase_stop, vout_stop, time_cap, temp=None):
+def run_model(setup, params, name, vsupply, store, phase_stop, vout_stop, time_cap, temp=None):
     frequency = model_frequency(params, vsupply, setup.temp if temp is None else temp)
     step_max = min(time_cap / 1000, STEP_PERIODS / frequency) if frequency > 0 else time_cap / 1000
-    controls = {"store_side": store_side, "phase_stop": phase_stop, "vout_stop": vout_stop,
+    controls = {"store": store, "phase_stop": phase_stop, "vout_stop": vout_stop,
                 "time_cap": time_cap, "step_max": step_max}
     folder = write_deck(setup, "model_whole", name, vsupply=vsupply, params={**params, **controls}, temp=temp)
     shutil.copyfile(setup.osdi, folder / "lake_ember.osdi")
@@ -581,7 +581,7 @@ def signoff_corner(alone=False):
     if frequency <= 0:
         raise BenchError(f"the model's ring does not run at {vdd:g} V and {temp:g} C")
     phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
-    plot = run_model(setup, params, "model", vdd, STORE_SIDE, phase_stop, 10.0, TIME_CAP)
+    plot = run_model(setup, params, "model", vdd, STORE, phase_stop, 10.0, TIME_CAP)
     vout_model, charge_model = model_periods(plot)
     vout_300_model = float(vout_model[-1]) if len(vout_model) > WHOLE_PERIODS else 0.0
     if vout_300_model == 0.0:
@@ -650,11 +650,11 @@ def sweep(process, temp, vdd):
             frequency = model_frequency(params, vin, point_temp)
             phase_stop = WHOLE_PERIODS + PERIODS_PAST + frequency * RAMP_END
             tag = f"{vin:.3f}V_{point_temp:g}C"
-            plot = run_model(setup, params, f"model_{tag}", vin, STORE_SIDE, phase_stop, 10.0, TIME_CAP,
+            plot = run_model(setup, params, f"model_{tag}", vin, STORE, phase_stop, 10.0, TIME_CAP,
                              temp=point_temp)
             vout_300 = model_vout_300(plot)[0]
 
-            plot = run_model(setup, params, f"charge_{tag}", vin, SWEEP_STORE_SIDE, 1e12, SWEEP_LEVEL,
+            plot = run_model(setup, params, f"charge_{tag}", vin, SWEEP_STORE, 1e12, SWEEP_LEVEL,
                              SWEEP_TIME_CAP, temp=point_temp)
             time, vout = plot.vector("time"), plot.vector("vout")
             reached = np.nonzero(vout >= SWEEP_LEVEL)[0]

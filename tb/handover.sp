@@ -13,7 +13,7 @@ vref vref 0 {vdd}
 .include $ROOT/ip/lake_ember.spice
 vmeter_main vmain vmain_pin 0
 xdut vin vout vmain_pin pg osc 0 lake_ember
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 
 * main converter's controller, waiting on 2 pF and 5 Gohm
 xmain_cap vmain 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

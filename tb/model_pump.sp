@@ -11,7 +11,7 @@
 .csparam period={period}
 vsupply vsupply 0 {vsupply}
 xpump vsupply clk clkb vout 0 pump
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 cwvout vout 0 15f
 
 .control

@@ -2,7 +2,7 @@
 * A ramp of 1 V/ms draws 1 nA for every picofarad.
 
 vramp vout 0 pwl(0 0 1m 1)
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 cwvout vout 0 15f
 
 .control

@@ -28,7 +28,7 @@ nstarter vin_model vout phase 0 lake_ember_model
 * The phase node's operating point is the frequency over its 1 pS leak, so the count is held at
 * zero there and starts with the transient.
 .ic v(phase)=0
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w={store_side} l={store_side}
+cstore vout 0 {store}
 cwvout vout 0 15f
 
 * same gmin and abstol as the whole bench

@@ -13,7 +13,7 @@
 .param period={temper < 13.5 ? 10.57m : (temper < 48.5 ? 186.8u : 12.78u)}
 vtriangle source 0 pwl(0 0 {ramp} 1.0 {2*ramp} 0)
 rout source vout r={4*period/(2*0.30p)}
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 
 * detector, metered at its supply pin
 .include $ROOT/ip/pg.spice

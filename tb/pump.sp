@@ -18,7 +18,7 @@ rclk clkgen clk 3k
 rclkb clkbgen clkb 3k
 
 xdut vin clk clkb vout 0 pump
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 
 .tran {tclk/100} {50u + 300*tclk} 0 {tclk/50}
 

@@ -12,7 +12,7 @@
 * of the corner that the deck sees, so it picks the period.
 .param period={temper < 13.5 ? 10.57m : (temper < 48.5 ? 186.8u : 12.78u)}
 rout source vout r={4*period/(2*0.30p)}
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 
 * source: to 0.42 V in 5 tau, held for 10, then on to 0.85 V in 5, tau = Rout*10 pF
 * temper reaches a behavioural source only at run time, so tau is written out here.

@@ -24,7 +24,7 @@ cwosc osc 0 5f
 cwclk clk 0 20f
 cwclkb clkb 0 20f
 cwvout vout 0 15f
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cstore vout 0 10p
 
 * start-up kick
 * The transient has no device noise, so 10 pA for 0.25 us (2.5 aC) is injected at the end of

@@ -14,7 +14,8 @@ vref vref 0 {vdd}
 .include $ROOT/ip/lake_ember.spice
 * VMAIN is left open, so the rows keep their meaning with the hand-over loading VOUT
 xdut vin vout vmain pg osc 0 lake_ember
-xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* The store is an ideal 10 pF, since the kit's MIM moves by 11% with the cap corner.
+cstore vout 0 10p
 
 * start-up kick
 * The transient has no device noise, so 10 pA for 0.25 us (2.5 aC) is injected at the end of

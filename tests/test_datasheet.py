@@ -57,6 +57,7 @@ def test_datasheet_from_both_runs(case):
     assert "| ring_swing_120mv | at least 0.8 | 1.002 | 0.9883 | 0.8493 | met | extracted core |" in text
     assert "| pg_hysteresis | at least 20 mV | 37.2 mV | 33.4 mV | 44.2 mV | met | schematic |" in text
     assert "0.91, worst of 2" in text
+    assert "| whole_vout_300_ff_cold | at least 0.6 V |  |  | 0.6449 V at 0 C | met | extracted core |" in text
     assert "| model_agreement | at most 40 mV | 0.39 mV | 1.51 mV | 1.88 mV | met | model against extracted core |" in text
     for plot in PLOTS:
         assert f"(plots/{plot})" in text

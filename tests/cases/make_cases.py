@@ -457,7 +457,8 @@ def datasheet_case(folder):
                ("pg_hysteresis", "tt", 37.2, "mV", "schematic"),
                ("pg_hysteresis", "ss_cold", 33.4, "mV", "schematic"),
                ("pg_hysteresis", "ff_hot", 44.2, "mV", "schematic"),
-               ("whole_vout_300_150mv_stretch", "tt vdd=0.15", 0.5815, "V", "schematic")]
+               ("whole_vout_300_150mv_stretch", "tt vdd=0.15", 0.5815, "V", "schematic"),
+               ("whole_vout_300_ff_cold", "ff_hot temp=0.0 vdd=0.2", 0.6449, "V", "schematic")]
     values += [("model_agreement", f"{corner} vdd=0.2", error, "mV", "schematic")
                for corner, error in zip(CORNERS, (0.39, 1.51, 1.88))]
     write_csv(ember / "spec" / "values.csv", values)
