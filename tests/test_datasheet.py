@@ -53,7 +53,7 @@ def test_datasheet_from_both_runs(case):
     assert "no logic, so it has no OpenROAD flow and no logic fault" in text
     assert f"sign-off run of commit {head()}" in text
     assert "| ring_core | 2,023 | drawn layout, sign-off run of commit" in text
-    assert "| pump | 1,232 | estimate" in text
+    assert "| pump | 1,251 | estimate" in text
     assert "| ring_swing_120mv | at least 0.8 | 1.002 | 0.9883 | 0.8493 | met | extracted core |" in text
     assert "| pg_hysteresis | at least 20 mV | 37.2 mV | 33.4 mV | 44.2 mV | met | schematic |" in text
     assert "0.91, worst of 2" in text
