@@ -358,6 +358,75 @@ because the flying nodes sag early in charging and starve the NMOS gates. Cf is 
 NMOS 10 um and PMOS 1.5/0.7 um. Wider NMOS (28 to 56 um) added top-plate parasitic and gave
 0.35 V at ss_cold.
 
+**Short of 0.60 V at ff and 0 C.** The whole bench from 200 mV at ff and 0 C, with low
+passives, read 0.592 V after 300 periods (``signoff sim signoff/lake_ember.toml whole --corner
+ff_hot --at vdd=0.2 --at temp=0`` on the drawn core at commit 322799e, with an ideal 10 pF
+store). The crossings had run that corner only from 0.30 V, and the benches' store of
+cap_mim_m3_1 (70.7 by 70.7 um) was 8.9 pF at low cap and 11.2 pF at high cap, which lifted every
+ff figure. That store read 0.636 V at the same corner. Every bench now loads VOUT with an ideal
+10 pF, and the row whole_vout_300_ff_cold holds this case in CI.
+
+To find the loss we held VOUT at 0.55 V and drove the pump from the drawn core, with meters in
+both switches of stages 1 and 4, for 40 periods (scratch decks of commit 322799e). The pump moved
+16.4 fC a period into VOUT at ff and 0 C against 33.8 fC at tt, with the same 0.20 V of clock
+swing. The output switches' reverse charge was 2.1 fC against 1.9 fC, so leakage was not the
+cause. In the low phase each flying node rose only from 0.376 to about 0.40 V towards its input
+at 0.465 V (at tt from 0.39 to 0.44 V). The input N has only the step from one stage to the next
+as gate drive, about 0.1 V under this load, and at ff and 0 C it is at its weakest while the P
+makes the ring 2.6 times faster than at tt. So the N switch leaves charge behind in every
+phase. The same decks gave these figures a period for other input switches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - input N switch
+     - ff, 0 C (fC)
+     - tt (fC)
+     - input at tt (fC)
+   * - W 5, L 0.35 (before)
+     - 16.4
+     - 33.8
+     - 525
+   * - W 5, L 0.18
+     - 10.0
+     - 27.7
+     - 496
+   * - W 5, L 0.25
+     - 11.4
+     - 28.6
+     - 500
+   * - W 5, L 0.5
+     - 16.4
+     - 34.1
+     - 528
+   * - W 5, L 0.7
+     - 15.4
+     - 33.1
+     - 525
+   * - W 3.5, L 0.5
+     - 14.4
+     - 32.1
+     - 514
+   * - W 7.5, L 0.35
+     - 18.9
+     - 35.3
+     - 538
+   * - W 10, L 0.35
+     - 20.0
+     - 35.1
+     - 542
+
+A shorter N was worse, and a longer one no better, so only the width helps. On the whole bench
+W 7.5 gave 0.645 V at ff and 0 C and 0.842 V at tt for 157.1 pC, and W 10 gave 0.669 V and 0.832 V
+for 158.5 pC (copies of commit 322799e with the 10 pF store and only the width changed). The
+switches are now W 7.5, with the p-well and deep n-well diodes grown to match. With this pump the
+whole bench reads 0.842, 0.848 and 0.736 V at tt, ss_cold and ff_hot and 0.644 V at ff and 0 C, the
+input charge at tt is 157.1 pC, and the ring at ff_hot and 120 mV still swings 0.890 of VIN
+(``signoff sim`` at each corner on commit e6896ca). PG rises in that run at 0.579 V at ff and 0 C,
+1 mV inside the specification's bound of 0.58 V on the rising threshold, because the store charges
+faster there than the detector's delay follows.
+
 Power-good detector
 -------------------
 
