@@ -216,8 +216,8 @@ Review of the built design
 --------------------------
 
 The landed design (ring_core drawn, the model, the datasheet) was run at its corners and at the
-crossings, and the plan for the charge was read again. Rows R22 to R25 keep those findings. The
-figures are from the runs that the design notes name.
+crossings, and the plan for the charge was read again. Rows R22 to R25 keep those findings, and
+B1 a case found later at ff and 0 C. The figures are from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +264,12 @@ figures are from the runs that the design notes name.
        every run of CI feeds a row or a planted fault.
      - The CI line, recorded in the README: 1449 s wall and 8,233 CPU s in the clean-clone run of
        commit 5a73bfc, and 1423 s wall and 9,792 CPU s with the hand-over (commit afa710c).
+   * - B1
+     - At ff, 0 C and 200 mV, VOUT reached 0.592 V in 300 periods, the pump's input N settling too
+       slowly. A MIM store of 8.9 pF hid it.
+     - medium
+     - Ideal 10 pF store, input N W 7.5.
+     - whole_vout_300_ff_cold.
 
 Review of the hand-over
 -----------------------
