@@ -17,9 +17,9 @@ xwell_main2 well close well_main well sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29
 * switch, store half
 * Repeated W 0.6 L 0.25 units, because a wide P takes a higher threshold in these models and this
 * width gives the most current at ss 0 C for its leakage at ff 70 C. While open, mid sits at vss,
-* so this half leaks into vss and not into VMAIN. Eighteen units with fifteen in the VMAIN half keep
-* VMAIN within 20 mV of the store at ss_cold, where PG rises late in the whole chain and the
-* shared store sits above 0.40 V.
+* so this half leaks into vss and not into VMAIN. Twenty-seven units with twenty-three in the VMAIN
+* half bring VMAIN within 20 mV of the store 1 ms after closing at ss_cold, where the shared store
+* sits just above 0.40 V and the switch has the least gate drive.
 xstore1 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore2 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore3 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -38,6 +38,15 @@ xstore15 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.1
 xstore16 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore17 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore18 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore19 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore20 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore21 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore22 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore23 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore24 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore25 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore26 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstore27 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * switch, VMAIN half
 * With mid at vss this half has almost no voltage across it while open, so only its drain
@@ -57,6 +66,14 @@ xmain12 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0
 xmain13 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmain14 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmain15 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain16 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain17 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain18 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain19 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain20 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain21 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain22 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain23 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mid to vss while open and PG low
 * Wide, so that it holds mid against the store half's leakage at ff 70 C with VOUT near 0.15 V.

@@ -1,7 +1,8 @@
 * lake-ember hand-over into the main converter, from 0 V
 * VIN ramps through the generator's 5 ohm with the store and VMAIN at 0 V. Once PG has closed the
 * switch and the store has shared into VMAIN, a current source standing for the running converter
-* ramps VMAIN to 1.8 V, where it is held. The run stops on a count of osc periods.
+* ramps VMAIN to 1.8 V, where it is held. The run stops 2 ms after the converter starts, or on a
+* count of osc periods.
 
 * The store and VMAIN sit behind gigaohms at ss_cold, where the default gmin would load them.
 * Gear integration is not used: after the release at tt it shrank the step until the run stalled.
@@ -23,7 +24,11 @@ rmain vmain 0 5g
 ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
 
 * period counter, observes osc only
-bedge 0 edges i = time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0
+* Two milliseconds after the converter starts the counter is driven past any count, so the run
+* ends there, with VMAIN released and held at 1.8 V for over 1 ms at every corner. At ss_cold each
+* further period of the microsecond steps costs minutes, and the count alone still ends a run
+* whose converter never starts.
+bedge 0 edges i = (time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0) + (v(timer) > {delay} + 2m ? 1e7 : 0)
 cedge edges 0 1
 redge edges 0 1e12
 
@@ -44,8 +49,10 @@ bstart start 0 v = v(timer) > {delay} ? time - v(timer) + {delay} : 1e6
 bconverter 0 vmain i = v(timer) > {delay} ? 15n*(1 - tanh((v(vmain) - 1.75)/25m)) : 0
 
 * From 0.2 ms before the converter starts, a small sine on its own node holds the time step near
-* a microsecond, so no latch in the hand-over jumps within one long step.
-bpace 0 pace i = v(timer) > {delay} - 0.2m ? 100n*sin(2*3.14159265*time/20u) : 0
+* 7 us, so no latch in the hand-over jumps within one long step. Steps near 1 us cost tens of
+* Newton iterations each at ss_cold, where the shared store sits at the detector's falling
+* threshold, and that run did not end within 30 minutes.
+bpace 0 pace i = v(timer) > {delay} - 0.2m ? 100n*sin(2*3.14159265*time/50u) : 0
 cpace pace 0 1p
 rpace pace 0 1meg
 
@@ -58,15 +65,14 @@ set first_step_warm = "3.74u"
 set first_step_cold = "211u"
 set points_least = 45
 set points_most = 80
-* PG rises 123, 140 and 164 periods after the ramp at ss_cold, tt and ff_hot. Each count leaves
-* at least 0.5 ms at 1.8 V after the release, and at ss_cold, where the microsecond steps from
-* the converter's start on are dear, about four periods after the converter starts.
+* PG rises about 118, 132 and 165 periods after the ramp at ss_cold, tt and ff_hot. Each count
+* leaves room for the converter's start and the 2 ms after it, with some periods spare.
 let count = 720
 if $temp < 48.5
   let count = 340
 end
 if $temp < 13.5
-  let count = 256
+  let count = 280
 end
 set counted_edges = "$&count"
 set dead_stop = 49
