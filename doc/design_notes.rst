@@ -286,7 +286,10 @@ The detector's rows are under the power-good detector below.
      - low/low
      - vout_300 1.224, vout_peak 1.237, qin_pc 207.0, period_us 17.3
 
-The output from 300 mV at ff and 0 C peaks at 1.237 V, inside the 1.5 V budget.
+The output from 300 mV at ff and 0 C was 1.224 V after 300 periods and still rising there. With
+the pump of commit e6896ca and the ideal 10 pF store, the whole bench at that corner reads 1.171 V
+after 300 periods, and a copy of it counting 1500 periods settles at 1.353 V by the 750th period,
+inside the 1.5 V budget.
 
 **ss at 70 C.** On the schematic the re-sized ring swung only 0.713 of VIN there at 120 mV (osc
 between 0.13 and 0.84 of VIN), below the 0.772 of the earlier stage, because ss at 70 C is about
@@ -1135,6 +1138,73 @@ at ss_cold. Four faults of the bench came up on the way, with the cell of commit
 * With a delay of 3 ms at ss_cold the run took 17 minutes against 4 minutes at 2 ms, for about
   the same number of points, and read the same closed-switch drop (12.4 mV) and release
   (1.452 V). The delay is 2 ms there.
+
+**The sharing was slower on a 10 pF store.** The chain bench's store was 11.2 pF of MIM at
+ss_cold. On the ideal 10 pF the store shares down to about 0.40 V there, the switch's gate drive
+is VOUT itself, and 1 ms after the closing the sharing was not over: the bench read 23.3 mV
+across the closed switch (``signoff sim ... handover --corner ss_cold`` on commit e6896ca, cut at
+122 periods). A deck of the hand-over alone at ss_cold, closing at 0.494 V on 10 pF with 2 pF and
+5 Gohm on VMAIN, and the release bench (``signoff sim ... release --samples 0``) on copies of
+that commit gave, for each number of store-side and VMAIN-side units:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - units
+     - VMAIN - VOUT 1 ms after closing, ss_cold
+     - leak drop, release bench, ff_hot
+     - release, release bench, tt
+   * - 18 and 15
+     - 50.8 mV
+     - 5.40 mV
+     - 1.379 V
+   * - 24 and 20
+     - 16.5 mV
+     - 6.97 mV
+     - 1.041 V
+   * - 27 and 15
+     - 29.4 mV
+     -
+     -
+   * - 36 and 15
+     - 20.9 mV
+     -
+     -
+   * - 27 and 20
+     - 13.1 mV
+     - 7.72 mV
+     - 1.378 V
+   * - 30 and 18
+     - 14.7 mV
+     - 8.46 mV
+     - 1.379 V
+   * - 27 and 23
+     - 9.3 mV
+     - 7.76 mV
+     - 1.378 V
+   * - 36 and 30
+     - 3.9 mV
+     -
+     -
+
+Both halves set the current, and the leak drop follows the store half. With 24 and 20 units the
+latch opened at 1.041 V at tt, inside one step of 111 us on that bench's ramp, so that size was
+not kept. The switch now has 27 and 23 units. On the release bench with 20 mismatch samples it
+opens at 1.317 to 1.413 V at tt, 1.393 to 1.466 V at ss_cold and 1.223 to 1.338 V at ff_hot,
+with at most 0.084 nA from VMAIN at 1.8 V, and VMAIN reaches 70 mV before PG at ff_hot on that
+bench (42 mV before), where no row holds it.
+
+**The chain bench at ss_cold ran for more than 30 minutes.** On the 10 pF store PG rises at
+ss_cold about six periods earlier, so the count left more of the bench's microsecond steps after
+the converter's start. A run that ended one period after the start took 15 minutes (292,624
+Newton iterations for 16,279 points), and with the count of 256 edges the run did not end within
+sign-off's 30 minutes. The steps were the cost. The deck cut at 1.2215 s, 0.9 ms into them, had
+not ended after 15 minutes, while with the pace sine at 50 us in place of 20 us, or with no pace,
+it got there in 3.7 minutes. The pace is now 50 us (steps near 7 us), and the run ends 2 ms after
+the converter starts, or on its count. At ss_cold the bench then takes 2.8 minutes and reads a
+closed drop of 4.5 mV, a release at 1.454 V and 0.00006 nA from VMAIN at 1.8 V (``signoff sim
+signoff/lake_ember.toml handover --corner ss_cold`` on commit be63188).
 
 Model
 -----

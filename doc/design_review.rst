@@ -268,7 +268,7 @@ B1 a case found later at ff and 0 C. The figures are from the runs that the desi
      - At ff, 0 C and 200 mV, VOUT reached 0.592 V in 300 periods, the pump's input N settling too
        slowly. A MIM store of 8.9 pF hid it.
      - medium
-     - Ideal 10 pF store, input N W 7.5.
+     - Ideal 10 pF store, input N W 7.5, hand-over switch of 27 and 23 units.
      - whole_vout_300_ff_cold.
 
 Review of the hand-over
