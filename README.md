@@ -182,7 +182,7 @@ that everything that failed is on the pending list.
 | ring | ip/ring.spice | osc vin vss | five stages, osc brought out |
 | buffer | ip/buffer.spice | in clk clkb vin vss | two tapered chains from osc, three inversions to clk and two to clkb, stages built like the ring's |
 | ring_core | ip/ring_core.spice, layout/ring_core.tcl | vin osc clk clkb vss | ring and buffer, drawn in Magic |
-| pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM, lvt NMOS W 5 and PMOS L 1.4 switches |
+| pump_stage | ip/pump_stage.spice | in out clk clkb vss | cross-coupled complementary stage, 2 x 0.30 pF MIM, lvt NMOS W 7.5 and PMOS L 1.4 switches |
 | pump | ip/pump.spice | vin clk clkb vout vss | four stages in series |
 | pg | ip/pg.spice | vout pg vss | power-good detector supplied by VOUT |
 | handover | ip/handover.spice | vout vmain pg vss | tee switch from the store to the main converter's supply VMAIN, closed and latched by PG, opened below about 0.3 V on VOUT or by a ratio detector at about 1.35 V on VMAIN |
@@ -195,12 +195,15 @@ that everything that failed is on the pending list.
 | ring | tb/ring.sp | VIN ramps to its row's value in 50 us through 5 ohm, the run stops 52 periods after the ramp (cap 20 s) |
 | ring_core | tb/ring_core.sp | the same on ring_core alone, its clocks loaded by the pump into the store (configuration ring_core) |
 | whole | tb/whole.sp | the same from 200 mV, stopping 303 periods after the ramp (cap 50 s), with each block's charge, the PG edges and VOUT where PG first rises; VMAIN is left open |
-| handover | tb/handover.sp | lake_ember from 0 V at 200 mV with VMAIN on 2 pF and 5 Gohm; once VMAIN has stayed above 0.3 V for 2 ms (1.5 ms at ff_hot) a converter current of 30 nA ramps VMAIN to 1.8 V, where it is held; the run stops 128, 170 or 360 periods after the ramp at ss_cold, tt and ff_hot |
+| handover | tb/handover.sp | lake_ember from 0 V at 200 mV with VMAIN on 2 pF and 5 Gohm; once VMAIN has stayed above 0.3 V for 2 ms (1.5 ms at ff_hot) a converter current of 30 nA ramps VMAIN to 1.8 V, where it is held; the run stops 2 ms after the converter starts, or at most 140, 170 or 360 periods after the ramp at ss_cold, tt and ff_hot |
 | pg | tb/pg.sp | VOUT as a slow triangle, 0 to 1.0 V and back, through the pump's Rout at that corner, at two rates ten times apart |
 | pump | tb/pump.sp | the pump alone from clean clocks, for sizing (not a sign-off bench) |
 | release | tb/release.sp | the hand-over and the detector on the store behind the corner's Rout: the source holds below the trip so that the hand-over's leakage settles, PG closes the switch, and 10 ms later 20 nA ramps VMAIN to 1.8 V, where it is held for 2 ms; the run stops on these events |
 | model | lake_ember/model_bench.py | block runs at 0 and 70 C of the corner's process (tb/model_*.sp: ring_core at 0.06, 0.12, 0.25 and 0.30 V, the pump alone on ring_core's captured clocks at 0.12 and 0.30 V, its leakage, the detector and the store), the fit, the model's 300-period run at the row's input and the transistors' whole run there, with the model's VOUT, period and input charge against the transistors' |
 | fit | lake_ember/model_bench.py --alone | the same block runs, fit and model run, without the transistors' whole run, for the row on the model's own VOUT |
+
+Every bench loads VOUT with an ideal 10 pF store, which keeps the specification's 10 pF at every
+corner, where a store of the kit's MIM would move by 11% with the cap corner.
 
 The ring and whole benches stop on a count of osc periods from a bench-side edge counter. A
 sizing pass to six periods guesses the time step from the temperature, as the ring's periods at
