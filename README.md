@@ -23,7 +23,7 @@ untrimmed.
 |---|---|---|---|---|
 | vin | supply in | 0 to 0.30 V | generator of 5 ohm | generator output, 0.12 to 0.30 V in operation |
 | vout | output | 0 to 1.5 V | 10 pF store; DC load within 50 mV across the pump's Rout | pumped output |
-| vmain | output | 0 to 1.8 V | at most 2.9 pF and 100 pA while the controller waits; driven up to 1.8 V once the converter runs | supply of the main converter's controller |
+| vmain | output | 0 to 1.8 V | at most 2.9 pF, and at most 100 pA while the controller waits, until the converter starts within 2 ms of VMAIN passing 0.3 V; driven up to 1.8 V once the converter runs | supply of the main converter's controller |
 | pg | output | 0 to VOUT | one small gate | power good |
 | osc | output | 0 to VIN | at most 5 fF | ring node, for test only |
 | vss | ground | 0 V | | |
@@ -47,8 +47,8 @@ own where the figure says so.
 | ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.994 | least 0.914 | least 0.888 | extracted |
 | ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted |
 | ring at 80 mV, swing (stretch) | at least 0.8 | 0.883 |  |  | extracted |
-| VOUT after 300 periods from 200 mV | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.848 V | 0.741 V | extracted core |
-| VOUT after 300 periods from 150 mV (stretch) | at least 0.60 V | 0.588 V (missed) |  |  | extracted core |
+| VOUT after 300 periods from 200 mV, VMAIN open | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.848 V | 0.741 V | extracted core |
+| VOUT after 300 periods from 150 mV, VMAIN open (stretch) | at least 0.60 V | 0.588 V (missed) |  |  | extracted core |
 | input charge over the 200 mV bench | at most 180 pC | 155.1 pC |  |  | extracted core |
 | VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.542 V | 0.503 V | 0.536 V | extracted core |
 | PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.459 V | 0.470 V | schematic |
@@ -92,9 +92,11 @@ every row at every corner, the hand-over's figures with its closed resistance, a
 
 The crossings of the specification's ranges outside CI (`make crossings NETLIST=extracted` at
 commit 217e3aa) are in the design notes. There the ring swings 0.853 of VIN at ss and 70 C and
-0.964 at ff and 0 C at 120 mV, the output from 300 mV at ff and 0 C peaks at 1.237 V, inside the
-devices' 1.8 V rating, and the ring does not start at 120 mV at the skewed corners sf and fs,
-nor at sf from 0.30 V. The detector's trip on its slow ramps is 0.444 to 0.542 V at sf and fs, at
+0.964 at ff and 0 C at 120 mV, and it does not start at 120 mV at the skewed corners sf and fs,
+nor at sf from 0.30 V. From 300 mV at ff and 0 C, with the present pump, VOUT is 1.171 V after
+300 periods and still rising, and it settles at 1.353 V by the 750th period, inside the
+devices' 1.8 V rating (`signoff sim` of the whole bench at commit e6896ca, and a copy counting
+1500 periods). The detector's trip on its slow ramps is 0.444 to 0.542 V at sf and fs, at
 0 and 70 C (design notes, power-good detector). The hand-over's release misses at sf and fs
 (design notes, hand-over). The rows that are not met yet, and the parts not built yet, are listed
 with their figures in `signoff/pending`, which CI prints. The design notes in
