@@ -113,17 +113,17 @@ def input_voltage(plot):
     return vin
 
 
-def ring_crossings(plot):
+def ring_crossings(plot, ramp_end=RAMP_END):
     """Rising crossings c_0, c_1, ... of osc through VIN/2 after the ramp.
 
-    c_0 is the first rising crossing at or after RAMP_END and period k runs
+    c_0 is the first rising crossing at or after ramp_end and period k runs
     from c_(k-1) to c_k, so a run has len(crossings) - 1 whole periods. A ring
     cut at 49.5 periods after c_0 has 49 of them.
     """
     time = checked_time(plot)
     osc = plot.vector("osc")
     vin = input_voltage(plot)
-    return time, osc, vin, rising_crossings(time, osc, vin / 2)
+    return time, osc, vin, rising_crossings(time, osc, vin / 2, ramp_end)
 
 
 def measure_ring(plot):

@@ -72,6 +72,9 @@ GUESS_FREQUENCIES = {
            (70.0, 0.12): 30549.7, (70.0, 0.25): 119902.2, (70.0, 0.30): 171229.9},
 }
 
+# tb/model_ring.sp ramps the supply in 500 us
+RING_RAMP_END = 500e-6
+
 # tb/model_store.sp ramps the store at 1 V/ms
 STORE_RAMP = 1e3
 
@@ -240,7 +243,7 @@ def ring_pass(setup, temp, vin, name, step, stop):
     folder = write_deck(setup, "model_ring", name, vsupply=vin, temp=temp,
                         controls={"step_max": step, "stop_time": stop})
     plot = simulate(folder, "model_ring.raw")
-    time, osc, vref, crossings = ring_crossings(plot)
+    time, osc, vref, crossings = ring_crossings(plot, RING_RAMP_END)
     return plot, time, osc, vref, crossings
 
 
@@ -253,7 +256,7 @@ def ring_point(setup, temp, vin):
     name = f"ring_{temp:g}C_{vin:.3f}V"
     guess = GUESS_FREQUENCIES.get(setup.process, GUESS_FREQUENCIES["ss"]).get((temp, round(vin, 3)))
     if guess:
-        step, stop = 1 / (guess * POINTS_NEXT), RAMP_END + RUN_PERIODS / guess
+        step, stop = 1 / (guess * POINTS_NEXT), RING_RAMP_END + RUN_PERIODS / guess
     else:
         step, stop = COARSE_STEP, COARSE_CAP
 
@@ -275,10 +278,10 @@ def ring_point(setup, temp, vin):
         fine = step <= period / POINTS_KEPT
         if fine and periods >= FIT_PERIODS:
             break
-        if fine and (stop - RAMP_END) / period >= FIT_PERIODS + 2:
+        if fine and (stop - RING_RAMP_END) / period >= FIT_PERIODS + 2:
             # fine steps and time enough for the periods it had: the ring slows or stops
             return dead(time, plot.vector("iring"))
-        step, stop = period / POINTS_NEXT, RAMP_END + RUN_PERIODS * period
+        step, stop = period / POINTS_NEXT, RING_RAMP_END + RUN_PERIODS * period
     else:
         raise BenchError(f"the ring run at {vin:g} V and {temp:g} C had fewer than {POINTS_KEPT} points a "
                          f"period or {FIT_PERIODS} periods after {MAX_PASSES} passes")

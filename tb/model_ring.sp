@@ -8,8 +8,12 @@
 * to 0.3%.
 .option gmin=1e-16 abstol=1e-17 klu
 
+* The supply ramps in 500 us, ten times slower than in the benches. With 50 us the first pump
+* stage's p-well junction reached about 0.23 V forward as the ring started at ss, 70 C and 0.30 V,
+* and ngspice stopped on a time step too small in the kit's pw2dn diode. The fit reads periods
+* long after the ramp.
 .param vsupply={vdd}
-vsupply vsupply 0 pwl(0 0 50u {vsupply})
+vsupply vsupply 0 pwl(0 0 500u {vsupply})
 vref vref 0 {vsupply}
 vmeter vsupply vin_ring 0
 xcore vin_ring osc clk clkb 0 ring_core
@@ -21,8 +25,8 @@ cwclk clk 0 20f
 cwclkb clkb 0 20f
 cwvout vout 0 15f
 
-* start-up kick, as in the ring bench
-ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
+* start-up kick at the end of the ramp, as in the ring bench
+ikick 0 osc pwl(0 0 500u 0 500.01u 10p 500.25u 10p 500.26u 0)
 
 .control
 set num_threads=1
