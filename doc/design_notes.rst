@@ -430,6 +430,19 @@ input charge at tt is 157.1 pC, and the ring at ff_hot and 120 mV still swings 0
 1 mV inside the specification's bound of 0.58 V on the rising threshold, because the store charges
 faster there than the detector's delay follows.
 
+**The widened pump stopped the model's fit at ss and 70 C.** In the clean-clone CI run of commit
+c14b11c the model and fit benches at ss_cold stopped in their ring run at 70 C and 0.30 V with
+"Timestep too small" 7.6 us after the supply's 50 us ramp, where the first stage's p-well
+junction to its deep n-well sat about 0.23 V forward as the ring started. That is the kit diode's
+trap seen before at sf and 70 C (crossings above). On that run's deck the ring ran through with
+the input switches at W 5 and at W 6 with the diodes of W 5, and stopped at W 6 with its own
+diodes, at W 6.5, 7 and 7.5, with W 5 in the first stage alone, with Gear integration, with
+gmin 1e-14, without KLU, and with the junction split into three or five diodes. With the supply
+ramped in 500 us it ran through, and the fit's ring runs now ramp that way. They read only
+periods long after the ramp. The model bench then read 1.2, 15.6 and 11.0 mV of VOUT error at
+tt, ss_cold and ff_hot (``signoff sim signoff/lake_ember.toml model`` at each corner on commit
+7f9ef89).
+
 Power-good detector
 -------------------
 
