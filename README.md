@@ -36,7 +36,7 @@ blocks are schematic with estimated wire loads. In lake_ember's sign-off that ne
 sign-off's extraction with the buffer's parallel copies joined back into the schematic's devices
 with m and mult (`make joined`, 945 devices for 1088); every ring device stays its own, and
 ring_core's own sign-off simulates the extraction device by device. Each figure is from the
-`.ci/run` of commit afa710c in a clean clone (`signoff run` of both configurations), except where
+`.ci/run` of commit 70e75bf in a clean clone (`signoff run` of both configurations), except where
 the source column names a `make` target. The limits are the specification's, or the project's
 own where the figure says so.
 
@@ -47,42 +47,45 @@ own where the figure says so.
 | ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.994 | least 0.914 | least 0.888 | extracted |
 | ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted |
 | ring at 80 mV, swing (stretch) | at least 0.8 | 0.883 |  |  | extracted |
-| VOUT after 300 periods from 200 mV, VMAIN open | at least 0.60 V, 0.75 V at tt | 0.841 V | 0.848 V | 0.741 V | extracted core |
-| VOUT after 300 periods from 150 mV, VMAIN open (stretch) | at least 0.60 V | 0.588 V (missed) |  |  | extracted core |
-| input charge over the 200 mV bench | at most 180 pC | 155.1 pC |  |  | extracted core |
-| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.542 V | 0.503 V | 0.536 V | extracted core |
+| VOUT after 300 periods from 200 mV, VMAIN open | at least 0.60 V, 0.75 V at tt | 0.840 V | 0.846 V | 0.733 V | extracted core |
+| the same at ff and 0 C, low passives (own row) | at least 0.60 V | | | 0.643 V at 0 C | extracted core |
+| VOUT after 300 periods from 150 mV, VMAIN open (stretch) | at least 0.60 V | 0.593 V (missed) |  |  | extracted core |
+| input charge over the 200 mV bench | at most 180 pC | 157.6 pC |  |  | extracted core |
+| VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.543 V | 0.504 V | 0.536 V | extracted core |
 | PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.459 V | 0.470 V | schematic |
-| PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.453 V to 0.466 V | 0.454 V to 0.467 V | 0.460 V to 0.479 V | schematic |
-| PG hysteresis | at least 20 mV | 43.1 mV | 38.9 mV | 65.7 mV | schematic |
-| PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 37.8 mV | least 33.5 mV | least 56.1 mV | schematic |
+| PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.452 V to 0.467 V | 0.453 V to 0.467 V | 0.462 V to 0.478 V | schematic |
+| PG hysteresis | at least 20 mV | 43.0 mV | 38.7 mV | 65.2 mV | schematic |
+| PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 35.9 mV | least 31.8 mV | least 56.6 mV | schematic |
 | PG low below threshold | at most 0.1 V | 2.8 mV | 2.2 mV | 4.8 mV | schematic |
-| PG thresholds, two ramp rates (own row) | within 2 mV | 0.16 mV | 0.09 mV | 0.60 mV | schematic |
-| detector supply current, peak (own row) | at most 50 pA | 0.91 pA | 0.09 pA | 14.96 pA | schematic |
-| detector drop across Rout (own row) | at most 50 mV | 0.9 mV | 3.4 mV | 1.4 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 19.2 mV | 9.7 mV | 34.4 mV | model and extracted core |
-| the same from 150 mV (own row, tt only) | at most 40 mV | 1.4 mV |  |  | model and extracted core |
-| model's input charge against the transistors' (own row) | within 20% | 6.6% | 1.6% | 0.8% | model and extracted core |
-| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 2.3% |  |  | model and extracted core |
-| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.822 V | 0.857 V | 0.775 V | model fitted to extracted core |
-| VMAIN before PG rises, whole chain from 0 V (own row) | at most 50 mV | 2.2 mV | 0.087 mV | 16 mV | extracted core |
+| PG thresholds, two ramp rates (own row) | within 2 mV | 0.40 mV | 0.48 mV | 0.08 mV | schematic |
+| detector supply current, peak (own row) | at most 50 pA | 1.52 pA | 0.12 pA | 41.6 pA | schematic |
+| detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.6 mV | 1.8 mV | schematic |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 1.2 mV | 15.6 mV | 11.0 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 3.9 mV |  |  | model and extracted core |
+| model's input charge against the transistors' (own row) | within 20% | 2.2% | 1.0% | 1.9% | model and extracted core |
+| model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 2.4% |  |  | model and extracted core |
+| model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.839 V | 0.861 V | 0.744 V | model fitted to extracted core |
+| VMAIN before PG rises, whole chain from 0 V (own row) | at most 50 mV | 3.5 mV | 0.14 mV | 26 mV | extracted core |
 | closings of the hand-over, whole chain (own row) | exactly 1 | 1 | 1 | 1 | extracted core |
-| VMAIN against VOUT while closed, VOUT above 0.40 V (own row) | at most 20 mV | 0.529 mV | 12.4 mV | 0.201 mV | extracted core |
-| VMAIN where the switch opens on the converter's ramp, whole chain (own row) | 1.21 to 1.5 V | 1.391 V | 1.452 V | 1.305 V | extracted core |
-| highest VOUT, whole chain (own row) | at most 1.5 V | 1.400 V | 1.452 V | 1.305 V | extracted core |
-| current from VMAIN at 1.8 V, whole chain (own row) | at most 1 nA | 0.00079 nA | 5.3e-05 nA | 0.049 nA | extracted core |
-| VMAIN where the switch opens, 20 mismatch samples (own row) | every sample 1.21 to 1.5 V | 1.338 V to 1.416 V | 1.406 V to 1.464 V | 1.249 V to 1.347 V | schematic |
-| current from VMAIN at 1.8 V, 20 mismatch samples (own row) | every sample at most 1 nA | most 0.0032 nA | most 0.00017 nA | most 0.059 nA | schematic |
-| hand-over leakage from VOUT times Rout (own row) | at most 10 mV | 1.16 mV | 2.82 mV | 5.40 mV | schematic |
+| VMAIN against VOUT while closed, VOUT above 0.40 V (own row) | at most 20 mV | 0.357 mV | 4.51 mV | 0.115 mV | extracted core |
+| VMAIN where the switch opens on the converter's ramp, whole chain (own row) | 1.21 to 1.5 V | 1.392 V | 1.454 V | 1.304 V | extracted core |
+| highest VOUT, whole chain (own row) | at most 1.5 V | 1.402 V | 1.454 V | 1.304 V | extracted core |
+| current from VMAIN at 1.8 V, whole chain (own row) | at most 1 nA | 0.00010 nA | 5.7e-05 nA | 0.067 nA | extracted core |
+| VMAIN where the switch opens, 20 mismatch samples (own row) | every sample 1.21 to 1.5 V | 1.317 V to 1.413 V | 1.393 V to 1.467 V | 1.223 V to 1.338 V | schematic |
+| current from VMAIN at 1.8 V, 20 mismatch samples (own row) | every sample at most 1 nA | most 0.0035 nA | most 0.00025 nA | most 0.084 nA | schematic |
+| hand-over leakage from VOUT times Rout (own row) | at most 10 mV | 1.56 mV | 3.58 mV | 7.76 mV | schematic |
 | ring start-up input in lake_ember | | 72.2 mV | 81.7 mV | 108 mV | extracted core, `make vmin NETLIST=extracted` at commits 217e3aa and 5a73bfc, before the hand-over (design notes) |
 
-That run ended in SIGNOFF OPEN for lake_ember, with 31 of 31 rows met and the
+That run ended in SIGNOFF OPEN for lake_ember, with 32 of 32 rows met and the
 planted fault pump_flying_caps_half on the pending list (the re-sized pump's margin hides it
 from the model's own VOUT row; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own
 row (the swing of ring_core alone at 120 mV, Magic's netlist device by device) read
-0.890 at ff_hot. The input charge, 155.1 pC at tt, splits into 145.3 pC for ring_core and
-9.9 pC for the pump. CI took 1423 s wall on 8 cores and 9,792 CPU s (user 9,655 s,
-system 137 s), as its last line printed; the rows took 1107 s and the fault reruns
-282 s.
+0.890 at ff_hot. The input charge, 157.6 pC at tt, splits into 147.6 pC for ring_core and
+10.0 pC for the pump. CI took 1372 s wall on 8 cores and 9,774 CPU s (user 9,635 s,
+system 140 s), as its last line printed; the rows took 1062 s and the fault reruns
+271 s. Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot and ss_cold are not
+comparable with those of earlier runs on the MIM store, which was 8.9 pF at low cap and 11.2 pF
+at high cap.
 
 ring_core covers 1,151 um² (64.3 by 17.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 885 devices. The model is fitted at 0 and 70 C of each
@@ -326,11 +329,10 @@ gives its wall time and its CPU time, user and system, of the script and every p
 for, the background ring_core sign-off included. That line is printed also when a step fails.
 
 CI must end within 30 minutes wall on 8 cores and within 10,800 CPU s, so that a 2-core machine
-still ends inside 120 minutes. The clean-clone run of commit afa710c took 1423 s wall and 9,792
-CPU s. Every run in it feeds a row or a planted fault. That is about 1,560 CPU s more than the
-run of commit 5a73bfc (8,233 CPU s), mostly for the hand-over: in the clean-clone run of commit
-a2e5d3c its three whole-chain runs lasted 572 s together and the release bench's 63 runs 187 s
-(the times between each run's first and last file), and the planted fault reruns the release
-rows. The hand-over in lake_ember also lengthens every ring, whole and model run a little. The ring, whole and model decks solve with KLU (`.option klu`), which took about a
+still ends inside 120 minutes. The clean-clone run of commit 70e75bf took 1372 s wall and 9,774
+CPU s. Every run in it feeds a row or a planted fault. The row at ff and 0 C adds one whole run
+(167 CPU s alone at commit e6896ca), and the hand-over bench, which ends 2 ms after the converter
+starts, takes 107, 167 and 216 CPU s alone at tt, ss_cold and ff_hot (commit be63188). The run of
+commit afa710c, before both, took 1423 s wall and 9,792 CPU s. The ring, whole and model decks solve with KLU (`.option klu`), which took about a
 third off each run of the drawn core with the figures unchanged to 0.3%; the run of commit
 aabb53e without it took 12,623 CPU s.
