@@ -25,9 +25,9 @@ ikick 0 osc pwl(0 0 50u 0 50.01u 10p 50.25u 10p 50.26u 0)
 
 * period counter, observes osc only
 * Two milliseconds after the converter starts the counter is driven past any count, so the run
-* ends there, with VMAIN released and held at 1.8 V for over 1 ms at every corner. At ss_cold each
-* further period of the microsecond steps costs minutes, and the count alone still ends a run
-* whose converter never starts.
+* ends there at tt and ss_cold, with VMAIN held near 1.8 V for about 1.5 ms. At ss_cold each
+* further period of the microsecond steps costs minutes. At ff_hot the count ends the run first,
+* about 1 ms after the start, and the count alone ends a run whose converter never starts.
 bedge 0 edges i = (time > 50u ? abs(ddt(0.5*tanh((v(osc) - 0.5*v(vref))/(0.05*v(vref))))) : 0) + (v(timer) > {delay} + 2m ? 1e7 : 0)
 cedge edges 0 1
 redge edges 0 1e12
