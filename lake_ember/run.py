@@ -153,7 +153,7 @@ def kit_header(process, res="nom", cap="nom"):
 
 def bare_ring(deck):
     """The ring bench with the ring alone in place of lake_ember and its store."""
-    swapped = [line for line in deck if not line.startswith("xstore ")]
+    swapped = [line for line in deck if not line.startswith("cstore ")]
     swapped = ["xdut osc vin 0 ring" if line.startswith("xdut ") else line for line in swapped]
     if swapped == deck:
         raise RunError("the ring bench has no xdut line to swap")

@@ -39,7 +39,7 @@ def test_started_needs_both_ratios():
 
 
 def test_bare_ring_swaps_the_device_under_test():
-    deck = ["* title", "xdut vin vout vmain pg osc 0 lake_ember", "xstore vout 0 cap", ".end"]
+    deck = ["* title", "xdut vin vout vmain pg osc 0 lake_ember", "cstore vout 0 10p", ".end"]
     assert run.bare_ring(deck) == ["* title", "xdut osc vin 0 ring", ".end"]
     with pytest.raises(run.RunError):
         run.bare_ring(["* title", ".end"])
