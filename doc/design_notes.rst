@@ -856,7 +856,9 @@ The switch is a tee of two P halves around a node mid, gated by one node, with i
 higher of VOUT and VMAIN. A latch in the VOUT domain closes it when PG rises and opens it again
 when VOUT falls below about 0.3 V, or when a detector supplied from VMAIN sees VMAIN at about
 1.35 V, which only a running converter can do. The detector is powered through a header from
-VMAIN only while the switch is closed. Every device is a regular pfet_01v8 or nfet_01v8.
+VMAIN only while the switch is closed. Every device is a regular pfet_01v8 or nfet_01v8, except
+an lvt N beside the VMAIN half, gated by close, which carries the sharing of the store into
+VMAIN.
 
 .. list-table::
    :header-rows: 1
@@ -866,10 +868,10 @@ VMAIN only while the switch is closed. Every device is a regular pfet_01v8 or nf
      - what holds it
    * - open, PG low
      - mid and close held at vss through close_b and pg_b, gate at the well, VMAIN sees only the
-       VMAIN half's drain junctions
+       VMAIN half's drain junctions and the lvt N, which holds almost no voltage
    * - closed
-     - PG sets close through two P, a mirror of 32 leak units holds it, VMAIN within a
-       millivolt of VOUT at tt with the 5 Gohm controller
+     - PG sets close through two P, a mirror of 32 leak units holds it, the lvt N on close
+       carries the sharing, VMAIN within a millivolt of VOUT at tt with the 5 Gohm controller
    * - released, not started
      - vout_ok, a P against a leak unit, falls below about 0.3 V and pulls close to vss
    * - released, converter running
@@ -1218,6 +1220,95 @@ it got there in 3.7 minutes. The pace is now 50 us (steps near 7 us), and the ru
 the converter starts, or on its count. At ss_cold the bench then takes 2.8 minutes and reads a
 closed drop of 4.5 mV, a release at 1.454 V and 0.00006 nA from VMAIN at 1.8 V (``signoff sim
 signoff/lake_ember.toml handover --corner ss_cold`` on commit be63188).
+
+**The widened switch starved the store at ss and 70 C.** The switch of 27 and 23 units, chosen
+above for the closed drop on the 10 pF store, left VOUT at 0.443 V after 300 periods at ss and
+70 C from 200 mV, where the ring's period is 267 us and the pump's Rout about 1.8 Gohm, and PG
+never rose (``signoff sim signoff/lake_ember.toml whole --corner ss_cold --at vdd=0.2 --at
+temp=70`` on commit 842e30c). The switch of 18 and 15 units read 0.653 V there. While open, each
+store-side unit passes about 1.1 pA from VOUT into mid at ss, 70 C and 0.45 V (an ``op`` deck of
+the hand-over alone: 27.5 pA in all with 18 and 15 units, 39.4 pA with 27 and 23). No CI run
+covered that corner, because the three corners and ff at 0 C leave it out. The row
+whole_vout_300_ss_hot now runs the whole bench there; its first pass at the 0.256 us of 70 C
+finds no six periods, the 5 ms pass finds the period, and the counted pass runs at about 5.7 us,
+in about 4 minutes. On the release bench (``lake_ember.run`` with typical passives) the wider
+switch also moved the skewed corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - release bench figure
+     - 18 and 15 units
+     - 27 and 23 units
+   * - VMAIN before PG, fs 70 C
+     - 157.4 mV
+     - 199.5 mV
+   * - current from VMAIN at 1.8 V, fs 70 C
+     - 0.170 nA
+     - 0.254 nA
+   * - leak drop, fs 0 C
+     - 36.3 mV
+     - 53.1 mV
+   * - release, fs 0 C and 70 C
+     - 1.219 and 0.966 V
+     - 1.219 and 0.966 V
+
+The switch is back to 18 and 15 units. That brought back the closed drop at ss_cold:
+23.3 mV across the closed switch in the chain bench (at most 20 mV).
+
+**The chain bench's pace let the converter start inside one step.** With the switch of 18 and 15
+units the chain bench at ss_cold did not end within sign-off's 30 minutes. With stronger switches
+it read the switch as open when the converter started: one step of 211 us, the step limit at
+ss_cold, went from VMAIN at 0.39 V to 1.68 V with the release inside it. The pace sine of 50 us
+from 0.2 ms before the start did not hold the step down, because steps of 150 to 210 us alias it:
+with a lead of 0.5 ms the steps shrank only from 211 to 137 us before the start. A second sine of
+1 ms from 1 ms before the start now brings the steps down first, and the 50 us sine from 0.3 ms
+before it holds them near 7 us. The run of 18 and 15 units at ss_cold then took 146 s and read
+the 23.3 mV above, with the release at 1.450 V.
+
+**The VMAIN half limits the sharing.** A deck of the hand-over alone at ss and 0 C, closing at
+0.494 V on 10 pF into 2 pF of MIM and 5 Gohm, shows that mid rises to within about 20 mV of VOUT
+once the gate falls, while VMAIN rises slowly: the VMAIN half, its gate at vss and VMAIN starting
+at 0 V, carries only its weak-inversion saturation current, so nearly all of the store's 0.49 V
+sits across it. 1 ms after the closing VMAIN was 62.7 mV under VOUT in that deck (12.3 mV with 27
+and 23 units), and 3 ms after it 7.5 mV, the settled drop at 84 pA. Wider units on the store side
+pass more current from VOUT while open, and wider or shorter ones on the VMAIN side raise the
+leakage that the skewed corners read. The attempts, each on the chain bench at ss_cold with the
+two-step pace, the whole bench at ss and 70 C and the release bench at fs, typical passives:
+
+1. The VMAIN half at L 0.15 um. The closed drop read 3.7 mV and VOUT at ss and 70 C 0.684 V, but
+   at fs and 70 C VMAIN before PG rose to 186.6 mV and the current from VMAIN at 1.8 V to
+   0.305 nA. Not kept.
+2. The VMAIN half as 15 units of two W 0.42 fingers that share their VMAIN drain, twice the width
+   for the same junction on VMAIN. The closed drop read 9.9 mV (that run had a single pace sine,
+   so its release was not read); at fs and 70 C VMAIN before PG read 176.4 mV and the current
+   from VMAIN 0.219 nA. Not kept.
+3. Attempt 2 with lvt mid pull-downs, which hold mid at vss from a lower VOUT. The closed drop read
+   6.0 mV with the release at 1.446 V, and VOUT at ss and 70 C 0.640 V; at fs and 70 C VMAIN before
+   PG fell to 106.6 mV, but the current from VMAIN rose to 0.227 nA. An ``op`` deck at fs and
+   70 C with VMAIN at 1.8 V and VOUT at 0.966 V shows why: once released mid floats near VMAIN
+   (1.780 V with 18 and 15 units), and the current runs from mid through the store half into
+   VOUT (8.7 pA a unit). A stronger VMAIN half lifts mid and that leak with it. Holding mid at
+   vss once released instead put 1.8 V across the VMAIN half, which then leaked 1.56 nA. Not kept.
+4. An lvt N beside the VMAIN half, from mid to VMAIN, gated by close. While the store shares, close
+   rides above VOUT on its coupling to VMAIN, and the N carries the current while VMAIN is low.
+   While open mid is held at vss and VMAIN waits near it, and once released close is at vss with
+   mid near VMAIN, so while off the N holds almost no voltage. In the deck of the hand-over alone
+   the drop 1 ms after the closing read 40.7 mV with W 4, 31.0 mV with W 10 and 26.7 mV with W 20,
+   each wider N slowing the latch through close, and 50.2 mV with a regular N of W 10. The chain
+   bench at ss_cold with W 4 had not ended after 16 minutes and was stopped. With W 10 at L 0.15 um
+   the chain bench at ss_cold reads 16.3 mV with the release at 1.454 V, VOUT at ss and 70 C reads
+   0.686 V, and at fs the release bench reads 156.6 mV before PG and 0.172 nA from VMAIN at 70 C, a
+   leak drop of 36.3 mV at 0 C, and releases at 1.220 and 0.966 V. Kept.
+
+The N also passes charge from mid to VMAIN early in the ramp, while VOUT is still too low for the
+pull-downs to hold mid: VMAIN before PG on the release bench reads 9.6 mV at tt and 58.4 mV at
+ff_hot against 3.2 and 41.8 mV with the bare tee, and 13.0 mV at sf and 70 C against 5.8 mV. No
+row is set on that bench; in the chain bench, whose row holds it to 50 mV, it reads 7.4 mV at tt
+and 27.8 mV at ff_hot. (Figures of attempt 4 from ``signoff sim`` of the whole, handover and
+release benches and ``lake_ember.run`` of the release bench on the working tree after commit
+842e30c.)
 
 Model
 -----

@@ -217,7 +217,7 @@ Review of the built design
 
 The landed design (ring_core drawn, the model, the datasheet) was run at its corners and at the
 crossings, and the plan for the charge was read again. Rows R22 to R25 keep those findings, and
-B1 a case found later at ff and 0 C. The figures are from the runs that the design notes name.
+B1 and B2 cases found later at ff and 0 C and at ss and 70 C. The figures are from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +268,14 @@ B1 a case found later at ff and 0 C. The figures are from the runs that the desi
      - At ff, 0 C and 200 mV, VOUT reached 0.592 V in 300 periods, the pump's input N settling too
        slowly. A MIM store of 8.9 pF hid it.
      - medium
-     - Ideal 10 pF store, input N W 7.5, hand-over switch of 27 and 23 units.
+     - Ideal 10 pF store, input N W 7.5.
      - whole_vout_300_ff_cold.
+   * - B2
+     - A hand-over switch widened to 27 and 23 units left VOUT at 0.443 V after 300 periods at ss
+       and 70 C.
+     - high
+     - 18 and 15 units; an lvt N beside the VMAIN half carries the sharing.
+     - whole_vout_300_ss_hot; handover_closed_delta.
 
 Review of the hand-over
 -----------------------
@@ -291,7 +297,8 @@ R26 to R29 keep the failing cases, and the figures are from the runs that the de
        under the trip, and a regular P at L 0.15 um has an on/off ratio between ss 0 C and ff
        70 C of only 0.5. The plan's Rout at tt was also half the real value.
      - high
-     - Every device that is off while the switch is open is a regular device near L 0.25 um. The
+     - Every device that is off while the switch is open is a regular device near L 0.25 um,
+       except an lvt N beside the VMAIN half, which holds almost no voltage while off. The
        switch is two halves in series whose middle node is held at vss while open, so VMAIN sees
        only junctions. The hand-over's current from VOUT is held to 10 mV across the pump's Rout
        from the present periods (1.25 Gohm at tt, 70 Gohm at ss_cold, 85 Mohm at ff_hot), and the

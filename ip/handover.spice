@@ -17,9 +17,8 @@ xwell_main2 well close well_main well sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29
 * switch, store half
 * Repeated W 0.6 L 0.25 units, because a wide P takes a higher threshold in these models and this
 * width gives the most current at ss 0 C for its leakage at ff 70 C. While open, mid sits at vss,
-* so this half leaks into vss and not into VMAIN. Twenty-seven units with twenty-three in the VMAIN
-* half bring VMAIN within 20 mV of the store 1 ms after closing at ss_cold, where the shared store
-* sits just above 0.40 V and the switch has the least gate drive.
+* so this half leaks into vss and not into VMAIN. Eighteen units: every unit adds about 1.1 pA
+* from VOUT while open at ss 70 C, where the pump's Rout is about 1.8 Gohm, and more at ff 70 C.
 xstore1 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore2 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore3 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -38,15 +37,6 @@ xstore15 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.1
 xstore16 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore17 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstore18 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore19 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore20 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore21 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore22 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore23 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore24 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore25 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore26 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstore27 mid gate vout well sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * switch, VMAIN half
 * With mid at vss this half has almost no voltage across it while open, so only its drain
@@ -66,14 +56,17 @@ xmain12 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0
 xmain13 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmain14 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmain15 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain16 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain17 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain18 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain19 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain20 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain21 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain22 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain23 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* N pass beside the VMAIN half, gate at close
+* While the store shares into VMAIN, mid sits near VOUT and the VMAIN half, its gate at vss and
+* VMAIN rising from 0 V, carries only its weak-inversion saturation current at ss 0 C. This N
+* carries the sharing while VMAIN is low, with close riding above VOUT on xboot_close. lvt at
+* L 0.15, since it never holds much voltage: while open mid is held at vss and VMAIN waits near
+* it, so it can only pull VMAIN down, and once released close is at vss with mid floating near
+* VMAIN, so it adds no path from VOUT or VMAIN.
+* W 10 brings VMAIN within 17 mV of the store 1 ms after closing at ss_cold; a wider one loads
+* close and slows the latch for little more.
+xpass mid close vmain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mid to vss while open and PG low
 * Wide, so that it holds mid against the store half's leakage at ff 70 C with VOUT near 0.15 V.

@@ -48,11 +48,14 @@ rtimer timer 0 1e15
 bstart start 0 v = v(timer) > {delay} ? time - v(timer) + {delay} : 1e6
 bconverter 0 vmain i = v(timer) > {delay} ? 15n*(1 - tanh((v(vmain) - 1.75)/25m)) : 0
 
-* From 0.2 ms before the converter starts, a small sine on its own node holds the time step near
-* 7 us, so no latch in the hand-over jumps within one long step. Steps near 1 us cost tens of
-* Newton iterations each at ss_cold, where the shared store sits at the detector's falling
-* threshold, and that run did not end within 30 minutes.
-bpace 0 pace i = v(timer) > {delay} - 0.2m ? 100n*sin(2*3.14159265*time/50u) : 0
+* From 0.3 ms before the converter starts, a small sine of 50 us on its own node holds the time
+* step near 7 us, so no latch in the hand-over jumps within one long step. At ss_cold the step
+* limit is 211 us, which a 50 us sine alone aliases: steps of 150 to 210 us went on through it and
+* the converter started inside one of them. A sine of 1 ms from 1 ms before the start first brings
+* the steps down to tens of microseconds. Steps near 1 us cost tens of Newton iterations each at
+* ss_cold, where the shared store sits at the detector's falling threshold, and that run did not
+* end within 30 minutes.
+bpace 0 pace i = (v(timer) > {delay} - 1m ? 100n*sin(2*3.14159265*time/1m) : 0) + (v(timer) > {delay} - 0.3m ? 100n*sin(2*3.14159265*time/50u) : 0)
 cpace pace 0 1p
 rpace pace 0 1meg
 
