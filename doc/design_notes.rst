@@ -1695,6 +1695,19 @@ took 1423 s wall and 9,792 CPU s: the rows 1107 s and the fault reruns 282 s, wi
 met. A run of commit a2e5d3c before it failed on the model bench, whose cell list still lacked the
 hand-over, so the transistors' whole run there had no handover subcircuit.
 
+**Over the CPU budget with the row at ss and 70 C.** The clean-clone CI run of commit 9a8ba1a,
+with 33 of 33 rows met, took 1780 s wall and 12,370 CPU s (the rows 1255 s, the fault reruns
+466 s), over the 10,800 CPU s, where the run of commit 70e75bf took 1372 s and 9,774 CPU s. The
+new row's whole run at ss and 70 C took 220 s there. The other benches' decks did not change,
+and the hand-over's own benches ran no longer (the chain bench at ss_cold in 121 s). On the same
+machine the whole bench at tt alone took 401 s of CPU. The same bench for three hand-over
+versions side by side (27 and 23 units, 18 and 15 units, and the present cell), each at tt and
+at tt and 0 C, had used 420 to 426 s of CPU in every run after 471 s, when they were stopped
+unfinished, none ahead of the others, so the cell does not set the cost. The fault reruns took longer than before, led by the whole run at tt of
+pump_nmos_body_at_vss (447 s). CI was not run again to split the rise between the machine and
+the runs, and the repeated fits and whole runs of the model and fit benches, which a shared
+cache could save, are still not built.
+
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each
 bench now runs a coarse pass to six periods, takes the step limit as 1/200 of the period found

@@ -36,7 +36,7 @@ blocks are schematic with estimated wire loads. In lake_ember's sign-off that ne
 sign-off's extraction with the buffer's parallel copies joined back into the schematic's devices
 with m and mult (`make joined`, 945 devices for 1088); every ring device stays its own, and
 ring_core's own sign-off simulates the extraction device by device. Each figure is from the
-`.ci/run` of commit 70e75bf in a clean clone (`signoff run` of both configurations), except where
+`.ci/run` of commit 9a8ba1a in a clean clone (`signoff run` of both configurations), except where
 the source column names a `make` target. The limits are the specification's, or the project's
 own where the figure says so.
 
@@ -47,12 +47,13 @@ own where the figure says so.
 | ring swing, 20 mismatch samples at 120 mV | every sample at least 0.8 | least 0.994 | least 0.914 | least 0.888 | extracted |
 | ring sustained, 20 mismatch samples | every sample at least 0.98 | least 1.000 | least 1.000 | least 1.000 | extracted |
 | ring at 80 mV, swing (stretch) | at least 0.8 | 0.883 |  |  | extracted |
-| VOUT after 300 periods from 200 mV, VMAIN open | at least 0.60 V, 0.75 V at tt | 0.840 V | 0.846 V | 0.733 V | extracted core |
-| the same at ff and 0 C, low passives (own row) | at least 0.60 V | | | 0.643 V at 0 C | extracted core |
+| VOUT after 300 periods from 200 mV, VMAIN open | at least 0.60 V, 0.75 V at tt | 0.839 V | 0.842 V | 0.733 V | extracted core |
+| the same at ff and 0 C, low passives (own row) | at least 0.60 V | | | 0.639 V at 0 C | extracted core |
+| the same at ss and 70 C, high passives (own row) | at least 0.60 V | | 0.686 V at 70 C | | extracted core |
 | VOUT after 300 periods from 150 mV, VMAIN open (stretch) | at least 0.60 V | 0.593 V (missed) |  |  | extracted core |
-| input charge over the 200 mV bench | at most 180 pC | 157.6 pC |  |  | extracted core |
+| input charge over the 200 mV bench | at most 180 pC | 157.3 pC |  |  | extracted core |
 | VOUT where PG rises in the whole run (own row) | 0.42 to 0.58 V | 0.543 V | 0.504 V | 0.536 V | extracted core |
-| PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.459 V | 0.470 V | schematic |
+| PG rising threshold | 0.42 to 0.58 V | 0.458 V | 0.458 V | 0.469 V | schematic |
 | PG rising threshold, 20 mismatch samples (own row) | every sample 0.42 to 0.58 V | 0.452 V to 0.467 V | 0.453 V to 0.467 V | 0.462 V to 0.478 V | schematic |
 | PG hysteresis | at least 20 mV | 43.0 mV | 38.7 mV | 65.2 mV | schematic |
 | PG hysteresis, 20 mismatch samples (own row) | every sample at least 20 mV | least 35.9 mV | least 31.8 mV | least 56.6 mV | schematic |
@@ -60,32 +61,34 @@ own where the figure says so.
 | PG thresholds, two ramp rates (own row) | within 2 mV | 0.40 mV | 0.48 mV | 0.08 mV | schematic |
 | detector supply current, peak (own row) | at most 50 pA | 1.52 pA | 0.12 pA | 41.6 pA | schematic |
 | detector drop across Rout (own row) | at most 50 mV | 1.0 mV | 3.6 mV | 1.8 mV | schematic |
-| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 1.2 mV | 15.6 mV | 11.0 mV | model and extracted core |
-| the same from 150 mV (own row, tt only) | at most 40 mV | 3.9 mV |  |  | model and extracted core |
-| model's input charge against the transistors' (own row) | within 20% | 2.2% | 1.0% | 1.9% | model and extracted core |
+| model against transistors, VOUT after 300 periods from 200 mV | at most 40 mV | 0.5 mV | 18.9 mV | 11.9 mV | model and extracted core |
+| the same from 150 mV (own row, tt only) | at most 40 mV | 3.6 mV |  |  | model and extracted core |
+| model's input charge against the transistors' (own row) | within 20% | 2.0% | 1.1% | 1.9% | model and extracted core |
 | model's ring period at 200 mV and 27 C (own row, tt only) | within 10% | 2.4% |  |  | model and extracted core |
 | model's own VOUT after 300 periods from 200 mV (own row) | at least 0.60 V | 0.839 V | 0.861 V | 0.744 V | model fitted to extracted core |
-| VMAIN before PG rises, whole chain from 0 V (own row) | at most 50 mV | 3.5 mV | 0.14 mV | 26 mV | extracted core |
+| VMAIN before PG rises, whole chain from 0 V (own row) | at most 50 mV | 7.4 mV | 0.57 mV | 28 mV | extracted core |
 | closings of the hand-over, whole chain (own row) | exactly 1 | 1 | 1 | 1 | extracted core |
-| VMAIN against VOUT while closed, VOUT above 0.40 V (own row) | at most 20 mV | 0.357 mV | 4.51 mV | 0.115 mV | extracted core |
-| VMAIN where the switch opens on the converter's ramp, whole chain (own row) | 1.21 to 1.5 V | 1.392 V | 1.454 V | 1.304 V | extracted core |
-| highest VOUT, whole chain (own row) | at most 1.5 V | 1.402 V | 1.454 V | 1.304 V | extracted core |
-| current from VMAIN at 1.8 V, whole chain (own row) | at most 1 nA | 0.00010 nA | 5.7e-05 nA | 0.067 nA | extracted core |
-| VMAIN where the switch opens, 20 mismatch samples (own row) | every sample 1.21 to 1.5 V | 1.317 V to 1.413 V | 1.393 V to 1.467 V | 1.223 V to 1.338 V | schematic |
-| current from VMAIN at 1.8 V, 20 mismatch samples (own row) | every sample at most 1 nA | most 0.0035 nA | most 0.00025 nA | most 0.084 nA | schematic |
-| hand-over leakage from VOUT times Rout (own row) | at most 10 mV | 1.56 mV | 3.58 mV | 7.76 mV | schematic |
+| VMAIN against VOUT while closed, VOUT above 0.40 V (own row) | at most 20 mV | 0.523 mV | 16.3 mV | 0.162 mV | extracted core |
+| VMAIN where the switch opens on the converter's ramp, whole chain (own row) | 1.21 to 1.5 V | 1.390 V | 1.454 V | 1.302 V | extracted core |
+| highest VOUT, whole chain (own row) | at most 1.5 V | 1.390 V | 1.460 V | 1.302 V | extracted core |
+| current from VMAIN at 1.8 V, whole chain (own row) | at most 1 nA | 0.00014 nA | 8.5e-05 nA | 0.052 nA | extracted core |
+| VMAIN where the switch opens, 20 mismatch samples (own row) | every sample 1.21 to 1.5 V | 1.346 V to 1.419 V | 1.412 V to 1.469 V | 1.258 V to 1.336 V | schematic |
+| current from VMAIN at 1.8 V, 20 mismatch samples (own row) | every sample at most 1 nA | most 0.0032 nA | most 0.00014 nA | most 0.061 nA | schematic |
+| hand-over leakage from VOUT times Rout (own row) | at most 10 mV | 1.16 mV | 2.82 mV | 5.39 mV | schematic |
 | ring start-up input in lake_ember | | 72.2 mV | 81.7 mV | 108 mV | extracted core, `make vmin NETLIST=extracted` at commits 217e3aa and 5a73bfc, before the hand-over (design notes) |
 
-That run ended in SIGNOFF OPEN for lake_ember, with 32 of 32 rows met and the
+That run ended in SIGNOFF OPEN for lake_ember, with 33 of 33 rows met and the
 planted fault pump_flying_caps_half on the pending list (the re-sized pump's margin hides it
 from the model's own VOUT row; see `signoff/pending`), and SIGNOFF PASS for ring_core, whose own
 row (the swing of ring_core alone at 120 mV, Magic's netlist device by device) read
-0.890 at ff_hot. The input charge, 157.6 pC at tt, splits into 147.6 pC for ring_core and
-10.0 pC for the pump. CI took 1372 s wall on 8 cores and 9,774 CPU s (user 9,635 s,
-system 140 s), as its last line printed; the rows took 1062 s and the fault reruns
-271 s. Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot and ss_cold are not
-comparable with those of earlier runs on the MIM store, which was 8.9 pF at low cap and 11.2 pF
-at high cap.
+0.890 at ff_hot. The input charge, 157.3 pC at tt, splits into 147.4 pC for ring_core and
+9.9 pC for the pump. CI took 1780 s wall on 8 cores and 12,370 CPU s (user 12,267 s,
+system 103 s), as its last line printed; the rows took 1255 s and the fault reruns 466 s. That
+is over the budget of 10,800 CPU s, which the run of commit 70e75bf met with 9,774 CPU s. The
+row whole_vout_300_ss_hot added one whole run (220 s in that run); the rest of the rise was
+not traced to a change. Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot
+and ss_cold are not comparable with those of earlier runs on the MIM store, which was 8.9 pF
+at low cap and 11.2 pF at high cap.
 
 ring_core covers 1,151 um² (64.3 by 17.9 um), with zero DRC errors in the kit's KLayout deck
 and Magic's full rules and an LVS match of 885 devices. The model is fitted at 0 and 70 C of each

@@ -51,8 +51,8 @@ checkout and the date of the report. The datasheet reads their files and simulat
 
 | configuration | run | verdict |
 |---|---|---|
-| lake_ember | sign-off run of commit 70e75bf on 2026-12-26 | OPEN |
-| ring_core | sign-off run of commit 70e75bf on 2026-12-26 | PASS |
+| lake_ember | sign-off run of commit 9a8ba1a with local changes on 2026-12-26 | OPEN |
+| ring_core | sign-off run of commit 9a8ba1a with local changes on 2026-12-26 | PASS |
 
 In lake_ember's configuration ring_core is simulated from its extracted netlist (capacitance
 only), and the pump and the detector from their schematics. That netlist is sign-off's
@@ -65,28 +65,28 @@ compare the Verilog-A model, fitted at each corner, with the same transistors.
 
 ## Results against the specification
 
-Rows of lake_ember, from the sign-off run of commit 70e75bf on 2026-12-26. A corner with several values shows the worst
+Rows of lake_ember, from the sign-off run of commit 9a8ba1a with local changes on 2026-12-26. A corner with several values shows the worst
 of its mismatch samples. The whole bench, which the rows whole_vout_300_every_corner,
-whole_vout_300_typical, whole_vout_300_ff_cold, input_charge_typical, whole_pg_rise and the
-150 mV stretch read, leaves VMAIN open.
+whole_vout_300_typical, whole_vout_300_ff_cold, whole_vout_300_ss_hot, input_charge_typical,
+whole_pg_rise and the 150 mV stretch read, leaves VMAIN open.
 
 | row | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | status | netlist |
 |---|---|---|---|---|---|---|
-| ring_swing_120mv | at least 0.8 | 0.9971 | 0.9799 | 0.89 | met | extracted core |
-| ring_sustained_120mv | at least 0.98 | 0.9999 | 0.9997 | 1 | met | extracted core |
+| ring_swing_120mv | at least 0.8 | 0.9971 | 0.98 | 0.89 | met | extracted core |
+| ring_sustained_120mv | at least 0.98 | 0.9999 | 1 | 1 | met | extracted core |
 | ring_swing_120mv_mismatch | at least 0.8 | 0.994, worst of 20 | 0.9138, worst of 20 | 0.8878, worst of 20 | met | extracted core |
 | ring_sustained_120mv_mismatch | at least 0.98 | 0.9997, worst of 20 | 0.9998, worst of 20 | 0.9996, worst of 20 | met | extracted core |
-| whole_vout_300_every_corner | at least 0.6 V | 0.8401 V | 0.8456 V | 0.7334 V | met | extracted core |
-| whole_vout_300_typical | at least 0.75 V | 0.8401 V |  |  | met | extracted core |
-| input_charge_typical | at most 180 pC | 157.6 pC |  |  | met | extracted core |
+| whole_vout_300_every_corner | at least 0.6 V | 0.8395 V | 0.8423 V | 0.7326 V | met | extracted core |
+| whole_vout_300_typical | at least 0.75 V | 0.8395 V |  |  | met | extracted core |
+| input_charge_typical | at most 180 pC | 157.3 pC |  |  | met | extracted core |
 | pg_threshold_rising | at least 0.42 and at most 0.58 V | 0.4577 V | 0.4584 V | 0.4693 V | met | schematic |
 | pg_hysteresis | at least 20 mV | 43.01 mV | 38.66 mV | 65.16 mV | met | schematic |
 | pg_low_below_threshold | at most 0.1 V | 0.002756 V | 0.002164 V | 0.004763 V | met | schematic |
-| model_agreement | at most 40 mV | 1.179 mV | 15.6 mV | 11.04 mV | met | model against extracted core |
+| model_agreement | at most 40 mV | 0.4945 mV | 18.88 mV | 11.89 mV | met | model against extracted core |
 | ring_swing_80mv_stretch | at least 0.8 | 0.8826 |  |  | met (stretch) | extracted core |
 | ring_sustained_80mv_stretch | at least 0.98 | 1 |  |  | met (stretch) | extracted core |
-| whole_vout_300_150mv_stretch | at least 0.6 V | 0.5929 V |  |  | missed (stretch) | extracted core |
-| model_agreement_150mv | at most 40 mV | 3.928 mV |  |  | met | model against extracted core |
+| whole_vout_300_150mv_stretch | at least 0.6 V | 0.5932 V |  |  | missed (stretch) | extracted core |
+| model_agreement_150mv | at most 40 mV | 3.61 mV |  |  | met | model against extracted core |
 | model_vout_300 | at least 0.6 V | 0.839 V | 0.8612 V | 0.7445 V | met | model fitted to extracted core |
 | pg_rate_agreement | at most 2 mV | 0.4013 mV | 0.4841 mV | 0.08319 mV | met | schematic |
 | pg_supply_current | at most 50 pA | 1.516 pA | 0.1191 pA | 41.61 pA | met | schematic |
@@ -94,21 +94,22 @@ whole_vout_300_typical, whole_vout_300_ff_cold, input_charge_typical, whole_pg_r
 | pg_step_drop | at most 5 mV | 0.05242 mV | 0.3482 mV | 0.2416 mV | met | schematic |
 | pg_threshold_rising_mismatch | at least 0.42 and at most 0.58 V | 0.4518 V, worst of 20 | 0.4532 V, worst of 20 | 0.4616 V, worst of 20 | met | schematic |
 | pg_hysteresis_mismatch | at least 20 mV | 35.88 mV, worst of 20 | 31.83 mV, worst of 20 | 56.64 mV, worst of 20 | met | schematic |
-| whole_pg_rise | at least 0.42 and at most 0.58 V | 0.5432 V | 0.5036 V | 0.5359 V | met | extracted core |
-| whole_vout_300_ff_cold | at least 0.6 V |  |  | 0.6435 V at 0 C | met | extracted core |
-| handover_vmain_before_pg | at most 50 mV | 3.525 mV | 0.1435 mV | 26.04 mV | met | extracted core |
+| whole_pg_rise | at least 0.42 and at most 0.58 V | 0.543 V | 0.5038 V | 0.5364 V | met | extracted core |
+| whole_vout_300_ff_cold | at least 0.6 V |  |  | 0.6392 V at 0 C | met | extracted core |
+| whole_vout_300_ss_hot | at least 0.6 V |  | 0.6864 V at 70 C |  | met | extracted core |
+| handover_vmain_before_pg | at most 50 mV | 7.45 mV | 0.5699 mV | 27.8 mV | met | extracted core |
 | handover_closings | at least 1 and at most 1 | 1 | 1 | 1 | met | extracted core |
-| handover_closed_delta | at most 20 mV | 0.3574 mV | 4.51 mV | 0.1147 mV | met | extracted core |
-| handover_release_chain | at least 1.21 and at most 1.5 V | 1.392 V | 1.454 V | 1.304 V | met | extracted core |
-| handover_reverse_chain | at most 1 nA | 0.0001013 nA | 5.746e-05 nA | 0.06722 nA | met | extracted core |
-| handover_vout_max | at most 1.5 V | 1.402 V | 1.454 V | 1.304 V | met | extracted core |
-| handover_release | at least 1.21 and at most 1.5 V | 1.413 V, worst of 20 | 1.466 V, worst of 20 | 1.223 V, worst of 20 | met | schematic |
-| handover_reverse_current | at most 1 nA | 0.00353 nA, worst of 20 | 0.0002462 nA, worst of 20 | 0.0836 nA, worst of 20 | met | schematic |
-| handover_leak_drop | at most 10 mV | 1.563 mV | 3.58 mV | 7.76 mV | met | schematic |
-| model_period_27c | at most 10 % | 2.359 % |  |  | met | model against extracted core |
-| model_input_charge | at most 20 % | 2.151 % | 1.001 % | 1.869 % | met | model against extracted core |
+| handover_closed_delta | at most 20 mV | 0.5227 mV | 16.35 mV | 0.1624 mV | met | extracted core |
+| handover_release_chain | at least 1.21 and at most 1.5 V | 1.39 V | 1.454 V | 1.302 V | met | extracted core |
+| handover_reverse_chain | at most 1 nA | 0.0001384 nA | 8.53e-05 nA | 0.0516 nA | met | extracted core |
+| handover_vout_max | at most 1.5 V | 1.39 V | 1.46 V | 1.302 V | met | extracted core |
+| handover_release | at least 1.21 and at most 1.5 V | 1.419 V, worst of 20 | 1.469 V, worst of 20 | 1.258 V, worst of 20 | met | schematic |
+| handover_reverse_current | at most 1 nA | 0.003228 nA, worst of 20 | 0.0001441 nA, worst of 20 | 0.06096 nA, worst of 20 | met | schematic |
+| handover_leak_drop | at most 10 mV | 1.162 mV | 2.817 mV | 5.394 mV | met | schematic |
+| model_period_27c | at most 10 % | 2.361 % |  |  | met | model against extracted core |
+| model_input_charge | at most 20 % | 1.986 % | 1.131 % | 1.945 % | met | model against extracted core |
 
-Rows of ring_core, from the sign-off run of commit 70e75bf on 2026-12-26.
+Rows of ring_core, from the sign-off run of commit 9a8ba1a with local changes on 2026-12-26.
 
 | row | limit | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | status | netlist |
 |---|---|---|---|---|---|---|
@@ -116,28 +117,30 @@ Rows of ring_core, from the sign-off run of commit 70e75bf on 2026-12-26.
 
 ## Whole circuit at 200 mV
 
-Figures printed by the whole and pg benches in the sign-off run of commit 70e75bf on 2026-12-26, with VMAIN open in the
+Figures printed by the whole and pg benches in the sign-off run of commit 9a8ba1a with local changes on 2026-12-26, with VMAIN open in the
 whole bench.
 
 | figure | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | netlist |
 |---|---|---|---|---|
-| ring period (us) | 186.9 | 1.056e+04 | 12.79 | extracted core |
-| VOUT after 300 periods (V) | 0.840 | 0.846 | 0.733 | extracted core |
-| input charge over 300 periods (pC) | 157.6 | 187.3 | 260.4 | extracted core |
-| of which ring_core (pC) | 147.6 | 176.9 | 251.6 | extracted core |
+| ring period (us) | 186.8 | 1.056e+04 | 12.79 | extracted core |
+| VOUT after 300 periods (V) | 0.839 | 0.842 | 0.733 | extracted core |
+| input charge over 300 periods (pC) | 157.3 | 187.0 | 260.3 | extracted core |
+| of which ring_core (pC) | 147.4 | 176.7 | 251.4 | extracted core |
 | PG rising edges, falling edges | 1, 0 | 1, 0 | 1, 0 | extracted core |
 | detector current at 0.60 V (pA) | 0.439 | 0.0347 | 9.73 | schematic |
 
-![VOUT against ring periods, extracted core, sign-off run of commit 70e75bf on 2026-12-26](plots/vout_charging.png)
+![VOUT against ring periods, extracted core, sign-off run of commit 9a8ba1a with local changes on 2026-12-26](plots/vout_charging.png)
 
-![PG against VOUT, schematic, sign-off run of commit 70e75bf on 2026-12-26](plots/pg_transfer.png)
+![PG against VOUT, schematic, sign-off run of commit 9a8ba1a with local changes on 2026-12-26](plots/pg_transfer.png)
 
 ## Hand-over
 
 The hand-over switch passes the store to VMAIN. It is two halves of regular P devices in
 series, whose n-well follows the higher of VOUT and VMAIN and whose gate is pulled to that well
-while open, with the node between the halves held at vss, so that the open switch leaks into
-VMAIN through junctions alone. A latch supplied from VOUT holds it closed.
+while open, with the node between the halves held at vss, so that once VOUT can hold that node
+the open switch leaks into VMAIN through junctions alone. An lvt N beside the VMAIN half, gated
+by the latch, carries the store's sharing into VMAIN while VMAIN is low. A latch supplied from
+VOUT holds it closed.
 
 | state | entered when | switch |
 |---|---|---|
@@ -153,29 +156,29 @@ down through the closed switch to the release level in about 13 ms. A converter 
 a higher VMAIN, such as 0.60 V, is therefore never started at ss_cold.
 
 Figures printed by the handover bench (lake_ember from 0 V at 200 mV, VMAIN on 2 pF and
-5 Gohm, then the converter's 30 nA to 1.8 V) in the sign-off run of commit 70e75bf on 2026-12-26, with the drawn
+5 Gohm, then the converter's 30 nA to 1.8 V) in the sign-off run of commit 9a8ba1a with local changes on 2026-12-26, with the drawn
 ring_core. The rows on these figures, and those of the release bench on the hand-over and the
 detector alone with 20 mismatch samples, are in the results above.
 
 | figure | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C |
 |---|---|---|---|
-| VMAIN before PG rises (mV) | 3.52 | 0.143 | 26 |
+| VMAIN before PG rises (mV) | 7.45 | 0.57 | 27.8 |
 | closings | 1 | 1 | 1 |
-| largest VMAIN - VOUT while closed, VOUT above 0.40 V (mV) | 0.357 | 4.51 | 0.115 |
-| closed switch's resistance (Mohm) | 2.16 | 70.1 | 0.0369 |
-| VMAIN where the switch opens on the converter's ramp (V) | 1.392 | 1.454 | 1.304 |
-| highest VOUT (V) | 1.402 | 1.454 | 1.304 |
-| current from VMAIN at 1.8 V into vmain (nA) | 0.000101 | 5.75e-05 | 0.0672 |
+| largest VMAIN - VOUT while closed, VOUT above 0.40 V (mV) | 0.523 | 16.3 | 0.162 |
+| closed switch's resistance (Mohm) | 3.23 | 108 | 0.0576 |
+| VMAIN where the switch opens on the converter's ramp (V) | 1.390 | 1.454 | 1.302 |
+| highest VOUT (V) | 1.390 | 1.460 | 1.302 |
+| current from VMAIN at 1.8 V into vmain (nA) | 0.000138 | 8.53e-05 | 0.0516 |
 
 ## Model
 
 The model bench fits the model at each corner, then prints the ring's frequency over VIN and
 temperature for the model (lines) and the transistors (points), and VOUT against periods
-from 200 mV for both. The plots are from the sign-off run of commit 70e75bf on 2026-12-26.
+from 200 mV for both. The plots are from the sign-off run of commit 9a8ba1a with local changes on 2026-12-26.
 
-![Ring frequency, model against transistors, sign-off run of commit 70e75bf on 2026-12-26](plots/ring_frequency.png)
+![Ring frequency, model against transistors, sign-off run of commit 9a8ba1a with local changes on 2026-12-26](plots/ring_frequency.png)
 
-![VOUT of the model against the transistors, sign-off run of commit 70e75bf on 2026-12-26](plots/model_vout.png)
+![VOUT of the model against the transistors, sign-off run of commit 9a8ba1a with local changes on 2026-12-26](plots/model_vout.png)
 
 ## Start-up input
 
@@ -200,10 +203,11 @@ pending list, with its figure and reason.
 
 | item | figure | reason |
 |---|---|---|
-| lake_ember:spec:whole_vout_300_150mv_stretch | 0.5929 V at tt vdd=0.15 (extracted core) | a stretch row, printed and gating nothing |
+| lake_ember:spec:whole_vout_300_150mv_stretch | 0.5932 V at tt vdd=0.15 (extracted core) | a stretch row, printed and gating nothing |
 | lake_ember:faults:pump_flying_caps_half | no item of spec:model_vout_300 went from pass to fail; see build/signoff/lake_ember/faults/pump_flying_caps_half | the planted half-area flying capacitors lower the model's own VOUT after 300 periods only to 0.700 V at tt, 0.817 V at ss_cold and 0.645 V at ff_hot, above the 0.60 V row, since the re-sized pump keeps more margin (clean-clone CI run of commit aabb53e); pump_clock_load_10p, caught by the same row at every corner there (0.382, 0.501 and 0.364 V), stands beside it |
 | crossings | in the reason | outside CI, ring_core extracted (make crossings NETLIST=extracted and make vmin NETLIST=extracted at commit 217e3aa): the ring does not start at 120 mV at sf or fs, at 0 or 70 C; it does not start at sf even from 0.30 V (at 0 C osc sits at 0.07 of VIN), a fixed-ratio stage needing about 60 times more P there than one that starts at ff_hot and 120 mV, and a ring without forward body bias that starts there (period 9.4 ms) drew 204 pC at tt; at sf and 70 C the extracted run at 0.30 V stops with Timestep too small 48.9 us into the ramp, when the first pump stage's p-well junction passes 0.23 V forward, which a six-line deck of the kit's pw2dn diode alone repeats (the schematic run there finishes, dead); fs starts at 0.207 V at 70 C |
-| handover | in the reason | outside CI (the release bench through lake_ember.run.simulate at commits 6325280 and b9f8eb2): the release detector compares a P with an N as the power-good detector does, and sf and fs do not cancel. At sf it trips above 1.8 V and the switch never opens (VOUT reaches 1.8 V at 0 C and 1.52 V at 70 C), and at fs it opens at 1.219 V at 0 C and 0.963 V at 70 C (0.966 V at b9f8eb2), where VMAIN also reaches 104 mV before PG; of three other comparators the best, a P and an N diode against an N leak on VMAIN/4, opened at 1.479 and 1.360 V at sf and fs at 0 C but at 1.151 V or at the store's level at 70 C, and lost ss_cold (up to 1.539 V) and ff_hot (at most 1.051 V), so it was not kept; with a 100 nA converter in place of the bench's 20 nA the release at ss_cold comes at 1.509 V |
+| handover | in the reason | outside CI (the release bench through lake_ember.run.simulate, typical passives, at commit 031d51b): the release detector compares a P with an N as the power-good detector does, and sf and fs do not cancel. At sf it trips above 1.8 V and the switch never opens (VOUT reaches 1.800 V at 0 C and 1.519 V at 70 C; at 0 C the switch closes twice and 10.5 nA flows from VMAIN at 1.8 V), and at fs it opens at 1.220 V at 0 C and 0.966 V at 70 C, where VMAIN also reaches 156.6 mV before PG and 0.172 nA flows from VMAIN at 1.8 V, with a leak drop of 36.3 mV at 0 C and 20.2 mV at 70 C; the comparators tried in its place lost ss_cold or ff_hot (design notes, hand-over) |
+| ci_time | in the reason | 12,370 CPU s in the clean-clone CI run of commit 9a8ba1a, against 10,800 CPU s (its 1780 s wall met the 30 minutes); the row whole_vout_300_ss_hot added one whole run (220 s there), a whole run at tt alone took 401 s of CPU on that machine, and the model and fit benches still repeat fits and whole runs that a shared cache could save (design notes, benches) |
 
 ## Area
 
@@ -214,7 +218,7 @@ wiring. The drawn blocks will be larger.
 
 | cell | area (um²) | from |
 |---|---|---|
-| ring_core | 1,151 | drawn layout, sign-off run of commit 70e75bf on 2026-12-26 |
+| ring_core | 1,151 | drawn layout, sign-off run of commit 9a8ba1a with local changes on 2026-12-26 |
 | pump | 1,251 | estimate from the schematic's devices |
 | pg | 62 | estimate from the schematic's devices |
 | handover | 274 | estimate from the schematic's devices |
