@@ -1225,12 +1225,12 @@ signoff/lake_ember.toml handover --corner ss_cold`` on commit be63188).
 above for the closed drop on the 10 pF store, left VOUT at 0.443 V after 300 periods at ss and
 70 C from 200 mV, where the ring's period is 267 us and the pump's Rout about 1.8 Gohm, and PG
 never rose (``signoff sim signoff/lake_ember.toml whole --corner ss_cold --at vdd=0.2 --at
-temp=70`` on commit 842e30c). The switch of 18 and 15 units read 0.653 V there. While open, each
+temp=70`` on commit 842e30c). The same run on a copy with 18 and 15 units read 0.653 V. While open, each
 store-side unit passes about 1.1 pA from VOUT into mid at ss, 70 C and 0.45 V (an ``op`` deck of
 the hand-over alone: 27.5 pA in all with 18 and 15 units, 39.4 pA with 27 and 23). No CI run
 covered that corner, because the three corners and ff at 0 C leave it out. The row
 whole_vout_300_ss_hot now runs the whole bench there; its first pass at the 0.256 us of 70 C
-finds no six periods, the 5 ms pass finds the period, and the counted pass runs at about 5.7 us,
+finds no six periods, the 5 ms pass finds the period, and the counted pass runs at 5.3 to 5.7 us,
 in about 4 minutes. On the release bench (``lake_ember.run`` with typical passives) the wider
 switch also moved the skewed corners:
 
@@ -1698,15 +1698,17 @@ hand-over, so the transistors' whole run there had no handover subcircuit.
 **Over the CPU budget with the row at ss and 70 C.** The clean-clone CI run of commit 9a8ba1a,
 with 33 of 33 rows met, took 1780 s wall and 12,370 CPU s (the rows 1255 s, the fault reruns
 466 s), over the 10,800 CPU s, where the run of commit 70e75bf took 1372 s and 9,774 CPU s. The
-new row's whole run at ss and 70 C took 220 s there. The other benches' decks did not change,
-and the hand-over's own benches ran no longer (the chain bench at ss_cold in 121 s). On the same
-machine the whole bench at tt alone took 401 s of CPU. The same bench for three hand-over
-versions side by side (27 and 23 units, 18 and 15 units, and the present cell), each at tt and
-at tt and 0 C, had used 420 to 426 s of CPU in every run after 471 s, when they were stopped
-unfinished, none ahead of the others, so the cell does not set the cost. The fault reruns took longer than before, led by the whole run at tt of
-pump_nmos_body_at_vss (447 s). CI was not run again to split the rise between the machine and
-the runs, and the repeated fits and whole runs of the model and fit benches, which a shared
-cache could save, are still not built.
+new row's whole run at ss and 70 C took 220 s there, and the chain bench at ss_cold 121 s. The
+other benches' decks did not change. On the same machine the whole bench at tt alone took 401 s
+of CPU. The same bench for three hand-over versions side by side (27 and 23 units, 18 and 15
+units, and the present cell), each at tt and at tt and 0 C, had used 420 to 426 s of CPU in
+every run after 471 s, when they were stopped unfinished, none ahead of the others, so the cell
+does not set the cost. A second clean-clone CI run, of commit 1747ca5 with the same design files,
+gave the same figures to the last digit in 2855 s wall and 19,734 CPU s (the rows 2182 s, the
+fault reruns 625 s): each run went about twice as long, the whole bench at tt in 833 s against
+426 s. The machine's speed thus moves the cost by more than half, and both runs are over the
+budget. The repeated fits and whole runs of the model and fit benches, which a shared cache could
+save, are still not built.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six
 points a period and the period changed by a factor of two with the tolerance settings. Each

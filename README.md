@@ -85,8 +85,9 @@ row (the swing of ring_core alone at 120 mV, Magic's netlist device by device) r
 9.9 pC for the pump. CI took 1780 s wall on 8 cores and 12,370 CPU s (user 12,267 s,
 system 103 s), as its last line printed; the rows took 1255 s and the fault reruns 466 s. That
 is over the budget of 10,800 CPU s, which the run of commit 70e75bf met with 9,774 CPU s. The
-row whole_vout_300_ss_hot added one whole run (220 s in that run); the rest of the rise was
-not traced to a change. Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot
+row whole_vout_300_ss_hot added one whole run (220 s in that run). A second clean-clone run, of
+commit 1747ca5 with the same design files, gave the same figures in 2855 s wall and 19,734 CPU s,
+each run taking about twice as long on the same machine (design notes, benches). Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot
 and ss_cold are not comparable with those of earlier runs on the MIM store, which was 8.9 pF
 at low cap and 11.2 pF at high cap.
 
