@@ -217,7 +217,8 @@ Review of the built design
 
 The landed design (ring_core drawn, the model, the datasheet) was run at its corners and at the
 crossings, and the plan for the charge was read again. Rows R22 to R25 keep those findings, and
-B1 and B2 cases found later at ff and 0 C and at ss and 70 C. The figures are from the runs that the design notes name.
+B1 and B2 cases found later at ff and 0 C and at ss and 70 C. The figures are from the runs that
+the design notes name.
 
 .. list-table::
    :header-rows: 1

@@ -61,9 +61,9 @@ xmain15 vmain gate mid well sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0
 * While the store shares into VMAIN, mid sits near VOUT and the VMAIN half, its gate at vss and
 * VMAIN rising from 0 V, carries only its weak-inversion saturation current at ss 0 C. This N
 * carries the sharing while VMAIN is low, with close riding above VOUT on xboot_close. lvt at
-* L 0.15, since it never holds much voltage: while open mid is held at vss and VMAIN waits near
-* it, so it can only pull VMAIN down, and once released close is at vss with mid floating near
-* VMAIN, so it adds no path from VOUT or VMAIN.
+* L 0.15, since it never holds much voltage: once VOUT holds mid at vss it can only pull VMAIN
+* down, and once released close is at vss with mid floating near VMAIN. Early in the ramp, before
+* the pull-downs hold mid, it passes mid's leakage into VMAIN, which the VMAIN half did less.
 * W 10 brings VMAIN within 17 mV of the store 1 ms after closing at ss_cold; a wider one loads
 * close and slows the latch for little more.
 xpass mid close vmain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
