@@ -1706,8 +1706,9 @@ every run after 471 s, when they were stopped unfinished, none ahead of the othe
 does not set the cost. A second clean-clone CI run, of commit 1747ca5 with the same design files,
 gave the same figures to the last digit in 2855 s wall and 19,734 CPU s (the rows 2182 s, the
 fault reruns 625 s): each run went about twice as long, the whole bench at tt in 833 s against
-426 s. The machine's speed thus moves the cost by more than half, and both runs are over the
-budget. The repeated fits and whole runs of the model and fit benches, which a shared cache could
+426 s. A third, of commit 7d2c7ed, whose cell differs only in a comment, gave the same figures
+in 3529 s wall and 23,642 CPU s, the whole bench at tt in 925 s. The machine's speed thus moves
+the cost by about two times, and all three runs are over the budget. The repeated fits and whole runs of the model and fit benches, which a shared cache could
 save, are still not built.
 
 **Periods off by two with ngspice's default step.** With only a time cap, ngspice took about six

@@ -87,7 +87,8 @@ system 103 s), as its last line printed; the rows took 1255 s and the fault reru
 is over the budget of 10,800 CPU s, which the run of commit 70e75bf met with 9,774 CPU s. The
 row whole_vout_300_ss_hot added one whole run (220 s in that run). A second clean-clone run, of
 commit 1747ca5 with the same design files, gave the same figures in 2855 s wall and 19,734 CPU s,
-each run taking about twice as long on the same machine (design notes, benches). Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot
+each run taking about twice as long on the same machine, and a third, of commit 7d2c7ed, gave
+them in 3529 s wall and 23,642 CPU s (design notes, benches). Every bench loads VOUT with an ideal 10 pF, so the figures at ff_hot
 and ss_cold are not comparable with those of earlier runs on the MIM store, which was 8.9 pF
 at low cap and 11.2 pF at high cap.
 

@@ -207,7 +207,7 @@ pending list, with its figure and reason.
 | lake_ember:faults:pump_flying_caps_half | no item of spec:model_vout_300 went from pass to fail; see build/signoff/lake_ember/faults/pump_flying_caps_half | the planted half-area flying capacitors lower the model's own VOUT after 300 periods only to 0.700 V at tt, 0.817 V at ss_cold and 0.645 V at ff_hot, above the 0.60 V row, since the re-sized pump keeps more margin (clean-clone CI run of commit aabb53e); pump_clock_load_10p, caught by the same row at every corner there (0.382, 0.501 and 0.364 V), stands beside it |
 | crossings | in the reason | outside CI, ring_core extracted (make crossings NETLIST=extracted and make vmin NETLIST=extracted at commit 217e3aa): the ring does not start at 120 mV at sf or fs, at 0 or 70 C; it does not start at sf even from 0.30 V (at 0 C osc sits at 0.07 of VIN), a fixed-ratio stage needing about 60 times more P there than one that starts at ff_hot and 120 mV, and a ring without forward body bias that starts there (period 9.4 ms) drew 204 pC at tt; at sf and 70 C the extracted run at 0.30 V stops with Timestep too small 48.9 us into the ramp, when the first pump stage's p-well junction passes 0.23 V forward, which a six-line deck of the kit's pw2dn diode alone repeats (the schematic run there finishes, dead); fs starts at 0.207 V at 70 C |
 | handover | in the reason | outside CI (the release bench through lake_ember.run.simulate, typical passives, at commit 031d51b): the release detector compares a P with an N as the power-good detector does, and sf and fs do not cancel. At sf it trips above 1.8 V and the switch never opens (VOUT reaches 1.800 V at 0 C and 1.519 V at 70 C; at 0 C the switch closes twice and 10.5 nA flows from VMAIN at 1.8 V), and at fs it opens at 1.220 V at 0 C and 0.966 V at 70 C, where VMAIN also reaches 156.6 mV before PG and 0.172 nA flows from VMAIN at 1.8 V, with a leak drop of 36.3 mV at 0 C and 20.2 mV at 70 C; the comparators tried in its place lost ss_cold or ff_hot (design notes, hand-over) |
-| ci_time | in the reason | 12,370 CPU s and 1780 s wall in the clean-clone CI run of commit 9a8ba1a, and 19,734 CPU s and 2855 s wall in that of commit 1747ca5 with the same design files and the same figures to the last digit, against 10,800 CPU s and 30 minutes; each run of the second went about twice as long on the same machine (the whole bench at tt 833 s against 426 s), the row whole_vout_300_ss_hot added one whole run (220 and 419 s), and the model and fit benches still repeat fits and whole runs that a shared cache could save (design notes, benches) |
+| ci_time | in the reason | 12,370 CPU s and 1780 s wall in the clean-clone CI run of commit 9a8ba1a, and 19,734 CPU s and 2855 s wall in that of commit 1747ca5, and 23,642 CPU s and 3529 s wall in that of commit 7d2c7ed, both with the same design files and the same figures to the last digit, against 10,800 CPU s and 30 minutes; each run of the later two went about twice as long on the same machine (the whole bench at tt 833 and 925 s against 426 s), the row whole_vout_300_ss_hot added one whole run (220 and 419 s), and the model and fit benches still repeat fits and whole runs that a shared cache could save (design notes, benches) |
 
 ## Area
 
